@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+CELLS := prim_nstack
+LIBRARY := $(wildcard magic/errwell/*.tcl)
+
+GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+NETLISTS := $(foreach cell,$(CELLS),build/$(cell).spice)
+
+.PHONY: all layout netlist test clean
+all: layout netlist
+layout: $(GDS) $(NETLISTS)
+netlist: $(NETLISTS)
+
+# LAYOUT
+build/gds/%.gds: cells/%/*.tcl $(LIBRARY)
+	@mkdir -p build/gds build/magic/$*
+	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/cells/$*/$*.tcl < /dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "no GDS for $*"; tail -20 build/magic/$*/magic.log; exit 1; }
+
+# SCHEMATICS
+build/%.spice: cells/%/*.sch cells/%/*.sym
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build -N $*.spice cells/$*/$*.sch > build/$*.xschem.log 2>&1 \
+	    || { cat build/$*.xschem.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# TESTS AND SIGN-OFF
+test: all
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,137 @@
+namespace eval errwell {
+    variable kits {sky130A}
+    variable grid 0.005
+}
+
+# KIT
+proc errwell::require_kit {caller params} {
+    variable kits
+    set kit [expr {[dict exists $params kit] ? [dict get $params kit] : "sky130A"}]
+    if {$kit ni $kits} {
+        error "$caller: kit '$kit' is not supported (supported: [join $kits {, }])"
+    }
+    if {[catch {tech name} loaded] || $loaded ne $kit} {
+        error "$caller: kit '$kit' is not the technology loaded in Magic"
+    }
+    return $kit
+}
+
+# PARAMETERS
+proc errwell::number {caller params key {minimum ""} {what ""}} {
+    if {![dict exists $params $key]} {
+        error "$caller: parameter '$key' is missing"
+    }
+    set value [dict get $params $key]
+    if {![string is double -strict $value]} {
+        error "$caller: parameter '$key' is not a number: '$value'"
+    }
+    if {$minimum ne "" && $value < $minimum - 1e-9} {
+        if {$what eq ""} {set what $key}
+        error "$caller: $what $value um is under the minimum $minimum um"
+    }
+    return $value
+}
+
+proc errwell::count {caller params key {minimum 1}} {
+    if {![dict exists $params $key]} {
+        error "$caller: parameter '$key' is missing"
+    }
+    set value [dict get $params $key]
+    if {![string is integer -strict $value] || $value < $minimum} {
+        error "$caller: parameter '$key' must be a whole number of at least $minimum: '$value'"
+    }
+    return $value
+}
+
+proc errwell::word {caller params key choices} {
+    if {![dict exists $params $key]} {
+        error "$caller: parameter '$key' is missing"
+    }
+    set value [dict get $params $key]
+    if {$value ni $choices} {
+        error "$caller: parameter '$key' must be one of [join $choices {, }]: '$value'"
+    }
+    return $value
+}
+
+proc errwell::netname {caller params key} {
+    if {![dict exists $params $key]} {
+        error "$caller: parameter '$key' is missing"
+    }
+    set value [dict get $params $key]
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+        error "$caller: parameter '$key' is not a net name: '$value'"
+    }
+    return $value
+}
+
+proc errwell::on_grid {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# DRAWING
+# Coordinates are in microns and snapped to the manufacturing grid.
+proc errwell::box_um {x1 y1 x2 y2} {
+    snap internal
+    box values [magic::u2i [on_grid $x1]] [magic::u2i [on_grid $y1]] \
+        [magic::u2i [on_grid $x2]] [magic::u2i [on_grid $y2]]
+}
+
+proc errwell::rect {layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Vias with the metal overlap that the cut needs on two opposite sides
+proc errwell::via1_at {x y along} {
+    set long [expr {$along eq "x" ? 0.16 : 0.13}]
+    set short [expr {$along eq "x" ? 0.13 : 0.16}]
+    rect metal1 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    rect metal2 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc errwell::via2_at {x y along} {
+    set long [expr {$along eq "x" ? 0.185 : 0.14}]
+    set short [expr {$along eq "x" ? 0.14 : 0.185}]
+    rect metal2 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc errwell::pin {name layer x1 y1 x2 y2} {
+    box_um $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+proc errwell::instance_box {} {
+    snap internal
+    return [lmap value [box values] {magic::i2u $value}]
+}
+
+# Draw into a new cell and come back to the caller's cell afterwards.
+proc errwell::new_cell {caller name} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "$caller: cell name is not valid: '$name'"
+    }
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        error "$caller: cell '$name' exists already"
+    }
+    set parent [cellname list self]
+    load $name -silent
+    box values 0 0 0 0
+    return $parent
+}
+
+proc errwell::back_to {parent} {
+    if {$parent ne ""} {
+        load $parent -silent
+    }
+}
+
+proc errwell::place {cell} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent 0 0
+}

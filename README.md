@@ -1,0 +1,38 @@
+# Errwell
+
+Errwell is a Magic Tcl library of parameterised layout primitives for the SKY130 3.3 V and 5 V devices: a common-centroid mirror, a deep-nwell NMOS stack, a pnp array, a guard ring and a MiM capacitor array. The blocks in the library are built only from these primitives. They are a hybrid BJT-CMOS picowatt voltage reference (`vref`) and a cross-coupled voltage-doubler stage (`doubler`). Every block is drawn by a Tcl script that calls the library, so each chip gets the same mirror, stack and ring, and LVS sees the same devices every time.
+
+## Status
+
+The `ring` and `nstack` primitives and their sample cell `prim_nstack` are built. The sample cell is held to DRC, LVS, extraction and its matching row by `signoff/prims.toml`. Everything else (the other primitives, the reference, the doubler stage, the ring check, the well overlay, the planted faults and the studies) is not built yet and stands in `signoff/pending`, one row for each part with its reason.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | sets up the build folders that are missing and builds every layout into `build/gds/` and every netlist into `build/` |
+| `make test` | runs our own tests, then `signoff run` on each configuration, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `bash .ci/run` | installs the Debian packages that are missing, prints the tool versions and runs `make test` |
+
+The tools are Magic, Netgen, ngspice, xschem, make and tclsh 8.6 with tcllib (yaml) and tcltest. `signoff` is the machine's own sign-off command and cannot be installed from a package registry. The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
+
+## Sign-off
+
+`signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts the layout with R and C, runs our benches on the extracted netlist at every corner and holds each figure to the locked table in `signoff/NAME.limits.toml`. The limits files are copies of the specification and are never edited. Only a last line of SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and the block is not signed off.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| `magic/errwell/` | the Tcl package `errwell`, one file for each primitive and the shared helpers |
+| `cells/NAME/` | the layout script `NAME.tcl` and the xschem schematic and symbol of each block or sample cell |
+| `sizing/` | the sizing script of the reference and its characterisation decks |
+| `benches/` | the plain ngspice decks that measure each figure |
+| `cace/` | the CACE datasheet of the reference and its testbench templates |
+| `tools/` | the spec runner, the well overlay script and the ring check |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | `run.tcl`, inputs we write (`cases/`), files taken from elsewhere (`fixtures/`) and planted-fault patches (`faults/`) |
+| `doc/` | datasheets, studies and the table of design review findings |
+| `.ci/` | the CI script |
+
+Everything under `build/` is generated and never committed.
