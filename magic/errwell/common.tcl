@@ -84,10 +84,13 @@ proc errwell::rect {layer x1 y1 x2 y2} {
 }
 
 # Vias with the metal overlap that the cut needs on two opposite sides
-proc errwell::via1_at {x y along} {
+proc errwell::via1_at {x y along {along2 ""}} {
+    if {$along2 eq ""} {set along2 $along}
     set long [expr {$along eq "x" ? 0.16 : 0.13}]
     set short [expr {$along eq "x" ? 0.13 : 0.16}]
     rect metal1 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    set long [expr {$along2 eq "x" ? 0.16 : 0.13}]
+    set short [expr {$along2 eq "x" ? 0.13 : 0.16}]
     rect metal2 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }

@@ -97,6 +97,11 @@ proc errwell::nstack_check {params} {
             error "$caller: ring net '$ring' is a stack net"
         }
     }
+    foreach tub $tubs {
+        if {$ring ne "" && [dict get $tub net] eq $ring} {
+            error "$caller: ring net '$ring' is a tub net"
+        }
+    }
     dict set checked ring $ring
     return $checked
 }
@@ -134,10 +139,10 @@ proc errwell::nstack_unit {instance w l parallel connect left bottom} {
 
     # Buses, strips and pads
     set xlast [expr {$x0 + $parallel * $pitch}]
-    set top_bus [list [expr {$x0 - 0.13}] [expr {$oy + $w / 2.0 + $bus_offset}] \
-        [expr {$xlast + 0.13}] [expr {$oy + $w / 2.0 + $bus_offset + $bus_width}]]
-    set bottom_bus [list [expr {$x0 - 0.13}] [expr {$oy - $w / 2.0 - $bus_offset - $bus_width}] \
-        [expr {$xlast + 0.13}] [expr {$oy - $w / 2.0 - $bus_offset}]]
+    set top_bus [list [expr {$x0 - 0.2}] [expr {$oy + $w / 2.0 + $bus_offset}] \
+        [expr {$xlast + 0.2}] [expr {$oy + $w / 2.0 + $bus_offset + $bus_width}]]
+    set bottom_bus [list [expr {$x0 - 0.2}] [expr {$oy - $w / 2.0 - $bus_offset - $bus_width}] \
+        [expr {$xlast + 0.2}] [expr {$oy - $w / 2.0 - $bus_offset}]]
     rect metal2 {*}$top_bus
     rect metal2 {*}$bottom_bus
 
@@ -145,9 +150,9 @@ proc errwell::nstack_unit {instance w l parallel connect left bottom} {
         set x [expr {$x0 + $k * $pitch}]
         via1_at $x $oy y
         if {$k % 2 == 0} {
-            rect metal2 [expr {$x - 0.13}] $oy [expr {$x + 0.13}] [lindex $top_bus 1]
+            rect metal2 [expr {$x - 0.07}] $oy [expr {$x + 0.07}] [lindex $top_bus 1]
         } else {
-            rect metal2 [expr {$x - 0.13}] [lindex $bottom_bus 3] [expr {$x + 0.13}] $oy
+            rect metal2 [expr {$x - 0.07}] [lindex $bottom_bus 3] [expr {$x + 0.07}] $oy
         }
     }
 
@@ -156,8 +161,8 @@ proc errwell::nstack_unit {instance w l parallel connect left bottom} {
     for {set j 0} {$j < $parallel} {incr j} {
         set x [expr {$x0 + ($j + 0.5) * $pitch}]
         lappend gates $x
-        via1_at $x $pad_y x
-        via2_at $x $pad_y x
+        via1_at $x $pad_y x y
+        via2_at $x $pad_y y
     }
 
     set extent [list $left $bottom [expr {$xlast + $unit_margin}] \

@@ -1,0 +1,904 @@
+lappend auto_path [file normalize [file join [file dirname [info script]] ../../magic]]
+package require errwell
+
+namespace eval librarycase {
+    variable scale [expr {round([magic::u2i 1.0])}]
+    variable device sky130_fd_pr__nfet_g5v0d10v5
+    variable classes {
+        ptap {mvpsubdiff mvpsubdiffcont}
+        ntap {mvnsubdiff mvnsubdiffcont}
+        li {locali viali mvpsubdiffcont mvnsubdiffcont}
+        metal1 {metal1 viali m2contact}
+    }
+}
+
+# HELPERS
+proc librarycase::internal {microns} {
+    variable scale
+    return [expr {round($microns * $scale)}]
+}
+
+proc librarycase::microns {units} {
+    variable scale
+    return [format %.3f [expr {double($units) / $scale}]]
+}
+
+proc librarycase::fresh_top {} {
+    load librarycase_top -silent
+}
+
+proc librarycase::nstack_params {args} {
+    set params [dict create \
+        cell stack w 2 l 1 \
+        devices {{parallel 2 series 1 connect diode} {parallel 1 series 1 connect source}} \
+        nets {TOP MID BOT} \
+        tubs {{net TUB devices {0 1}}}]
+    return [dict merge $params $args]
+}
+
+proc librarycase::ring_params {args} {
+    return [dict merge [dict create cell ring box {0 0 5 4} kind ptap net VSS] $args]
+}
+
+# The call must fail, name the problem, and leave no cell behind.
+proc librarycase::refused {call params pattern} {
+    fresh_top
+    set cell [expr {[dict exists $params cell] ? [dict get $params cell] : ""}]
+    if {![catch {$call $params} message]} {
+        error "accepted: [list $params]"
+    }
+    if {![regexp -- $pattern $message]} {
+        error "message does not match '$pattern': $message"
+    }
+    if {$cell ne "" && [lsearch -exact [cellname list allcells] $cell] >= 0} {
+        error "refused with '$message' but cell '$cell' was created"
+    }
+}
+
+# Paint types in the edit cell that touch the inside of a box in internal units
+proc librarycase::types_in {x1 y1 x2 y2 {layer ""}} {
+    box values $x1 $y1 $x2 $y2
+    select clear
+    if {$layer eq ""} {
+        select area
+    } else {
+        select area $layer
+    }
+    set found [lindex [what -list] 0]
+    select clear
+    return $found
+}
+
+proc librarycase::has_class {types class} {
+    variable classes
+    foreach type $types {
+        if {$type in [dict get $classes $class]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Bounding box of every type of the given classes, empty when there is none
+proc librarycase::class_bbox {classes_wanted} {
+    variable classes
+    set types {}
+    foreach class $classes_wanted {
+        lappend types {*}[dict get $classes $class]
+    }
+    set bbox {}
+    foreach type [lsort -unique $types] {
+        box values -100000 -100000 100000 100000
+        select clear
+        select area $type
+        if {[llength [lindex [what -list] 0]] == 0} {
+            continue
+        }
+        lassign [select bbox] x1 y1 x2 y2
+        if {$bbox eq ""} {
+            set bbox [list $x1 $y1 $x2 $y2]
+        } else {
+            lassign $bbox a b c d
+            set bbox [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
+                [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+        }
+    }
+    select clear
+    return $bbox
+}
+
+# Unit squares whose lower-left corners run round a rectangle
+proc librarycase::loop_squares {xa ya xb yb} {
+    set squares {}
+    for {set x $xa} {$x <= $xb} {incr x} {
+        lappend squares [list $x $ya] [list $x $yb]
+    }
+    for {set y [expr {$ya + 1}]} {$y < $yb} {incr y} {
+        lappend squares [list $xa $y] [list $xb $y]
+    }
+    return $squares
+}
+
+# RING PROBE
+# Every grid square on three closed loops (just outside the inner box, the
+# centre line and just inside the outer edge) must hold the tap, li and
+# metal1. The inner box must hold none of them, and together they must end
+# exactly at the inner box grown by the width. Misses are returned as text.
+proc librarycase::ring_misses {cell inner width kind} {
+    load $cell
+    snap internal
+    lassign [lmap value $inner {internal $value}] x1 y1 x2 y2
+    set w [internal $width]
+    set half [expr {$w / 2}]
+    set misses {}
+
+    set loops [list \
+        inner [list [expr {$x1 - 1}] [expr {$y1 - 1}] $x2 $y2] \
+        centre [list [expr {$x1 - $half}] [expr {$y1 - $half}] \
+            [expr {$x2 + $half - 1}] [expr {$y2 + $half - 1}]] \
+        outer [list [expr {$x1 - $w}] [expr {$y1 - $w}] \
+            [expr {$x2 + $w - 1}] [expr {$y2 + $w - 1}]]]
+    foreach {loop corners} $loops {
+        foreach square [loop_squares {*}$corners] {
+            lassign $square x y
+            set types [types_in $x $y [expr {$x + 1}] [expr {$y + 1}]]
+            foreach class [list $kind li metal1] {
+                if {![has_class $types $class]} {
+                    lappend misses "$class missing on the $loop loop at ([microns $x], [microns $y])"
+                }
+            }
+        }
+    }
+
+    set inside [types_in $x1 $y1 $x2 $y2]
+    foreach class [list $kind li metal1] {
+        if {[has_class $inside $class]} {
+            lappend misses "$class inside the inner box"
+        }
+    }
+
+    set outer [list [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]]
+    set drawn [class_bbox [list $kind li metal1]]
+    if {$drawn ne $outer} {
+        lappend misses "ring extent {[lmap value $drawn {microns $value}]} is not the grown box {[lmap value $outer {microns $value}]}"
+    }
+    return $misses
+}
+
+proc librarycase::summary {misses} {
+    set shown [lrange $misses 0 3]
+    if {[llength $misses] > 4} {
+        lappend shown "[expr {[llength $misses] - 4}] more"
+    }
+    return [join $shown "; "]
+}
+
+# DRC
+proc librarycase::drc_total {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc check
+    drc catchup
+    set total [drc list count total]
+    if {![string is integer -strict $total]} {
+        error "DRC count of $cell is not a number: '$total'"
+    }
+    return $total
+}
+
+proc librarycase::drc_why {cell} {
+    load $cell
+    set reasons {}
+    foreach {why boxes} [drc listall why] {
+        lappend reasons "$why ([llength $boxes])"
+    }
+    return [join [lrange $reasons 0 3] ", "]
+}
+
+proc librarycase::drc_clean {cell} {
+    set total [drc_total $cell]
+    if {$total != 0} {
+        error "DRC finds $total errors on $cell: [drc_why $cell]"
+    }
+}
+
+# FLAT NETLIST
+# Extraction after a DRC check in the same Magic session lost every device
+# here, so each case takes its netlist before it runs DRC.
+proc librarycase::flat_netlist {cell} {
+    load $cell
+    flatten ${cell}_flat
+    load ${cell}_flat
+    extract all
+    ext2spice lvs
+    ext2spice
+    set name ${cell}_flat.spice
+    if {![file exists $name]} {
+        error "ext2spice wrote no $name"
+    }
+    set channel [open $name]
+    set text [string map {"\n+" " "} [read $channel]]
+    close $channel
+
+    set ports {}
+    set devices {}
+    foreach line [split $text "\n"] {
+        if {[regexp "^\\.subckt ${cell}_flat(.*)$" $line -> names]} {
+            set ports $names
+        } elseif {[regexp {^X} $line]} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] < 6} {
+                error "unparsed device line: $line"
+            }
+            lassign $fields name drain gate source body model
+            set values [dict create]
+            foreach field [lrange $fields 6 end] {
+                if {![regexp {^([a-z]+)=(\S+)$} $field -> key value]} {
+                    error "unparsed device field '$field' in: $line"
+                }
+                dict set values $key $value
+            }
+            lappend devices [dict create name $name drain $drain gate $gate \
+                source $source body $body model $model values $values]
+        } elseif {[regexp {^[A-Za-z]} $line] && ![regexp {^\.} $line]} {
+            error "unexpected netlist line: $line"
+        }
+    }
+    return [dict create ports $ports devices $devices]
+}
+
+# Each stack device k sits in its own pwell tied to its source, so its
+# transistors are the ones whose body is net k+1.
+proc librarycase::netlist_misses {netlist params} {
+    variable device
+    set misses {}
+    set nets [dict get $params nets]
+    set expected_ports $nets
+    foreach tub [dict get $params tubs] {
+        lappend expected_ports [dict get $tub net]
+    }
+    if {[dict exists $params ring]} {
+        lappend expected_ports [dict get $params ring]
+    }
+    set ports [dict get $netlist ports]
+    if {[lsort $ports] ne [lsort -unique $expected_ports]} {
+        lappend misses "ports {$ports}, expected {$expected_ports} (a missing name means a short or an open)"
+    }
+
+    set devices [dict get $netlist devices]
+    set total 0
+    foreach entry [dict get $params devices] {
+        incr total [expr {[dict get $entry parallel] * [dict get $entry series]}]
+    }
+    if {[llength $devices] != $total} {
+        lappend misses "[llength $devices] transistors extracted, expected $total"
+    }
+    foreach transistor $devices {
+        set values [dict get $transistor values]
+        if {[dict get $transistor model] ne $device} {
+            lappend misses "[dict get $transistor name] is [dict get $transistor model]"
+        }
+        foreach key {w l} {
+            if {![dict exists $values $key] || abs([dict get $values $key] - [dict get $params $key]) > 1e-6} {
+                lappend misses "[dict get $transistor name] has $key=[expr {[dict exists $values $key] ? [dict get $values $key] : {none}}], expected [dict get $params $key]"
+            }
+        }
+    }
+
+    set index 0
+    foreach entry [dict get $params devices] {
+        set top [lindex $nets $index]
+        set bottom [lindex $nets [expr {$index + 1}]]
+        set gate_net [expr {[dict get $entry connect] eq "diode" ? $top : $bottom}]
+        set members [lmap transistor $devices {
+            expr {[dict get $transistor body] eq $bottom ? $transistor : [continue]}
+        }]
+        set want [expr {[dict get $entry parallel] * [dict get $entry series]}]
+        if {[llength $members] != $want} {
+            lappend misses "device $index has [llength $members] transistors with body $bottom, expected $want"
+        }
+        set channel_nets {}
+        foreach transistor $members {
+            set name [dict get $transistor name]
+            if {[dict get $transistor gate] ne $gate_net} {
+                lappend misses "device $index transistor $name gate on [dict get $transistor gate], expected $gate_net"
+            }
+            if {[dict get $transistor drain] eq [dict get $transistor source]} {
+                lappend misses "device $index transistor $name has drain and source both on [dict get $transistor drain]"
+            }
+            lappend channel_nets [dict get $transistor drain] [dict get $transistor source]
+        }
+        set channel_nets [lsort -unique $channel_nets]
+        foreach net [list $top $bottom] {
+            if {$net ni $channel_nets} {
+                lappend misses "device $index has no channel terminal on $net"
+            }
+        }
+        set inside [lmap net $channel_nets {expr {$net in $nets ? [continue] : $net}}]
+        set want_inside [expr {[dict get $entry series] - 1}]
+        if {[llength $inside] != $want_inside || [llength $channel_nets] != $want_inside + 2} {
+            lappend misses "device $index channel nets {$channel_nets}, expected $top, $bottom and $want_inside inner nodes"
+        }
+        incr index
+    }
+    return $misses
+}
+
+# WELL ENCLOSURE
+# Rectangles covering the box less the union of the given boxes, by slabs in x
+proc librarycase::outside_boxes {outer boxes} {
+    lassign $outer ox1 oy1 ox2 oy2
+    set xs [list $ox1 $ox2]
+    foreach item $boxes {
+        lassign $item x1 y1 x2 y2
+        lappend xs [expr {max($ox1, min($ox2, $x1))}] [expr {max($ox1, min($ox2, $x2))}]
+    }
+    set xs [lsort -integer -unique $xs]
+    set pieces {}
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        set spans {}
+        foreach item $boxes {
+            lassign $item x1 y1 x2 y2
+            if {$x1 <= $left && $x2 >= $right} {
+                lappend spans [list $y1 $y2]
+            }
+        }
+        set y $oy1
+        foreach span [lsort -integer -index 0 $spans] {
+            lassign $span y1 y2
+            if {$y1 > $y} {
+                lappend pieces [list $left $y $right [expr {min($y1, $oy2)}]]
+            }
+            set y [expr {max($y, $y2)}]
+        }
+        if {$y < $oy2} {
+            lappend pieces [list $left $y $right $oy2]
+        }
+    }
+    return $pieces
+}
+
+# Every pwell of the flattened stack must lie in a tub, and each tub's dnwell
+# must be drawn exactly where the returned dictionary puts it.
+proc librarycase::tub_misses {flat result} {
+    load $flat
+    snap internal
+    set misses {}
+    set dnwells {}
+    foreach tub [dict get $result tubs] {
+        set dnwell [lmap value [dict get $tub dnwell] {internal $value}]
+        lappend dnwells $dnwell
+        lassign $dnwell x1 y1 x2 y2
+        box values [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]
+        select clear
+        select area dnwell
+        if {[llength [lindex [what -list] 0]] == 0} {
+            lappend misses "no dnwell drawn for tub [dict get $tub net]"
+        } elseif {[select bbox] ne $dnwell} {
+            lappend misses "dnwell of tub [dict get $tub net] is {[lmap value [select bbox] {microns $value}]}, the result says {[dict get $tub dnwell]}"
+        }
+        select clear
+    }
+    if {[llength [types_in -100000 -100000 100000 100000 pwell]] == 0} {
+        lappend misses "no pwell drawn"
+    }
+    foreach piece [outside_boxes {-100000 -100000 100000 100000} $dnwells] {
+        lassign $piece x1 y1 x2 y2
+        if {$x2 <= $x1 || $y2 <= $y1} {
+            continue
+        }
+        if {[llength [types_in {*}$piece pwell]] > 0} {
+            box values {*}$piece
+            select area pwell
+            lappend misses "pwell outside every tub within {[lmap value $piece {microns $value}]}, pwell there {[lmap value [select bbox] {microns $value}]}"
+            select clear
+        }
+    }
+    return $misses
+}
+
+# Each port box in the result must carry its label and be covered by paint.
+proc librarycase::port_misses {cell result} {
+    load $cell
+    snap internal
+    set misses {}
+    dict for {net port} [dict get $result ports] {
+        lassign [lmap value $port {internal $value}] x1 y1 x2 y2
+        box values $x1 $y1 $x2 $y2
+        select clear
+        select area
+        set labels [lmap label [lindex [what -list] 1] {lindex $label 0}]
+        select clear
+        if {$net ni $labels} {
+            lappend misses "no label $net on its port box {$port}"
+        }
+        set xm [expr {($x1 + $x2) / 2}]
+        set ym [expr {($y1 + $y2) / 2}]
+        for {set x $x1} {$x < $x2} {incr x} {
+            if {[llength [types_in $x $ym [expr {$x + 1}] [expr {$ym + 1}]]] == 0} {
+                lappend misses "port $net box has no paint at ([microns $x], [microns $ym])"
+                break
+            }
+        }
+        for {set y $y1} {$y < $y2} {incr y} {
+            if {[llength [types_in $xm $y [expr {$xm + 1}] [expr {$y + 1}]]] == 0} {
+                lappend misses "port $net box has no paint at ([microns $xm], [microns $y])"
+                break
+            }
+        }
+    }
+    return $misses
+}
+
+proc librarycase::marker {cell} {
+    load $cell
+    if {[catch {property errwell_ring} value] || $value eq ""} {
+        error "cell $cell has no errwell_ring property"
+    }
+    if {[catch {dict size $value}]} {
+        error "errwell_ring property of $cell is not a dictionary: '$value'"
+    }
+    return $value
+}
+
+proc librarycase::expect_marker {cell kind net} {
+    set value [marker $cell]
+    foreach key {kind net} want [list $kind $net] {
+        if {![dict exists $value $key] || [dict get $value $key] ne $want} {
+            error "errwell_ring of $cell has $key '[expr {[dict exists $value $key] ? [dict get $value $key] : {}}]', expected '$want'"
+        }
+    }
+    return $value
+}
+
+# A stack drawn, its netlist taken, its tubs, ports and DRC checked
+proc librarycase::stack_misses {params} {
+    fresh_top
+    set result [errwell::nstack $params]
+    set cell [dict get $params cell]
+    set misses [netlist_misses [flat_netlist $cell] $params]
+    lappend misses {*}[tub_misses ${cell}_flat $result]
+    lappend misses {*}[port_misses $cell $result]
+    set total [drc_total $cell]
+    if {$total != 0} {
+        lappend misses "DRC finds $total errors: [drc_why $cell]"
+    }
+    return $misses
+}
+
+proc librarycase::expect_stack {params} {
+    set misses [stack_misses $params]
+    if {[llength $misses] > 0} {
+        error [summary $misses]
+    }
+}
+
+proc librarycase::kit_minimum {key} {
+    variable device
+    set value [dict get [sky130::${device}_defaults] $key]
+    set want [dict get {wmin 0.42 lmin 0.5} $key]
+    if {abs($value - $want) > 1e-9} {
+        error "kit $key is $value, the cases expect $want"
+    }
+    return $value
+}
+
+# CASES: MISSING PARAMETERS
+proc librarycase::case_nstack_missing_w {} {
+    refused errwell::nstack [dict remove [nstack_params] w] {parameter 'w' is missing}
+}
+
+proc librarycase::case_nstack_missing_l {} {
+    refused errwell::nstack [dict remove [nstack_params] l] {parameter 'l' is missing}
+}
+
+proc librarycase::case_nstack_missing_devices {} {
+    refused errwell::nstack [dict remove [nstack_params] devices] {parameter 'devices' is missing}
+}
+
+proc librarycase::case_nstack_missing_nets {} {
+    refused errwell::nstack [dict remove [nstack_params] nets] {parameter 'nets' is missing}
+}
+
+proc librarycase::case_nstack_missing_tubs {} {
+    refused errwell::nstack [dict remove [nstack_params] tubs] {parameter 'tubs' is missing}
+}
+
+proc librarycase::case_nstack_missing_connect {} {
+    refused errwell::nstack [nstack_params devices {{parallel 2 series 1} {parallel 1 series 1 connect source}}] \
+        {parameter 'connect' is missing}
+}
+
+proc librarycase::case_nstack_missing_cell {} {
+    refused errwell::nstack [dict remove [nstack_params] cell] {parameter 'cell' is missing}
+}
+
+proc librarycase::case_ring_missing_net {} {
+    refused errwell::ring [dict remove [ring_params] net] {parameter 'net' is missing}
+}
+
+proc librarycase::case_ring_missing_box {} {
+    refused errwell::ring [dict remove [ring_params] box] {parameter 'box' is missing}
+}
+
+proc librarycase::case_ring_missing_kind {} {
+    refused errwell::ring [dict remove [ring_params] kind] {parameter 'kind' is missing}
+}
+
+# CASES: GARBLED PARAMETERS
+proc librarycase::case_nstack_w_garbled {} {
+    refused errwell::nstack [nstack_params w abc] {parameter 'w' is not a number: 'abc'}
+}
+
+proc librarycase::case_nstack_l_garbled {} {
+    refused errwell::nstack [nstack_params l 1x] {parameter 'l' is not a number: '1x'}
+}
+
+proc librarycase::case_nstack_parallel_zero {} {
+    refused errwell::nstack [nstack_params devices {{parallel 0 series 1 connect diode} {parallel 1 series 1 connect source}}] \
+        {parameter 'parallel' must be a whole number of at least 1: '0'}
+}
+
+proc librarycase::case_nstack_parallel_word {} {
+    refused errwell::nstack [nstack_params devices {{parallel 2 series 1 connect diode} {parallel two series 1 connect source}}] \
+        {parameter 'parallel' must be a whole number of at least 1: 'two'}
+}
+
+proc librarycase::case_nstack_series_fraction {} {
+    refused errwell::nstack [nstack_params devices {{parallel 2 series 1.5 connect diode} {parallel 1 series 1 connect source}}] \
+        {parameter 'series' must be a whole number of at least 1: '1.5'}
+}
+
+proc librarycase::case_nstack_connect_garbled {} {
+    refused errwell::nstack [nstack_params devices {{parallel 2 series 1 connect gate} {parallel 1 series 1 connect source}}] \
+        {parameter 'connect' must be one of diode, source: 'gate'}
+}
+
+proc librarycase::case_nstack_device_not_dictionary {} {
+    refused errwell::nstack [nstack_params devices {{parallel 2 series} {parallel 1 series 1 connect source}}] \
+        {a device is not a dictionary}
+}
+
+proc librarycase::case_nstack_net_count {} {
+    refused errwell::nstack [nstack_params nets {TOP BOT}] {'nets' must name 3 nets}
+}
+
+proc librarycase::case_nstack_net_garbled {} {
+    refused errwell::nstack [nstack_params nets {TOP 1MID BOT}] {parameter 'net' is not a net name: '1MID'}
+}
+
+proc librarycase::case_nstack_net_repeated {} {
+    refused errwell::nstack [nstack_params nets {TOP MID TOP}] {'nets' repeats a net}
+}
+
+proc librarycase::case_ring_box_three_numbers {} {
+    refused errwell::ring [ring_params box {0 0 5}] {parameter 'box' must be four numbers}
+}
+
+proc librarycase::case_ring_box_garbled {} {
+    refused errwell::ring [ring_params box {0 0 5 4y}] {parameter 'box' must be four numbers}
+}
+
+proc librarycase::case_ring_box_under_1um {} {
+    refused errwell::ring [ring_params box {0 0 0.995 4}] {inner box is under 1 um on a side}
+}
+
+proc librarycase::case_ring_kind_xtap {} {
+    refused errwell::ring [ring_params kind xtap] {parameter 'kind' must be one of ptap, ntap: 'xtap'}
+}
+
+proc librarycase::case_ring_width_garbled {} {
+    refused errwell::ring [ring_params width thin] {parameter 'width' is not a number: 'thin'}
+}
+
+proc librarycase::case_ring_width_under_min {} {
+    refused errwell::ring [ring_params width 0.335] {ring width 0.335 um is under the minimum 0.34 um}
+}
+
+proc librarycase::case_ring_net_garbled {} {
+    refused errwell::ring [ring_params net {V SS}] {parameter 'net' is not a net name}
+}
+
+# CASES: DEVICE LIMITS
+proc librarycase::case_nstack_w_under_min {} {
+    set wmin [kit_minimum wmin]
+    set w [format %.3f [expr {$wmin - 0.005}]]
+    refused errwell::nstack [nstack_params w $w] "unit W $w um is under the minimum $wmin um"
+}
+
+proc librarycase::case_nstack_w_at_min {} {
+    expect_stack [nstack_params w [kit_minimum wmin]]
+}
+
+proc librarycase::case_nstack_l_under_min {} {
+    set lmin [kit_minimum lmin]
+    set l [format %.3f [expr {$lmin - 0.005}]]
+    refused errwell::nstack [nstack_params l $l] "unit L $l um is under the minimum $lmin um"
+}
+
+proc librarycase::case_nstack_l_at_min {} {
+    expect_stack [nstack_params l [kit_minimum lmin]]
+}
+
+proc librarycase::case_nstack_w_and_l_at_min {} {
+    expect_stack [nstack_params w [kit_minimum wmin] l [kit_minimum lmin]]
+}
+
+# CASES: RING GEOMETRY
+proc librarycase::case_ring_ptap_closed {} {
+    fresh_top
+    set result [errwell::ring [ring_params]]
+    if {[dict get $result outer] ne {-0.5 -0.5 5.5 4.5}} {
+        error "result outer is {[dict get $result outer]}, expected {-0.5 -0.5 5.5 4.5}"
+    }
+    set misses [ring_misses ring {0 0 5 4} 0.5 ptap]
+    if {[llength $misses] > 0} {
+        error [summary $misses]
+    }
+}
+
+proc librarycase::case_ring_ntap_closed {} {
+    fresh_top
+    errwell::ring [ring_params kind ntap width 0.6 box {1 2 4.5 5}]
+    set misses [ring_misses ring {1 2 4.5 5} 0.6 ntap]
+    if {[llength $misses] > 0} {
+        error [summary $misses]
+    }
+}
+
+# The probe must report a cut of one grid step across each layer.
+proc librarycase::cut_ring {types cut pattern} {
+    fresh_top
+    errwell::ring [ring_params]
+    if {[llength [ring_misses ring {0 0 5 4} 0.5 ptap]] > 0} {
+        error "the uncut ring already fails the probe"
+    }
+    load ring
+    snap internal
+    box values {*}$cut
+    foreach type $types {
+        erase $type
+    }
+    set misses [ring_misses ring {0 0 5 4} 0.5 ptap]
+    if {[llength $misses] == 0} {
+        error "the probe reports no gap after erasing {$types} over {$cut}"
+    }
+    if {![regexp -- $pattern [join $misses "\n"]]} {
+        error "the probe reports '[summary $misses]', expected a miss matching '$pattern'"
+    }
+}
+
+proc librarycase::case_ring_probe_finds_metal1_cut {} {
+    cut_ring {metal1 viali} {400 -100 401 0} {metal1 missing on the centre loop at \(2.000, -0.250\)}
+}
+
+proc librarycase::case_ring_probe_finds_tap_cut {} {
+    cut_ring {mvpsd mvpsc} {-40 -100 -39 0} {ptap missing on the centre loop at \(-0.200, -0.250\)}
+}
+
+proc librarycase::case_ring_probe_finds_li_cut {} {
+    cut_ring {locali viali mvpsc} {1000 300 1100 301} {li missing on the centre loop at \(5.245, 1.500\)}
+}
+
+proc librarycase::case_ring_probe_finds_paint_inside {} {
+    fresh_top
+    errwell::ring [ring_params]
+    load ring
+    snap internal
+    box values 0 200 1 201
+    paint metal1
+    set misses [ring_misses ring {0 0 5 4} 0.5 ptap]
+    if {![regexp {metal1 inside the inner box} [join $misses "\n"]]} {
+        error "the probe misses metal1 one grid step inside the inner box: '[summary $misses]'"
+    }
+}
+
+proc librarycase::case_ring_probe_finds_paint_outside {} {
+    fresh_top
+    errwell::ring [ring_params]
+    load ring
+    snap internal
+    box values 1100 200 1101 201
+    paint locali
+    set misses [ring_misses ring {0 0 5 4} 0.5 ptap]
+    if {![regexp {ring extent .* is not the grown box} [join $misses "\n"]]} {
+        error "the probe misses li one grid step outside the outer edge: '[summary $misses]'"
+    }
+}
+
+# CASES: KIT AND MARKER
+proc librarycase::case_ring_kit_nokit {} {
+    refused errwell::ring [ring_params kit nokit] {kit 'nokit' is not supported}
+}
+
+proc librarycase::case_nstack_kit_nokit {} {
+    refused errwell::nstack [nstack_params kit nokit] {kit 'nokit' is not supported}
+}
+
+proc librarycase::case_ring_marker {} {
+    fresh_top
+    errwell::ring [ring_params net VDDA kind ntap]
+    set value [expect_marker ring ntap VDDA]
+    foreach key {inner width} want {{0.0 0.0 5.0 4.0} 0.5} {
+        if {![dict exists $value $key] || [dict get $value $key] ne $want} {
+            error "errwell_ring of ring has $key '[expr {[dict exists $value $key] ? [dict get $value $key] : {}}]', expected '$want'"
+        }
+    }
+}
+
+proc librarycase::case_nstack_ring_markers {} {
+    fresh_top
+    set params [nstack_params ring VSS]
+    set result [errwell::nstack $params]
+    expect_marker stack_d0 ptap MID
+    expect_marker stack_d1 ptap BOT
+    expect_marker [dict get [lindex [dict get $result tubs] 0] ring] ntap TUB
+    expect_marker [dict get $result ring] ptap VSS
+}
+
+# CASES: UNEQUAL DEVICES IN BOTH ORDERS
+proc librarycase::case_nstack_unequal_wide_first {} {
+    expect_stack [nstack_params devices {{parallel 4 series 1 connect diode} {parallel 1 series 2 connect source}}]
+}
+
+proc librarycase::case_nstack_unequal_wide_last {} {
+    expect_stack [nstack_params devices {{parallel 1 series 2 connect diode} {parallel 4 series 1 connect source}}]
+}
+
+# Two tubs of unequal size under one substrate ring: the ring must enclose
+# each tub's nwell, whichever tub is the larger.
+proc librarycase::expect_two_tubs {devices} {
+    fresh_top
+    set params [nstack_params devices $devices \
+        tubs {{net TUBA devices {0}} {net TUBB devices {1}}} ring VSS]
+    set result [errwell::nstack $params]
+    set cell [dict get $params cell]
+    set misses [netlist_misses [flat_netlist $cell] $params]
+    lappend misses {*}[tub_misses ${cell}_flat $result]
+    lappend misses {*}[port_misses $cell $result]
+
+    lassign [dict get [marker [dict get $result ring]] inner] rx1 ry1 rx2 ry2
+    foreach tub [dict get $result tubs] {
+        lassign [dict get $tub dnwell] x1 y1 x2 y2
+        set reach 0.4
+        if {$x1 - $reach < $rx1 - 1e-6 || $y1 - $reach < $ry1 - 1e-6 ||
+            $x2 + $reach > $rx2 + 1e-6 || $y2 + $reach > $ry2 + 1e-6} {
+            lappend misses "nwell of tub [dict get $tub net] round {$x1 $y1 $x2 $y2} is not inside the substrate ring {$rx1 $ry1 $rx2 $ry2}"
+        }
+    }
+
+    set total [drc_total $cell]
+    if {$total != 0} {
+        lappend misses "DRC finds $total errors: [drc_why $cell]"
+    }
+    if {[llength $misses] > 0} {
+        error [summary $misses]
+    }
+}
+
+proc librarycase::case_nstack_two_tubs_large_first {} {
+    expect_two_tubs {{parallel 4 series 2 connect diode} {parallel 1 series 1 connect source}}
+}
+
+proc librarycase::case_nstack_two_tubs_large_last {} {
+    expect_two_tubs {{parallel 1 series 1 connect diode} {parallel 4 series 2 connect source}}
+}
+
+# CASES: SOURCE DEVICE AND SERIES UNITS
+proc librarycase::case_nstack_source_and_series_drc {} {
+    fresh_top
+    errwell::nstack [nstack_params devices {{parallel 1 series 2 connect diode} {parallel 2 series 1 connect source}}]
+    drc_clean stack
+}
+
+proc librarycase::case_nstack_source_and_series_netlist {} {
+    fresh_top
+    set params [nstack_params devices {{parallel 1 series 2 connect diode} {parallel 2 series 1 connect source}}]
+    errwell::nstack $params
+    set misses [netlist_misses [flat_netlist stack] $params]
+    if {[llength $misses] > 0} {
+        error [summary $misses]
+    }
+}
+
+# The DRC count must see an error seeded inside a subcell.
+proc librarycase::case_drc_finds_seeded_error {} {
+    fresh_top
+    errwell::nstack [nstack_params]
+    set before [drc_total stack]
+    load stack_d0
+    snap internal
+    box values 0 0 10 10
+    paint metal2
+    set after [drc_total stack]
+    if {$after <= $before} {
+        error "DRC count stays at $after after a 0.05 um metal2 square was painted in stack_d0 (before $before)"
+    }
+}
+
+# The tub, port and netlist checks must each report a planted fault.
+proc librarycase::case_tub_check_finds_pwell_outside {} {
+    fresh_top
+    set result [errwell::nstack [nstack_params]]
+    load stack
+    flatten stack_flat
+    load stack_flat
+    snap internal
+    lassign [lmap value [dict get [lindex [dict get $result tubs] 0] dnwell] {internal $value}] x1 y1 x2 y2
+    box values [expr {$x2 - 10}] $y1 [expr {$x2 + 1}] [expr {$y1 + 10}]
+    paint pwell
+    set misses [tub_misses stack_flat $result]
+    if {![regexp {pwell outside every tub} [join $misses "\n"]]} {
+        error "the tub check misses pwell one grid step beyond the dnwell: '[summary $misses]'"
+    }
+}
+
+proc librarycase::case_port_check_finds_moved_port {} {
+    fresh_top
+    set result [errwell::nstack [nstack_params]]
+    lassign [dict get $result ports MID] x1 y1 x2 y2
+    dict set result ports MID [list [expr {$x1 + 0.5}] $y1 [expr {$x2 + 0.5}] $y2]
+    set misses [port_misses stack $result]
+    if {![regexp {no label MID} [join $misses "\n"]]} {
+        error "the port check misses a MID port box moved 0.5 um: '[summary $misses]'"
+    }
+}
+
+proc librarycase::case_netlist_check_finds_wrong_gate {} {
+    fresh_top
+    set drawn [nstack_params devices {{parallel 1 series 2 connect diode} {parallel 2 series 1 connect source}}]
+    errwell::nstack $drawn
+    set netlist [flat_netlist stack]
+    if {[llength [netlist_misses $netlist $drawn]] > 0} {
+        error "the drawn stack already fails the netlist check"
+    }
+    set claimed [dict replace $drawn devices {{parallel 1 series 2 connect diode} {parallel 2 series 1 connect diode}}]
+    set misses [netlist_misses $netlist $claimed]
+    if {![regexp {device 1 transistor \S+ gate on BOT, expected MID} [join $misses "\n"]]} {
+        error "the netlist check misses a source-connected gate claimed as a diode: '[summary $misses]'"
+    }
+    set claimed [dict replace $drawn devices {{parallel 1 series 1 connect diode} {parallel 2 series 1 connect source}}]
+    set misses [netlist_misses $netlist $claimed]
+    if {![regexp {transistors extracted, expected 3} [join $misses "\n"]]} {
+        error "the netlist check misses a series unit too many: '[summary $misses]'"
+    }
+}
+
+# CASES: TUB GROUPING
+proc librarycase::case_tubs_device_left_out {} {
+    refused errwell::nstack [nstack_params tubs {{net TUB devices {0}}}] {tubs hold 1 of 2 devices}
+}
+
+proc librarycase::case_tubs_out_of_order {} {
+    refused errwell::nstack [nstack_params tubs {{net TUB devices {1 0}}}] {tubs must hold the devices in order}
+}
+
+proc librarycase::case_tubs_device_twice {} {
+    refused errwell::nstack [nstack_params tubs {{net TUBA devices {0}} {net TUBB devices {0 1}}}] \
+        {tubs must hold the devices in order, each once}
+}
+
+proc librarycase::case_tubs_empty {} {
+    refused errwell::nstack [nstack_params tubs {{net TUB devices {}}}] {tub 'TUB' names no devices}
+}
+
+proc librarycase::case_tubs_net_is_stack_net {} {
+    refused errwell::nstack [nstack_params tubs {{net MID devices {0 1}}}] {tub net 'MID' is a stack net}
+}
+
+proc librarycase::case_ring_net_is_stack_net {} {
+    refused errwell::nstack [nstack_params ring BOT] {ring net 'BOT' is a stack net}
+}
+
+# RUN ONE CASE
+if {![info exists librarycase_name]} {
+    puts "LIBRARYCASE FAIL unnamed: no case named"
+} elseif {[info commands librarycase::case_$librarycase_name] eq ""} {
+    puts "LIBRARYCASE FAIL $librarycase_name: no such case"
+} elseif {[catch {librarycase::case_$librarycase_name} why]} {
+    puts "LIBRARYCASE FAIL $librarycase_name: [string map {"\n" " "} $why]"
+} else {
+    puts "LIBRARYCASE pass $librarycase_name"
+}
+quit -noprompt
