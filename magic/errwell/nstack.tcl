@@ -120,7 +120,7 @@ proc errwell::nstack_unit {instance w l parallel connect left bottom} {
     set above [expr {$top_pads ? $pad_reach : $poly_reach}]
 
     set x0 [expr {$left + $unit_margin}]
-    set oy [expr {$bottom + $bus_offset + $bus_width + $w / 2.0 + 0.0}]
+    set oy [expr {$bottom + $bus_offset + $bus_width + $w / 2.0}]
     set ox [expr {$x0 + $parallel * $pitch / 2.0}]
     set gencell_left [expr {$x0 - $diff_beyond_strip}]
     set gencell_bottom [expr {$oy - $w / 2.0 - $below}]
@@ -262,7 +262,6 @@ proc errwell::nstack {params} {
     # Devices in tubs, left to right
     set drawn {}
     set tub_boxes {}
-    set x 0.0
     set base [expr {$tub_margin + $ring_width + $nwell_beyond_dnwell + $outer_margin + $ring_width}]
     set x $base
     foreach tub [dict get $checked tubs] {

@@ -18,7 +18,7 @@ proc errwell::ring {params} {
         error "$caller: parameter 'box' is missing"
     }
     set inner [dict get $params box]
-    if {[llength $inner] != 4 || ![string is list $inner]} {
+    if {![string is list $inner] || [llength $inner] != 4} {
         error "$caller: parameter 'box' must be four numbers: '$inner'"
     }
     foreach value $inner {
