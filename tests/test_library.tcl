@@ -65,6 +65,7 @@ set cases {
     tubs_empty
     tubs_net_is_stack_net
     ring_net_is_stack_net
+    ring_net_is_tub_net
 }
 
 # CASE SELECTION

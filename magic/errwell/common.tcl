@@ -84,21 +84,21 @@ proc errwell::rect {layer x1 y1 x2 y2} {
 }
 
 # Vias with the metal overlap that the cut needs on two opposite sides
+proc errwell::overlap {layer x y along half extra} {
+    set long [expr {$half + ($along eq "x" ? $extra : 0.0)}]
+    set short [expr {$half + ($along eq "x" ? 0.0 : $extra)}]
+    rect $layer [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+}
+
 proc errwell::via1_at {x y along {along2 ""}} {
     if {$along2 eq ""} {set along2 $along}
-    set long [expr {$along eq "x" ? 0.16 : 0.13}]
-    set short [expr {$along eq "x" ? 0.13 : 0.16}]
-    rect metal1 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
-    set long [expr {$along2 eq "x" ? 0.16 : 0.13}]
-    set short [expr {$along2 eq "x" ? 0.13 : 0.16}]
-    rect metal2 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    overlap metal1 $x $y $along 0.13 0.03
+    overlap metal2 $x $y $along2 0.13 0.03
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc errwell::via2_at {x y along} {
-    set long [expr {$along eq "x" ? 0.185 : 0.14}]
-    set short [expr {$along eq "x" ? 0.14 : 0.185}]
-    rect metal2 [expr {$x - $long}] [expr {$y - $short}] [expr {$x + $long}] [expr {$y + $short}]
+    overlap metal2 $x $y $along 0.14 0.045
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }

@@ -485,45 +485,25 @@ proc librarycase::kit_minimum {key} {
 }
 
 # CASES: MISSING PARAMETERS
-proc librarycase::case_nstack_missing_w {} {
-    refused errwell::nstack [dict remove [nstack_params] w] {parameter 'w' is missing}
-}
-
-proc librarycase::case_nstack_missing_l {} {
-    refused errwell::nstack [dict remove [nstack_params] l] {parameter 'l' is missing}
-}
-
-proc librarycase::case_nstack_missing_devices {} {
-    refused errwell::nstack [dict remove [nstack_params] devices] {parameter 'devices' is missing}
-}
-
-proc librarycase::case_nstack_missing_nets {} {
-    refused errwell::nstack [dict remove [nstack_params] nets] {parameter 'nets' is missing}
-}
-
-proc librarycase::case_nstack_missing_tubs {} {
-    refused errwell::nstack [dict remove [nstack_params] tubs] {parameter 'tubs' is missing}
+foreach {case call defaults key} {
+    nstack_missing_w nstack nstack_params w
+    nstack_missing_l nstack nstack_params l
+    nstack_missing_devices nstack nstack_params devices
+    nstack_missing_nets nstack nstack_params nets
+    nstack_missing_tubs nstack nstack_params tubs
+    nstack_missing_cell nstack nstack_params cell
+    ring_missing_net ring ring_params net
+    ring_missing_box ring ring_params box
+    ring_missing_kind ring ring_params kind
+} {
+    proc librarycase::case_$case {} [format {
+        refused errwell::%s [dict remove [%s] %s] {parameter '%s' is missing}
+    } $call $defaults $key $key]
 }
 
 proc librarycase::case_nstack_missing_connect {} {
     refused errwell::nstack [nstack_params devices {{parallel 2 series 1} {parallel 1 series 1 connect source}}] \
         {parameter 'connect' is missing}
-}
-
-proc librarycase::case_nstack_missing_cell {} {
-    refused errwell::nstack [dict remove [nstack_params] cell] {parameter 'cell' is missing}
-}
-
-proc librarycase::case_ring_missing_net {} {
-    refused errwell::ring [dict remove [ring_params] net] {parameter 'net' is missing}
-}
-
-proc librarycase::case_ring_missing_box {} {
-    refused errwell::ring [dict remove [ring_params] box] {parameter 'box' is missing}
-}
-
-proc librarycase::case_ring_missing_kind {} {
-    refused errwell::ring [dict remove [ring_params] kind] {parameter 'kind' is missing}
 }
 
 # CASES: GARBLED PARAMETERS
@@ -889,6 +869,10 @@ proc librarycase::case_tubs_net_is_stack_net {} {
 
 proc librarycase::case_ring_net_is_stack_net {} {
     refused errwell::nstack [nstack_params ring BOT] {ring net 'BOT' is a stack net}
+}
+
+proc librarycase::case_ring_net_is_tub_net {} {
+    refused errwell::nstack [nstack_params ring TUB] {ring net 'TUB' is a tub net}
 }
 
 # RUN ONE CASE
