@@ -4,10 +4,11 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := prim_nstack
+SCHEMATICS := $(CELLS) vref
 LIBRARY := $(wildcard magic/errwell/*.tcl)
 
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
-NETLISTS := $(foreach cell,$(CELLS),build/$(cell).spice)
+NETLISTS := $(foreach cell,$(SCHEMATICS),build/$(cell).spice)
 
 .PHONY: all layout netlist test clean
 all: layout netlist
@@ -30,6 +31,12 @@ build/%.spice: cells/%/*.sch cells/%/*.sym
 	    -o $(CURDIR)/build -N $*.spice cells/$*/$*.sch > build/$*.xschem.log 2>&1 \
 	    || { cat build/$*.xschem.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; exit 1; }
+
+# The reference's schematic is committed and make never rewrites it. After a
+# sizing change, run tclsh cells/vref/vref_sch.tcl and commit its output.
+build/vref.spice: cells/vref/vref.sch cells/vref/vref.sym
+cells/vref/vref.sch cells/vref/vref.sym:
+	@echo "$@ is missing; run tclsh cells/vref/vref_sch.tcl"; exit 1
 
 # TESTS AND SIGN-OFF
 test: all

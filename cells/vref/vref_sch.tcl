@@ -1,0 +1,291 @@
+#!/usr/bin/env tclsh
+
+set root [file normalize [file join [file dirname [info script]] ../..]]
+set params_path [file join $root sizing vref.params]
+set out_dir [file join $root cells vref]
+set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set kit_symbols [file join $pdk_root sky130A libs.tech xschem sky130_fd_pr]
+
+proc fail {message} {
+    puts stderr "vref_sch: $message"
+    exit 1
+}
+
+if {$argc > 2} {
+    fail "usage: tclsh cells/vref/vref_sch.tcl ?params? ?folder?"
+}
+if {$argc >= 1} { set params_path [file normalize [lindex $argv 0]] }
+if {$argc >= 2} { set out_dir [file normalize [lindex $argv 1]] }
+
+# READ PARAMETERS
+if {[catch {open $params_path} handle]} {
+    fail "cannot read $params_path"
+}
+set text [read $handle]
+close $handle
+
+set params [dict create]
+set number 0
+foreach line [split $text \n] {
+    incr number
+    regsub {#.*} $line {} line
+    if {[string trim $line] eq ""} continue
+    if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> key value]} {
+        fail "$params_path line $number: expected 'key value', got '[string trim $line]'"
+    }
+    if {[dict exists $params $key]} {
+        fail "$params_path line $number: key $key given twice"
+    }
+    dict set params $key $value
+}
+
+proc param {key} {
+    global params params_path
+    if {![dict exists $params $key]} {
+        fail "$params_path: key $key is missing"
+    }
+    return [dict get $params $key]
+}
+
+proc count {key} {
+    set value [param $key]
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        fail "key $key: '$value' is not a whole number above zero"
+    }
+    return $value
+}
+
+proc length {key} {
+    set value [param $key]
+    if {![regexp {^([0-9]+(\.[0-9]*)?|\.[0-9]+)$} $value] || !($value > 0)} {
+        fail "key $key: '$value' is not a length in micrometres above zero"
+    }
+    return $value
+}
+
+# CHECK PARAMETERS
+# Every key is checked before anything is written, so a bad file leaves the old schematic in place.
+set unit_w [length unit_w]
+set unit_l [length unit_l]
+set stack_count [count stack_count]
+set m3_fingers [count m3_fingers]
+set m3_rows [count m3_rows]
+set stack_fingers [count stack_fingers]
+set native_w [length native_w]
+set native_l [length native_l]
+set native_fingers [count native_fingers]
+set d1_model [param d1_model]
+
+if {$stack_count != 3} {
+    fail "key stack_count: $stack_count, but the schematic draws exactly three stack devices, M4 to M6"
+}
+
+# The kit symbol puts sky130_fd_pr__ in front of model= itself, so the prefix is dropped here.
+if {![regexp {^sky130_fd_pr__(pnp_05v5_(W3p40L3p40|W0p68L0p68))$} $d1_model -> d1_symbol_model]} {
+    fail "key d1_model: '$d1_model' is not sky130_fd_pr__pnp_05v5_W3p40L3p40 or sky130_fd_pr__pnp_05v5_W0p68L0p68"
+}
+
+foreach symbol {nfet_05v0_nvt nfet_g5v0d10v5 pnp_05v5} {
+    if {![file exists [file join $kit_symbols $symbol.sym]]} {
+        fail "kit symbol $symbol.sym not found under $kit_symbols (set PDK_ROOT)"
+    }
+}
+if {![file isdirectory $out_dir]} {
+    fail "no folder $out_dir"
+}
+
+# Products such as 11 * 0.42 carry float noise, so widths are rounded to a picometre.
+proc micron {value} {
+    string trimright [string trimright [format %.6f $value] 0] .
+}
+
+set source_name $params_path
+if {[string first $root/ $params_path] == 0} {
+    set source_name [string range $params_path [string length $root/] end]
+}
+
+# SCHEMATIC PIECES
+proc wire {x1 y1 x2 y2 net} {
+    return "N $x1 $y1 $x2 $y2 {lab=$net}"
+}
+
+proc fet {symbol name x y width length fingers mult} {
+    return [join [list \
+        "C {sky130_fd_pr/$symbol.sym} $x $y 0 0 \{name=$name" \
+        "L=$length" \
+        "W=$width" \
+        "nf=$fingers" \
+        {ad="'int((nf+1)/2) * W/nf * 0.29'"} \
+        {pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"} \
+        {as="'int((nf+2)/2) * W/nf * 0.29'"} \
+        {ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"} \
+        {nrd="'0.29 / W'" nrs="'0.29 / W'"} \
+        "sa=0 sb=0 sd=0" \
+        "mult=$mult" \
+        "model=$symbol" \
+        "spiceprefix=X" \
+        "\}"] \n]
+}
+
+proc label {x y net side} {
+    global label_count
+    incr label_count
+    set flip [expr {$side eq "right"}]
+    return "C {devices/lab_pin.sym} $x $y 0 $flip {name=l$label_count sig_type=std_logic lab=$net}"
+}
+
+# DEVICE COLUMN
+set x 400
+set pin [expr {$x + 20}]
+set gate [expr {$x - 20}]
+set left [expr {$x - 60}]
+set right [expr {$x + 60}]
+set tag [expr {$x + 100}]
+set port [expr {$x + 200}]
+
+set names {M1 M2 M3 M4 M5 M6 D1}
+set rows [dict create]
+set y -900
+foreach name $names {
+    dict set rows $name $y
+    incr y 140
+}
+proc row {name} { dict get $::rows $name }
+
+set native_width [micron $native_w]
+set native_length [micron $native_l]
+set unit_length [micron $unit_l]
+set m3_width [micron [expr {$m3_fingers * double($unit_w)}]]
+set stack_width [micron [expr {$stack_fingers * double($unit_w)}]]
+
+set label_count 0
+set lines {}
+lappend lines "v {xschem version=3.4.5 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"
+lappend lines "T {Generated by cells/vref/vref_sch.tcl from $source_name.} 100 -1120 0 0 0.4 0.4 {}"
+lappend lines "T {Run the script again after a sizing change instead of editing this schematic.} 100 -1080 0 0 0.3 0.3 {}"
+
+# SERIES CHAIN
+set chain {nc1 nc2 VREF n1 n2 n3}
+foreach upper [lrange $names 0 end-1] lower [lrange $names 1 end] net $chain {
+    set source [expr {[row $upper] + 30}]
+    set junction [expr {[row $upper] + 70}]
+    set drain [expr {[row $lower] - 30}]
+    lappend lines [wire $pin $source $pin $junction $net]
+    lappend lines [wire $pin $junction $pin $drain $net]
+    if {$net ne "VREF"} {
+        lappend lines [wire $pin $junction $tag $junction $net]
+    }
+}
+
+# SUPPLY
+set top [expr {[row M1] - 30}]
+set supply [expr {[row M1] - 70}]
+lappend lines [wire $pin $top $pin $supply VDD]
+lappend lines [wire $pin $supply $port $supply VDD]
+
+# NATIVE CASCODES
+foreach {name gate_net} {M1 nc2 M2 VREF} {
+    set y [row $name]
+    lappend lines [wire $gate $y $left $y $gate_net]
+    lappend lines [wire $pin $y $right $y VSS]
+}
+
+# ZERO-VGS SOURCE
+set y [row M3]
+set vref_junction [expr {$y + 70}]
+lappend lines [wire $gate $y $left $y VREF]
+lappend lines [wire $left $y $left $vref_junction VREF]
+lappend lines [wire $left $vref_junction $pin $vref_junction VREF]
+lappend lines [wire $pin $vref_junction $port $vref_junction VREF]
+
+# STACK
+foreach {name drain_net source_net} {M4 VREF n1 M5 n1 n2 M6 n2 n3} {
+    set y [row $name]
+    set above [expr {$y - 70}]
+    lappend lines [wire $gate $y $left $y $drain_net]
+    lappend lines [wire $left $y $left $above $drain_net]
+    if {$drain_net ne "VREF"} {
+        lappend lines [wire $left $above $pin $above $drain_net]
+    }
+}
+
+# BODY TIES
+foreach {name net} {M3 VREF M4 n1 M5 n2 M6 n3} {
+    set y [row $name]
+    set source [expr {$y + 30}]
+    lappend lines [wire $pin $y $right $y $net]
+    lappend lines [wire $right $y $right $source $net]
+    lappend lines [wire $right $source $pin $source $net]
+}
+
+# DIODE
+set y [row D1]
+set bottom [expr {$y + 60}]
+lappend lines [wire $gate $y $left $y VSS]
+lappend lines [wire $left $y $left $bottom VSS]
+lappend lines [wire $pin [expr {$y + 30}] $pin $bottom VSS]
+lappend lines [wire $left $bottom $pin $bottom VSS]
+lappend lines [wire $pin $bottom $port $bottom VSS]
+
+# DEVICES
+lappend lines [fet nfet_05v0_nvt M1 $x [row M1] $native_width $native_length $native_fingers 1]
+lappend lines [fet nfet_05v0_nvt M2 $x [row M2] $native_width $native_length $native_fingers 1]
+lappend lines [fet nfet_g5v0d10v5 M3 $x [row M3] $m3_width $unit_length $m3_fingers $m3_rows]
+foreach name {M4 M5 M6} {
+    lappend lines [fet nfet_g5v0d10v5 $name $x [row $name] $stack_width $unit_length $stack_fingers 1]
+}
+lappend lines "C {sky130_fd_pr/pnp_05v5.sym} $x [row D1] 0 0 {name=D1\nmodel=$d1_symbol_model\nm=1\nspiceprefix=X\n\}"
+
+# LABELS
+lappend lines [label $left [row M1] nc2 left]
+lappend lines [label $left [row M2] VREF left]
+lappend lines [label $right [row M1] VSS right]
+lappend lines [label $right [row M2] VSS right]
+foreach upper {M1 M2 M4 M5 M6} net {nc1 nc2 n1 n2 n3} {
+    lappend lines [label $tag [expr {[row $upper] + 70}] $net right]
+}
+
+# PORTS
+set index 1
+foreach {net y} [list VDD $supply VREF $vref_junction VSS $bottom] {
+    lappend lines "C {devices/iopin.sym} $port $y 0 0 {name=p$index lab=$net}"
+    incr index
+}
+
+set schematic "[join $lines \n]\n"
+
+# SYMBOL
+set symbol {v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -60 -80 60 {}
+L 4 80 -60 80 60 {}
+L 4 -100 -30 -80 -30 {}
+L 4 80 0 100 0 {}
+L 4 -100 30 -80 30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=VDD dir=inout}
+B 5 97.5 -2.5 102.5 2.5 {name=VREF dir=inout}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+T {VDD} -75 -34 0 0 0.2 0.2 {}
+T {VREF} 75 -4 0 1 0.2 0.2 {}
+T {VSS} -75 26 0 0 0.2 0.2 {}
+T {@symname} -40 -85 0 0 0.25 0.25 {}
+T {@name} -40 65 0 0 0.2 0.2 {}
+}
+
+# WRITE
+foreach {name contents} [list vref.sch $schematic vref.sym $symbol] {
+    set handle [open [file join $out_dir $name] w]
+    fconfigure $handle -translation lf
+    puts -nonewline $handle $contents
+    close $handle
+}
+puts "vref_sch: wrote [file join $out_dir vref.sch] and vref.sym from $source_name"
