@@ -10,18 +10,28 @@ namespace eval vrefsize {
     # Drawn unit and well rules, the same as the nstack primitive's
     variable rules {
         finger_add 0.29 strip 0.29 unit_margin 0.3 row_height_add 2.0 row_gap 1.2
-        pwell_overhead 2.7 wall 2.0 tub_overhead 2.8 nwell_beyond_dnwell 0.4
+        pwell_overhead 2.7 wall 2.0 tub_overhead 1.4 nwell_beyond_dnwell 0.4
     }
 
     # Bounds of the sizing
     variable bounds {
-        idd_ceiling 0.8e-9 vds_floor 0.100 leak_budget 0.005 tc_limit 150
+        idd_ceiling 0.8e-9 vds_floor 0.100 leak_budget 0.005 tc_limit 150 m3_units 2000
     }
 
     variable nodes {vref n1 n2 n3 nc1 nc2}
+    variable m3_tubs {vdd vref nc1 nc2 buffer substrate}
+    variable stack_tubs {vdd vref nc1 nc2 buffer drain}
+    variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable seed_guess {vref 0.80 n1 0.65 n2 0.50 n3 0.40 nc1 1.10 nc2 0.95}
     variable hot {40 55 70 85 100 115 125}
+    variable chosen {nc2 vdd}
     variable cold {15 5 -5 -15 -20}
+}
+
+# Tcl takes nan and inf for doubles, so numbers are matched by pattern.
+proc vrefsize::is_number {value} {
+    variable number_pattern
+    regexp $number_pattern $value
 }
 
 # PARAMETERS FILE
@@ -37,6 +47,12 @@ proc vrefsize::read_params {path} {
         if {[regexp {^\s*(#|$)} $line]} continue
         if {![regexp {^\s*([a-z0-9_]+)\s+(\S+)\s*$} $line -> key value]} {
             error "$path: unreadable line '$line'"
+        }
+        if {[dict exists $params $key]} {
+            error "$path: $key is given twice"
+        }
+        if {$key ni {d1_model m3_tub stack_tub} && ![is_number $value]} {
+            error "$path: $key is not a number: '$value'"
         }
         dict set params $key $value
     }
@@ -119,6 +135,14 @@ proc vrefsize::wells {params} {
     set l [dict get $params unit_l]
     set m3_tub [dict get $params m3_tub]
     set stack_tub [dict get $params stack_tub]
+    variable m3_tubs
+    variable stack_tubs
+    if {$m3_tub ni $m3_tubs} {
+        error "M3's tub net '$m3_tub' is not one of [join $m3_tubs {, }]"
+    }
+    if {$stack_tub ni $stack_tubs} {
+        error "the stack's tub net '$stack_tub' is not one of [join $stack_tubs {, }]"
+    }
     set wells {}
 
     # M3
@@ -170,7 +194,10 @@ proc vrefsize::kit_device {name drain gate source body model w l fingers multipl
 
 # Port order VDD VREF VSS, as in the reference's schematic.
 proc vrefsize::dut_subckt {params {junctions 1} {name vref_trial}} {
-    need $params {unit_w unit_l m3_fingers m3_rows stack_fingers native_w native_l native_fingers d1_model m3_tub}
+    need $params {unit_w unit_l stack_count m3_fingers m3_rows stack_fingers native_w native_l native_fingers d1_model m3_tub}
+    if {[dict get $params stack_count] != 3} {
+        error "the reference has three stack devices, not [dict get $params stack_count]"
+    }
     dict with params {}
     set nvt sky130_fd_pr__nfet_05v0_nvt
     set hv sky130_fd_pr__nfet_g5v0d10v5
@@ -235,8 +262,11 @@ proc vrefsize::trial_deck {params options} {
     set vdd [dict get $options vdd]
     set model [dict get $options model]
     set junctions [expr {$model ne "bare"}]
+    if {$model ni {bare junctions pw2nd pw2dn}} {
+        error "unknown model '$model'"
+    }
     set temps [expr {[dict exists $options temps] ? [dict get $options temps] : [list $hot $cold]}]
-    set offset [expr {[dict exists $options buffer_offset] ? [dict get $options buffer_offset] : 0}]
+    set offset [expr {[dict exists $options buffer_offset] ? [dict get $options buffer_offset] : 0.003}]
 
     set lines [list "* vref trial $corner $model $vdd V"]
     lappend lines ".lib $models $corner"
@@ -254,7 +284,7 @@ proc vrefsize::trial_deck {params options} {
         lappend lines "ebuffer buffer 0 vref 0 1"
         lappend lines "voffset buffer_out buffer $offset"
     }
-    if {$model ne "bare"} {
+    if {$model in {pw2nd pw2dn}} {
         lappend lines [string map {" buffer " " buffer_out "} [overlay $params $model]]
     }
     if {[dict exists $options extra]} {
@@ -267,7 +297,14 @@ proc vrefsize::trial_deck {params options} {
     lappend lines ".nodeset [join $seeds]"
     lappend lines ".ic [join $seeds]"
 
+    # An operating point that fails gmin and source stepping must fail, so
+    # the transient fallback is switched off. A cold point at fs once came
+    # back from the fallback at 1 uA with every other guard passing.
     lappend lines ".control"
+    lappend lines "optran 1 1 1 0 0 0"
+    foreach node $nodes {
+        lappend lines "set last_$node = [dict get $seed_guess $node]"
+    }
     lappend lines "set temp = 27"
     lappend lines {*}[point_lines 27]
     foreach node $nodes {
@@ -292,52 +329,69 @@ proc vrefsize::trial_deck {params options} {
     join $lines \n
 }
 
-# A cold point starts from its warmer neighbour and settles for 20 s in a
+# A cold point starts from its warmer neighbour and settles for 50 s in a
 # transient, and the operating point is then seeded from where it settled.
+# VREF is the mean of the last 20 s, because at fs and -20 C the transient
+# wanders by 0.3 mV about its mean at an abstol of 1e-15 A, and a tighter
+# abstol stops the transient with the held overlay. The drift is the change
+# of that mean from the 20 s before it, and band is the wander.
 # Newton from the neighbour alone fell into the jump state at fs below
 # -5 C, where the bias is under a picoampere. Where the seeded operating
 # point still fails its guards, the settled transient stands for the point.
 proc vrefsize::settle_lines {temp} {
     variable nodes
-    set lines [list "tran 20m 20 uic"]
+    set lines [list "destroy all" "let value = 1e3" "tran 50m 50 uic"]
     set fields "temp=$temp"
     foreach node $nodes {
         set probe "v([overlay_node $node])"
-        lappend lines "let value = ${probe}\[length($probe)-1\]" "set last_$node = \$&value"
-        lappend lines "alterparam s_$node = \$last_$node"
-        append fields " $node=\$last_$node"
+        lappend lines "let value = ${probe}\[length($probe)-1\]" "set got_$node = \$&value"
+        append fields " $node=\$got_$node"
     }
     lappend lines "let value = i(vddmeter)\[length(v(vref))-1\]" "set idd = \$&value"
     lappend lines "let value = i(vssmeter)\[length(v(vref))-1\]" "set iss = \$&value"
-    lappend lines "meas tran early find v(vref) at=18"
-    lappend lines "let value = v(vref)\[length(v(vref))-1\] - early"
-    lappend lines "set drift = \$&value"
-    append fields " idd=\$idd iss=\$iss drift=\$drift"
+    lappend lines "let value = 1e3" "meas tran early avg v(vref) from=10 to=30" "meas tran late avg v(vref) from=30 to=50"
+    lappend lines "meas tran band pp v(vref) from=30 to=50"
+    lappend lines "let value = late" "set got_vref = \$&value"
+    lappend lines "let value = late - early" "set drift = \$&value"
+    lappend lines "let value = 1e3" "let value = band" "set band = \$&value"
+    append fields " idd=\$idd iss=\$iss drift=\$drift band=\$band"
     lappend lines "echo \"settle $fields\""
+    lappend lines {*}[keep_lines]
     lappend lines "reset" "set temp = $temp"
     return $lines
 }
 
+# Only an analysis that ran seeds the next one.
+proc vrefsize::keep_lines {} {
+    variable nodes
+    set lines [list "if \$got_vref < 100"]
+    foreach node $nodes {
+        lappend lines "set last_$node = \$got_$node" "alterparam s_$node = \$got_$node"
+    }
+    lappend lines "end"
+    return $lines
+}
+
 # ngspice keeps a vector only in the plot that made it, so every value that
-# outlives the next analysis is held in a control variable.
+# outlives the next analysis is held in a control variable. Each analysis
+# starts with no plot and a value of 1e3, so an analysis that fails prints
+# 1e3 for every figure, which no guard accepts, instead of the last plot's.
 proc vrefsize::point_lines {temp} {
     variable nodes
-    set lines [list "op"]
+    set lines [list "destroy all" "let value = 1e3" "op"]
     foreach node $nodes {
-        lappend lines "let value = v([overlay_node $node])" "set last_$node = \$&value"
+        lappend lines "let value = v([overlay_node $node])" "set got_$node = \$&value"
     }
     lappend lines "let value = i(vddmeter)" "set idd = \$&value"
     lappend lines "let value = i(vssmeter)" "set iss = \$&value"
-    foreach node $nodes {
-        lappend lines "alterparam s_$node = \$last_$node"
-    }
-    lappend lines "reset" "set temp = $temp" "option gmin=1e-22" "op"
+    lappend lines {*}[keep_lines]
+    lappend lines "reset" "set temp = $temp" "option gmin=1e-22" "destroy all" "let value = 1e3" "op"
     lappend lines "let value = v(vref)" "set vref_low = \$&value"
     lappend lines "let value = i(vddmeter)" "set idd_low = \$&value"
     lappend lines "option gmin=1e-18"
     set fields "temp=$temp"
     foreach node $nodes {
-        append fields " $node=\$last_$node"
+        append fields " $node=\$got_$node"
     }
     append fields " idd=\$idd iss=\$iss vref_low=\$vref_low idd_low=\$idd_low"
     lappend lines "echo \"point $fields\""
@@ -345,32 +399,6 @@ proc vrefsize::point_lines {temp} {
 }
 
 # RUNS
-proc vrefsize::run_deck {dir deck {seconds 600}} {
-    file delete -force $dir
-    file mkdir $dir
-    set handle [open [file join $dir .spiceinit] w]
-    puts $handle "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1"
-    close $handle
-    set handle [open [file join $dir deck.spice] w]
-    puts $handle $deck
-    close $handle
-    set here [pwd]
-    cd $dir
-    set status 0
-    if {[catch {exec env OMP_NUM_THREADS=1 timeout $seconds ngspice -b deck.spice > run.log 2> run.err} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    cd $here
-    set handle [open [file join $dir run.log]]
-    set text [read $handle]
-    close $handle
-    if {$status != 0} {
-        error "ngspice exit status $status in $dir"
-    }
-    return $text
-}
-
 # Every 'point' and 'settle' line must carry every field as a number.
 proc vrefsize::records {text kind fields} {
     set result [dict create]
@@ -378,8 +406,11 @@ proc vrefsize::records {text kind fields} {
         if {![regexp "^$kind (.*)\$" $line -> body]} continue
         set record [dict create]
         foreach pair [split [string trim $body] " "] {
-            if {![regexp {^([a-z0-9_]+)=(\S+)$} $pair -> key value] || ![string is double -strict $value]} {
+            if {![regexp {^([a-z0-9_]+)=(\S+)$} $pair -> key value] || ![is_number $value]} {
                 error "garbled $kind line '$line'"
+            }
+            if {[dict exists $record $key]} {
+                error "$kind line gives $key twice: '$line'"
             }
             dict set record $key $value
         }
@@ -388,7 +419,11 @@ proc vrefsize::records {text kind fields} {
                 error "$kind line lacks $key: '$line'"
             }
         }
-        dict set result [dict get $record temp] $record
+        set temp [dict get $record temp]
+        if {[dict exists $result $temp]} {
+            error "two $kind lines at $temp C"
+        }
+        dict set result $temp $record
     }
     return $result
 }
@@ -404,7 +439,7 @@ proc vrefsize::points {text} {
 
 proc vrefsize::settles {text} {
     variable nodes
-    records $text settle [list temp {*}$nodes idd iss drift]
+    records $text settle [list temp {*}$nodes idd iss drift band]
 }
 
 # GUARDS
@@ -460,8 +495,13 @@ proc vrefsize::box_tc {points {low -20} {high 125}} {
     if {$v27 eq ""} {
         error "no point at 27 C"
     }
-    set temps [lmap point $points {lindex $point 0}]
-    if {[lsearch -real $temps $low] < 0 || [lsearch -real $temps $high] < 0} {
+    set reached 0
+    foreach point $points {
+        if {abs([lindex $point 0] - $low) < 1e-9 || abs([lindex $point 0] - $high) < 1e-9} {
+            incr reached
+        }
+    }
+    if {$reached < 2} {
         error "the points do not reach $low C and $high C"
     }
     set spread [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
@@ -477,19 +517,11 @@ proc vrefsize::at {points temp key} {
     error "no point at $temp C"
 }
 
-# One walk at one corner, guarded. Returns {temp record} pairs in order of
-# temperature, each record naming its source (op or tran), or raises an error
-# that names every guard that failed.
-proc vrefsize::walk {dir params options} {
-    set text [run_deck $dir [trial_deck $params $options]]
-    choose [points $text] [settles $text] $dir
-}
-
 # A settled transient stands for a cold point only where the seeded operating
-# point failed its guards, VREF moved by under 0.2 mV in the last 2 s and the
+# point failed its guards, the mean of VREF moved by under 0.2 mV and the
 # stack guards hold. Its supply and ground currents may differ by 3 %, because
 # the junction charge still moves at a fraction of a picoampere.
-proc vrefsize::choose {points settles {where ""}} {
+proc vrefsize::choose {points settles {where "the walk"}} {
     set failures {}
     set result {}
     foreach temp [lsort -real [dict keys $points]] {
@@ -502,7 +534,7 @@ proc vrefsize::choose {points settles {where ""}} {
             set settle_problems [guard $settled 0.03]
             set drift [dict get $settled drift]
             if {abs($drift) >= 2e-4} {
-                lappend settle_problems "transient drifts by [format %.3g $drift] V in its last 2 s"
+                lappend settle_problems "the transient's mean drifts by [format %.3g $drift] V"
             }
             if {[llength $settle_problems] == 0} {
                 dict set settled source tran
@@ -579,7 +611,7 @@ proc vrefsize::diode_deck {params corner currents} {
 proc vrefsize::stack_ratio {slope m count} {
     variable boltzmann_over_q
     foreach {name value} [list slope $slope m $m count $count] {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "$name is not a number: '$value'"
         }
     }
@@ -597,6 +629,11 @@ proc vrefsize::stack_ratio {slope m count} {
 
 proc vrefsize::slope_factor {vlow vhigh temp} {
     variable boltzmann_over_q
+    foreach {name value} [list vlow $vlow vhigh $vhigh temp $temp] {
+        if {![is_number $value]} {
+            error "$name is not a number: '$value'"
+        }
+    }
     set vt [expr {$boltzmann_over_q * ($temp + 273.15)}]
     expr {($vhigh - $vlow) / (2.0 * $vt)}
 }
@@ -612,7 +649,7 @@ proc vrefsize::worst_corner {values mode} {
     }
     set worst ""
     dict for {corner value} $values {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "corner $corner has no figure: '$value'"
         }
         if {$worst eq "" || ($mode eq "ceiling" && $value > $best) || ($mode eq "floor" && $value < $best)} {
@@ -645,7 +682,7 @@ proc vrefsize::check_headroom {vds_by_corner} {
 proc vrefsize::check_leakage {effect_by_corner} {
     variable bounds
     set magnitudes [dict map {corner value} $effect_by_corner {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "corner $corner has no figure: '$value'"
         }
         expr {abs($value)}
@@ -702,7 +739,9 @@ proc vrefsize::run_all {jobs {workers ""} {seconds 900}} {
         set handle [open [file join $dir run.log]]
         set text [read $handle]
         close $handle
-        if {$status ne "0"} {
+        # A failed operating point makes ngspice exit with 1 and print the
+        # sentinel, which the guards then refuse point by point.
+        if {$status ni {0 1} || ($status eq "1" && ![regexp {DC solution failed} $text])} {
             error "ngspice exit status $status in $dir"
         }
         dict set texts $dir $text
@@ -727,6 +766,8 @@ proc vrefsize::collect {pipe dir} {
 # Walks of one sizing at several corners and overlay models. Returns a
 # dictionary model -> corner -> points, or the error text where guards failed.
 proc vrefsize::walks {base params corners models vdd {temps ""} {extra {}}} {
+    variable hot
+    variable cold
     set jobs {}
     foreach model $models {
         foreach corner $corners {
@@ -743,7 +784,14 @@ proc vrefsize::walks {base params corners models vdd {temps ""} {extra {}}} {
         foreach corner $corners {
             set dir [file join $base $model-$corner-$vdd]
             set text [dict get $texts $dir]
-            if {[catch {choose [points $text] [settles $text] $dir} points]} {
+            set expected [lsort -real [concat 27 {*}[expr {$temps eq "" ? [list $hot $cold] : $temps}]]]
+            if {[catch {
+                set found [points $text]
+                if {[lsort -real [dict keys $found]] ne $expected} {
+                    error "points at [lsort -real [dict keys $found]] C, not at $expected C"
+                }
+                choose $found [settles $text] $dir
+            } points]} {
                 dict set result $model $corner [list error $points]
             } else {
                 dict set result $model $corner [list ok $points]
@@ -751,4 +799,367 @@ proc vrefsize::walks {base params corners models vdd {temps ""} {extra {}}} {
         }
     }
     return $result
+}
+
+# UNIT AND DIODE MEASUREMENTS
+# Returns corner -> temp -> {izero m}.
+proc vrefsize::measure_unit {base params temps} {
+    variable corners
+    set jobs {}
+    foreach corner $corners {
+        lappend jobs [file join $base unit-$corner] [unit_deck $params $corner $temps 0.2]
+    }
+    set texts [run_all $jobs]
+    set result [dict create]
+    foreach corner $corners {
+        set text [dict get $texts [file join $base unit-$corner]]
+        set lines [records $text unit {temp izero vlow vhigh}]
+        foreach temp $temps {
+            if {![dict exists $lines $temp]} {
+                error "unit run at $corner printed no line for $temp C"
+            }
+            dict with lines $temp {}
+            if {!($izero > 0)} {
+                error "unit at $corner and $temp C passes [format %.3g $izero] A at zero Vgs"
+            }
+            set m [slope_factor $vlow $vhigh $temp]
+            if {!($m >= 1.0 && $m < 4.0)} {
+                error "unit at $corner and $temp C gives slope factor [format %.3f $m]"
+            }
+            dict set result $corner $temp [list $izero $m]
+        }
+    }
+    return $result
+}
+
+# Vbe of D1 at the currents given as temp -> current; returns temp -> vbe.
+proc vrefsize::measure_diode {base params corner currents} {
+    set dir [file join $base diode-$corner]
+    set text [dict get [run_all [list $dir [diode_deck $params $corner $currents]]] $dir]
+    set lines [records $text diode {temp current vbe}]
+    set result [dict create]
+    foreach {temp current} $currents {
+        if {![dict exists $lines $temp]} {
+            error "diode run printed no line for $temp C"
+        }
+        set vbe [dict get $lines $temp vbe]
+        if {!($vbe > 0.1 && $vbe < 1.0)} {
+            error "D1 has [format %.3f $vbe] V at $temp C, not a forward Vbe"
+        }
+        dict set result $temp $vbe
+    }
+    return $result
+}
+
+# STRUCTURE FIGURES
+# M3's Vds at every point, and the worst over the points given.
+proc vrefsize::vds_of {record} {
+    expr {[dict get $record nc2] - [dict get $record vref]}
+}
+
+proc vrefsize::least_vds {points} {
+    tcl::mathfunc::min {*}[lmap point $points {vds_of [lindex $point 1]}]
+}
+
+proc vrefsize::units_of {params} {
+    expr {[dict get $params m3_fingers] * [dict get $params m3_rows]}
+}
+
+# M3 is sized so that the worst corner at 27 C and 3.3 V draws between 85 %
+# and 100 % of the ceiling, wells and junctions included. A fraction under 1
+# sizes for that share of the ceiling instead. M3 stops at 2000 units (4000
+# um2 of gate), a third of the block's area limit.
+proc vrefsize::size_bias {base params {fraction 1.0} {model pw2nd}} {
+    variable corners
+    variable bounds
+    set ceiling [expr {$fraction * [dict get $bounds idd_ceiling]}]
+    set rows [dict get $params m3_rows]
+    set most [dict get $bounds m3_units]
+    for {set attempt 1} {$attempt <= 6} {incr attempt} {
+        set walks [walks [file join $base bias$attempt] $params $corners $model 3.3 [list {} {}]]
+        set idd [dict create]
+        dict for {corner result} [dict get $walks $model] {
+            lassign $result status points
+            if {$status ne "ok"} {
+                error "bias run at $corner: $points"
+            }
+            dict set idd $corner [at $points 27 idd]
+        }
+        lassign [worst_corner $idd ceiling] corner highest
+        puts [format "bias: M3 %d units, %.3f nA at %s and 27 C (%s)" [units_of $params] [expr {1e9 * $highest}] $corner \
+            [join [lmap {c v} $idd {format "%s %.3f" $c [expr {1e9 * $v}]}] ", "]]
+        if {$highest <= $ceiling && $highest >= 0.85 * $ceiling} {
+            return [list $params $idd ""]
+        }
+        if {$highest < $ceiling && [units_of $params] >= $most} {
+            return [list $params $idd "M3 stops at [units_of $params] units, the most that the area allows"]
+        }
+        set units [expr {min($most, [units_of $params] * 0.92 * $ceiling / $highest)}]
+        set fingers [expr {max(1, int($units / $rows))}]
+        if {$fingers == [dict get $params m3_fingers]} {
+            incr fingers [expr {$highest > $ceiling ? -1 : 1}]
+        }
+        dict set params m3_fingers $fingers
+    }
+    error "the bias did not settle between 85 % and 100 % of its target in six runs"
+}
+
+# Natives are widened until M3 keeps the floor at every corner, 1.5 V, 27 C
+# and 125 C, with the overlay that draws the most through them. Where no size
+# does, the largest is kept and the reason returned, so that the structure
+# still gets its figures at 3.3 V.
+proc vrefsize::size_natives {base params {model pw2nd}} {
+    variable corners
+    variable bounds
+    foreach fingers {2 4 6 8 10 14 20 28 40} {
+        dict set params native_fingers $fingers
+        dict set params native_w [expr {10 * $fingers}]
+        set walks [walks [file join $base natives$fingers] $params $corners $model 1.5 [list {125} {}]]
+        set vds [dict create]
+        set failed {}
+        dict for {corner result} [dict get $walks $model] {
+            lassign $result status points
+            if {$status ne "ok"} {
+                lappend failed $corner
+                continue
+            }
+            dict set vds $corner [least_vds $points]
+        }
+        if {[llength $failed]} {
+            set corner [lindex $failed 0]
+            set detail [lindex [dict get $walks $model $corner] 1]
+            set note "natives: W [dict get $params native_w] nf $fingers, guards failed at [join $failed {, }]: [string range $detail [string first : $detail]+2 end]"
+            puts $note
+            continue
+        }
+        lassign [worst_corner $vds floor] corner least
+        puts [format "natives: W %g nf %d, M3 Vds at 1.5 V %.1f mV at %s (least of 27 C and 125 C)" \
+            [dict get $params native_w] $fingers [expr {1000 * $least}] $corner]
+        if {![catch {check_headroom $vds} note]} {
+            return [list $params $vds ""]
+        }
+    }
+    list $params {} "no native size up to nf 40 keeps M3's Vds at 100 mV at 1.5 V; the last: $note"
+}
+
+# Every figure of one sizing: walks at 3.3 V bare and with each overlay model.
+# Returns model -> corner -> figures, or the guard error of the walk.
+proc vrefsize::figures {base params {models {bare pw2nd pw2dn}} {temps ""}} {
+    variable corners
+    set walks [walks $base $params $corners $models 3.3 $temps]
+    set result [dict create]
+    foreach model $models {
+        foreach corner $corners {
+            lassign [dict get $walks $model $corner] status points
+            if {$status ne "ok"} {
+                dict set result $model $corner [dict create error $points]
+                continue
+            }
+            set figures [dict create tc [box_tc $points] vds [least_vds $points] \
+                idd27 [at $points 27 idd] idd125 [at $points 125 idd] cold {}]
+            foreach point $points {
+                if {[dict get [lindex $point 1] source] eq "tran"} {
+                    dict lappend figures cold [lindex $point 0]
+                }
+            }
+            foreach temp {-20 27 125} {
+                dict set figures v$temp [at $points $temp vref]
+            }
+            dict set result $model $corner $figures
+        }
+    }
+    foreach model $models {
+        if {$model eq "bare"} continue
+        foreach corner $corners {
+            set figures [dict get $result $model $corner]
+            if {[dict exists $figures error] || [dict exists $result bare $corner error]} continue
+            dict set result $model $corner effect [expr {[dict get $figures v125] - [dict get $result bare $corner v125]}]
+        }
+    }
+    return $result
+}
+
+# The worst box TC over corners and models, or "" when a walk failed.
+proc vrefsize::worst_tc {figures models} {
+    variable corners
+    set tcs [dict create]
+    foreach model $models {
+        foreach corner $corners {
+            set entry [dict get $figures $model $corner]
+            if {[dict exists $entry error]} {
+                return ""
+            }
+            dict set tcs "$model $corner" [dict get $entry tc]
+        }
+    }
+    worst_corner $tcs ceiling
+}
+
+proc vrefsize::report {label figures} {
+    variable corners
+    set lines {}
+    dict for {model by_corner} $figures {
+        foreach corner $corners {
+            set entry [dict get $by_corner $corner]
+            if {[dict exists $entry error]} {
+                lappend lines "$label $model $corner: guards failed: [dict get $entry error]"
+                continue
+            }
+            dict with entry {}
+            set line [format "%s %s %s: VREF %.4f %.4f %.4f V at -20 27 125 C, TC %.0f ppm/C, idd %.3f nA at 27 C, %.2f nA at 125 C, M3 Vds >= %.1f mV" \
+                $label $model $corner ${v-20} $v27 $v125 $tc [expr {1e9 * $idd27}] [expr {1e9 * $idd125}] [expr {1000 * $vds}]]
+            if {[info exists effect]} {
+                append line [format ", effect %+.2f mV at 125 C" [expr {1000 * $effect}]]
+                unset effect
+            }
+            if {[llength $cold]} {
+                append line ", settled transient at [join $cold { }] C"
+            }
+            lappend lines $line
+        }
+    }
+    join $lines \n
+}
+
+# SIZING
+# From the unit's m and D1's slope at the bias M3 gives, equation 2 sets the
+# stack's size against M3's.
+# The bias at tt and 27 C comes from the bias runs, and the unit's
+# temperature law carries it to -20 C and 125 C. With M3 on the substrate
+# that law is only a first estimate, because of M3's body effect.
+proc vrefsize::solve_stack {base params bias} {
+    variable corners
+    set unit [measure_unit [file join $base unit] $params {-20 27 125}]
+    set unit27 [lindex [dict get $unit tt 27] 0]
+    set currents {}
+    foreach temp {-20 27 125} {
+        lappend currents $temp [expr {$bias * [lindex [dict get $unit tt $temp] 0] / $unit27}]
+    }
+    set vbe [measure_diode [file join $base diode] $params tt $currents]
+    set slope [expr {([dict get $vbe 125] - [dict get $vbe -20]) / 145.0}]
+    set m [lindex [dict get $unit tt 27] 1]
+    set count [dict get $params stack_count]
+    set ratio [stack_ratio $slope $m $count]
+    foreach corner $corners {
+        puts [format "unit %s: %.3g A at 27 C, %.3g A at 125 C, m %.3f" $corner \
+            [lindex [dict get $unit $corner 27] 0] [lindex [dict get $unit $corner 125] 0] [lindex [dict get $unit $corner 27] 1]]
+    }
+    puts [format "D1 at M3's tt bias: %.1f mV at 27 C, slope %.3f mV/K from -20 C to 125 C (the paper's -1.24 mV/C is another process)" \
+        [expr {1000 * [dict get $vbe 27]}] [expr {1000 * $slope}]]
+    puts [format "equation 2: N %d, m %.3f, M3 to stack device %.2f" $count $m $ratio]
+    dict set params stack_fingers [expr {max(1, round($bias / ($ratio * $unit27)))}]
+    list $params [dict create slope $slope m $m ratio $ratio vbe27 [dict get $vbe 27]]
+}
+
+# The stack is stepped around the equation's size and the one with the least
+# worst TC over the corners and the models given is kept: bare for the drawn
+# devices alone, both overlay models for the sizing with leakage.
+# The search walks fewer temperatures than the final figures, and the bare
+# search is kept for each M3, because it does not see the tubs.
+proc vrefsize::size_stack {base params models} {
+    variable searched
+    set key [list $models [dict remove $params stack_tub native_w native_fingers [expr {[dict get $params m3_tub] eq "substrate" ? "" : "m3_tub"}]]]
+    if {$models eq "bare" && [info exists searched] && [dict exists $searched $key]} {
+        puts "stack: the bare search of the same M3 gave [dict get $searched $key] fingers"
+        dict set params stack_fingers [dict get $searched $key]
+        return $params
+    }
+    set start [dict get $params stack_fingers]
+    set best ""
+    foreach scale {0.75 1.0 1.25 1.5 2.0 2.5 3.0} {
+        set fingers [expr {max(1, round($start * $scale))}]
+        dict set params stack_fingers $fingers
+        set figures [figures [file join $base stack$fingers] $params $models {{55 85 125} {5 -20}}]
+        set worst [worst_tc $figures $models]
+        if {$worst eq ""} {
+            puts "stack $fingers fingers ([join $models {, }]): a walk failed its guards"
+            continue
+        }
+        lassign $worst where tc
+        puts [format "stack %d fingers (%s): worst TC %.0f ppm/C at %s" $fingers [join $models {, }] $tc $where]
+        if {$best eq "" || $tc < [lindex $best 1]} {
+            set best [list $fingers $tc]
+        }
+    }
+    if {$best eq ""} {
+        error "every stack size failed its guards"
+    }
+    dict set params stack_fingers [lindex $best 0]
+    if {$models eq "bare"} {
+        dict set searched $key [lindex $best 0]
+    }
+    return $params
+}
+
+proc vrefsize::baseline {m3_tub stack_tub} {
+    dict create unit_w 4 unit_l 0.5 stack_count 3 m3_fingers 24 m3_rows 4 stack_fingers 10 \
+        native_w 100 native_l 1 native_fingers 10 d1_model sky130_fd_pr__pnp_05v5_W3p40L3p40 \
+        m3_tub $m3_tub stack_tub $stack_tub
+}
+
+# One structure sized in full: bias, equation 2, the stack for the bare
+# devices, natives. With leakage set, the stack is then sized with the overlay.
+proc vrefsize::size {base params {leakage 0} {fraction 1.0}} {
+    lassign [size_bias [file join $base bias] $params $fraction] params idd bias_note
+    lassign [solve_stack [file join $base solve] $params [dict get $idd tt]] params solved
+    dict set solved bias $bias_note
+    set params [size_stack [file join $base stack] $params bare]
+    lassign [size_natives [file join $base natives] $params] params vds note
+    dict set solved natives $note
+    if {$leakage} {
+        set params [size_stack [file join $base leakage] $params {pw2nd pw2dn}]
+    }
+    list $params $solved
+}
+
+# MAIN
+# Sizes the chosen structure with leakage, writes the parameters and the
+# planned well overlay, and exits with 2 when a bound is unmet.
+proc vrefsize::main {} {
+    variable root
+    variable chosen
+    variable corners
+    set base [file join $root build sizing main]
+    set params [baseline {*}$chosen]
+    lassign [size $base $params 1] params solved
+    set figures [figures [file join $base figures] $params]
+    puts [report [join $chosen /] $figures]
+
+    set unmet {}
+    foreach key {bias natives} {
+        if {[dict get $solved $key] ne ""} {
+            lappend unmet [dict get $solved $key]
+        }
+    }
+    set idd [dict create]
+    set effects [dict create]
+    foreach corner $corners {
+        dict set idd $corner [dict get $figures pw2nd $corner idd27]
+    }
+    if {[catch {check_ceiling $idd} message]} {
+        lappend unmet $message
+    }
+    foreach model {pw2nd pw2dn} {
+        foreach corner $corners {
+            dict set effects $corner [dict get $figures $model $corner effect]
+        }
+        if {[catch {check_leakage $effects} message]} {
+            lappend unmet "$model overlay: $message"
+        }
+    }
+
+    write_params [file join $root sizing vref.params] $params
+    set handle [open [file join $root cells vref wells_planned.spice] w]
+    puts $handle [overlay $params pw2nd sizing/vref_size.tcl]
+    close $handle
+    puts "wrote sizing/vref.params and cells/vref/wells_planned.spice"
+    if {[llength $unmet]} {
+        puts "bounds unmet:\n[join $unmet \n]"
+        exit 2
+    }
+    puts "every bound met"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    vrefsize::main
 }

@@ -4,7 +4,9 @@ Errwell is a Magic Tcl library of parameterised layout primitives for the SKY130
 
 ## Status
 
-The `ring` and `nstack` primitives and their sample cell `prim_nstack` are built. The sample cell is held to DRC, LVS, extraction and its matching row by `signoff/prims.toml`. Everything else (the other primitives, the reference, the doubler stage, the ring check, the well overlay, the planted faults and the studies) is not built yet and stands in `signoff/pending`, one row for each part with its reason.
+The `ring` and `nstack` primitives and their sample cell `prim_nstack` are built. The sample cell is held to DRC, LVS, extraction and its matching row by `signoff/prims.toml`.
+
+The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, and the leakage study (`doc/vref_leakage.md`). The study finds no structure that meets the 5 mV leakage budget or the TC row at every corner, and both stay in `signoff/pending` with their best figures. The reference's benches and layout, the other primitives, the doubler stage, the ring check, the planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason.
 
 ## Use
 
@@ -13,6 +15,9 @@ The `ring` and `nstack` primitives and their sample cell `prim_nstack` are built
 | `make` | sets up the build folders that are missing and builds every layout into `build/gds/` and every netlist into `build/` |
 | `make test` | runs our own tests, then `signoff run` on each configuration, prints `signoff/pending` and ends with a line `N passed, N failed` |
 | `bash .ci/run` | installs the Debian packages that are missing, prints the tool versions and runs `make test` |
+| `tclsh sizing/vref_size.tcl` | sizes the reference's chosen structure and writes `sizing/vref.params` and `cells/vref/wells_planned.spice`; it exits with 2 when a bound of the sizing is unmet (about 15 minutes on 8 workers, `SIZING_WORKERS` sets how many) |
+| `tclsh sizing/vref_study.tcl` | runs the leakage study over every structure and writes `sizing/vref_study.txt` (about an hour on 8 workers) |
+| `tclsh cells/vref/vref_sch.tcl` | writes the reference's schematic and symbol from `sizing/vref.params`; rerun it after every sizing |
 
 The tools are Magic, Netgen, ngspice, xschem, make and tclsh 8.6 with tcllib (yaml) and tcltest. `signoff` is the machine's own sign-off command and cannot be installed from a package registry. The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
 
@@ -26,10 +31,10 @@ The tools are Magic, Netgen, ngspice, xschem, make and tclsh 8.6 with tcllib (ya
 |---|---|
 | `magic/errwell/` | the Tcl package `errwell`, one file for each primitive and the shared helpers |
 | `cells/NAME/` | the layout script `NAME.tcl` and the xschem schematic and symbol of each block or sample cell |
-| `sizing/` | the sizing script of the reference and its characterisation decks |
-| `benches/` | the plain ngspice decks that measure each figure |
+| `sizing/` | the sizing script of the reference, its parameters `vref.params`, and the leakage study script with its output `vref_study.txt` |
+| `benches/` | the plain ngspice decks that measure each figure, and the held diodes `held.spice` that every overlay uses |
 | `cace/` | the CACE datasheet of the reference and its testbench templates |
-| `tools/` | the spec runner, the well overlay script and the ring check |
+| `tools/` | the overlay check, and later the spec runner, the well overlay script and the ring check |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | `run.tcl`, inputs we write (`cases/`), files taken from elsewhere (`fixtures/`) and planted-fault patches (`faults/`) |
 | `doc/` | datasheets, studies and the table of design review findings |
