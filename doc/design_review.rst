@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. Only the project skeleton and the ``prim_nstack`` sample cell exist so far, so almost every cover is not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay and the leakage study exist so far, so most covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - At 125 °C a pwell no larger than M3's gate, on a tub at VDD, leaks 9% of the bias at tt and 28% at fs, which moves VREF by 19 mV and 52 mV against a box budget of 16 mV.
      - serious
      - The leakage budget is the summed effect of every well on VREF at fs and 125 °C, under 5 mV. The sizing solve includes the overlay, and the study runs with the pw2nd and the pw2dn overlay.
-     - The tc bench at tt and fs with the overlay, printing the leakage share at 125 °C, and a sizing case that fails past 5 mV at fs. Not built yet (``plan:tool:sizing``, ``plan:check:wells``, ``vref:spec:tc``).
+     - The tc bench at tt and fs with the overlay, printing the leakage share at 125 °C, and a sizing case that fails past 5 mV at fs. The sizing case is built (``tests/test_sizing.tcl``). The leakage study finds the budget unmet in every structure, 261.6 mV with pw2nd and 55.6 mV with pw2dn at fs for the chosen one (``plan:budget:leakage``). The tc bench and the overlay from the layout are not built yet (``vref:spec:tc``, ``plan:check:wells``).
    * - 2
      - The 5 V NMOS extremes are sf and fs (vth0 shifted by -45 mV and +45 mV), so a bias of 100 pA at tt draws 0.85 nA at sf, not the 0.5 nA taken from ff.
      - serious
      - Every bound is searched over all five corners. The bias ceiling comes from sf at 27 °C and the floors from fs. Units use L of 1 µm or more, and M3 has about 200 µm² of gate.
-     - Sizing-script cases that give unequal corner currents in both orders and must pick sf and fs, the idd row at sf, and the process and mismatch study at all five corners. Not built yet (``plan:tool:sizing``, ``vref:spec:idd``, ``plan:study:mismatch``). The locked table already holds all five corners.
+     - Sizing-script cases that give unequal corner currents in both orders and must pick sf and fs, the idd row at sf, and the process and mismatch study at all five corners. The sizing cases are built (``tests/test_sizing.tcl``) and the sizing searches every bound over all five corners. The idd row and the mismatch study are not built yet (``vref:spec:idd``, ``plan:study:mismatch``). The locked table already holds all five corners. The study keeps units of L 0.5 µm, because L 1 µm lost both the leakage and the headroom bounds (the reference leakage study, section Attempts).
    * - 3
      - A cold start takes 0.5 s to 2.3 s, and a settle time read at the stop time lets any stop under 300 ms pass.
      - serious
@@ -59,7 +59,7 @@ First review
      - The zero-Vgs current rises 132 to 610 times from 27 °C to 125 °C, so sf at 125 °C draws about 40 nA against the 20 nA stretch row.
      - moderate
      - The bias is sized from sf, and tubs are kept compact.
-     - The idd bench at sf and 125 °C (``signoff sim`` with ``--corner sf --at temp=125``). Not built yet (``plan:tool:sizing``, ``vref:spec:idd``).
+     - The idd bench at sf and 125 °C (``signoff sim`` with ``--corner sf --at temp=125``). Not built yet (``vref:spec:idd``). The sizing is built, and on the schematic it already draws 85.8 nA at sf and 125 °C with the devices alone (``plan:stretch:vref``).
 
 Second review
 -------------
@@ -71,3 +71,41 @@ A second reading of the plan and the specification raised three more cases. Noth
 2. The crossings are judged by the shortest bench, which is idd and prints no VREF. A buffer that loses headroom at 1.5 V would leave M3's well junction leaking in full, and at fs and 125 °C that moves VREF by about 7% while tc at 3.3 V, line at 27 °C and idd all pass. Rule: the crossings study runs tc at 1.5 V and 5.0 V and line at -20 °C and 125 °C, at all five corners, held to the locked tc and line limits. Status: not built yet (``plan:case:crossings_tc_line``).
 
 3. TC is signed off with the pw2nd overlay only, which leaks about 14 times more than the kit's pw2dn model. A design whose lowest point at 125 °C is lifted by pw2nd leakage can pass at 145 ppm/°C and reach about 188 ppm/°C when the lift vanishes. Rule: the sizing is accepted only when tc is at most 150 ppm/°C at all five corners on the extracted netlist with each overlay, pw2nd and pw2dn. The signed-off row stays on pw2nd. Status: not built yet (``plan:case:tc_overlays``).
+
+Review of the overlay and start-up change
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - 10
+     - An overlay diode named ``xdut.vref`` sits on a new empty node, so at tt and 125 °C VREF read 1.007 V instead of 1.175 V with every guard passing.
+     - serious
+     - The overlay names port nets by the bench's node names and inner nets through the DUT instance. ``tools/overlay.tcl`` refuses an overlay node that is a port reached through the instance, or that no DUT device touches, and a held line with m other than 1.
+     - ``tests/test_overlay.tcl`` refuses ``xdut.vref`` and an untouched inner node, and ``tests/test_wells_planned.tcl`` holds the planned overlay to the schematic's netlist. Built for the planned overlay. The overlay from the drawn layout waits for the well script (``plan:check:wells``).
+   * - 11
+     - With M3's tub on ``nc2`` at fs and 125 °C, the tub's substrate current starves M3 (Vds 5 mV to 7 mV).
+     - serious
+     - The natives are sized at every corner, 1.5 V, 27 °C and 125 °C with the pw2nd overlay, and M3's Vds is printed beside every result.
+     - The native search of ``sizing/vref_size.tcl``, run for every structure of the leakage study, and the headroom cases of ``tests/test_sizing.tcl``. Built. Line at 125 °C waits for the crossings study (``plan:case:crossings_tc_line``).
+   * - 12
+     - M3's own drain junction lifted VREF by 91 mV at fs and 125 °C, and the trial decks gave no junction areas.
+     - serious
+     - Every device in the sizing and study decks carries ad, as, pd and ps from the kit's rule for shared strips, M3 included, and the study reports the summed effect of wells and junctions against a deck whose junctions vanish.
+     - The leakage study at all five corners with both overlay models, and ``tests/test_leakage_hand.tcl``, which holds one simulated well effect to a hand calculation within 15%. Run on the schematic. The extracted netlist waits for the layout (``vref:spec:tc``).
+   * - 13
+     - At fs and -20 °C an operating point landed at VREF = 2.790 V with 0.70 V on each stack device and passed the balance and gmin guards.
+     - moderate
+     - The sizing decks hold V(n3) and every stack drop in windows, switch off ngspice's transient fallback (``optran 1 1 1 0 0 0``), print a sentinel for an analysis that fails, and reach cold points by a settled transient from the warmer neighbour. A second false state (VREF 0.764 V with 1.04 µA from VDD at fs and -20 °C, from the transient fallback) passed every planned guard until the fallback was switched off.
+     - The guard cases of ``tests/test_sizing.tcl`` (the jump state, each window just past its edge). The bench case that forces the jump state comes with the benches (``vref:spec:tc``).
+   * - 14
+     - Figures in the changed plan disagreed with the trials.
+     - moderate
+     - Corrected in the plan. Each figure of our own names the run that made it.
+     - Nothing to build.

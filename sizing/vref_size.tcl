@@ -24,7 +24,7 @@ namespace eval vrefsize {
     variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
     variable seed_guess {vref 0.80 n1 0.65 n2 0.50 n3 0.40 nc1 1.10 nc2 0.95}
     variable hot {40 55 70 85 100 115 125}
-    variable chosen {nc2 vdd}
+    variable chosen {nc2 nc1}
     variable cold {15 5 -5 -15 -20}
 }
 
@@ -281,7 +281,9 @@ proc vrefsize::trial_deck {params options} {
     lappend lines "xdut vdd vref vss vref_trial"
     lappend lines "vssmeter vss 0 0"
     if {[dict get $params m3_tub] eq "buffer" || [dict get $params stack_tub] eq "buffer"} {
-        lappend lines "ebuffer buffer 0 vref 0 1"
+        # The ideal buffer returns its current to vss, so that the tub's
+        # substrate current does not pass the ground meter.
+        lappend lines "ebuffer buffer vss vref vss 1"
         lappend lines "voffset buffer_out buffer $offset"
     }
     if {$model in {pw2nd pw2dn}} {
@@ -707,7 +709,9 @@ proc vrefsize::prepare {dir deck} {
     close $handle
 }
 
-proc vrefsize::run_all {jobs {workers ""} {seconds 900}} {
+# With keep set, a run that crashed or timed out gives the text "run failed: ..."
+# in place of its log, so that one failed walk does not end a search.
+proc vrefsize::run_all {jobs {workers ""} {seconds 300} {keep 0}} {
     variable pending
     variable running
     variable finished
@@ -742,7 +746,11 @@ proc vrefsize::run_all {jobs {workers ""} {seconds 900}} {
         # A failed operating point makes ngspice exit with 1 and print the
         # sentinel, which the guards then refuse point by point.
         if {$status ni {0 1} || ($status eq "1" && ![regexp {DC solution failed} $text])} {
-            error "ngspice exit status $status in $dir"
+            set message "ngspice exit status $status in $dir"
+            if {!$keep} {
+                error $message
+            }
+            set text "run failed: $message"
         }
         dict set texts $dir $text
     }
@@ -778,7 +786,7 @@ proc vrefsize::walks {base params corners models vdd {temps ""} {extra {}}} {
             lappend jobs [file join $base $model-$corner-$vdd] [trial_deck $params $options]
         }
     }
-    set texts [run_all $jobs]
+    set texts [run_all $jobs "" 300 1]
     set result [dict create]
     foreach model $models {
         foreach corner $corners {
@@ -786,6 +794,9 @@ proc vrefsize::walks {base params corners models vdd {temps ""} {extra {}}} {
             set text [dict get $texts $dir]
             set expected [lsort -real [concat 27 {*}[expr {$temps eq "" ? [list $hot $cold] : $temps}]]]
             if {[catch {
+                if {[string match "run failed: *" $text]} {
+                    error [string range $text 12 end]
+                }
                 set found [points $text]
                 if {[lsort -real [dict keys $found]] ne $expected} {
                     error "points at [lsort -real [dict keys $found]] C, not at $expected C"
@@ -908,10 +919,11 @@ proc vrefsize::size_bias {base params {fraction 1.0} {model pw2nd}} {
 # and 125 C, with the overlay that draws the most through them. Where no size
 # does, the largest is kept and the reason returned, so that the structure
 # still gets its figures at 3.3 V.
-proc vrefsize::size_natives {base params {model pw2nd}} {
+proc vrefsize::size_natives {base params {model pw2nd} {least 2}} {
     variable corners
     variable bounds
-    foreach fingers {2 4 6 8 10 14 20 28 40} {
+    foreach fingers {2 4 6 8 10 14 20 28 40 56 80} {
+        if {$fingers < $least} continue
         dict set params native_fingers $fingers
         dict set params native_w [expr {10 * $fingers}]
         set walks [walks [file join $base natives$fingers] $params $corners $model 1.5 [list {125} {}]]
@@ -939,12 +951,12 @@ proc vrefsize::size_natives {base params {model pw2nd}} {
             return [list $params $vds ""]
         }
     }
-    list $params {} "no native size up to nf 40 keeps M3's Vds at 100 mV at 1.5 V; the last: $note"
+    list $params {} "no native size up to nf 80 keeps M3's Vds at 100 mV at 1.5 V; the last: $note"
 }
 
 # Every figure of one sizing: walks at 3.3 V bare and with each overlay model.
 # Returns model -> corner -> figures, or the guard error of the walk.
-proc vrefsize::figures {base params {models {bare pw2nd pw2dn}} {temps ""}} {
+proc vrefsize::figures {base params {models {bare junctions pw2nd pw2dn}} {temps ""}} {
     variable corners
     set walks [walks $base $params $corners $models 3.3 $temps]
     set result [dict create]
@@ -969,7 +981,7 @@ proc vrefsize::figures {base params {models {bare pw2nd pw2dn}} {temps ""}} {
         }
     }
     foreach model $models {
-        if {$model eq "bare"} continue
+        if {$model eq "bare" || "bare" ni $models} continue
         foreach corner $corners {
             set figures [dict get $result $model $corner]
             if {[dict exists $figures error] || [dict exists $result bare $corner error]} continue
@@ -993,6 +1005,21 @@ proc vrefsize::worst_tc {figures models} {
         }
     }
     worst_corner $tcs ceiling
+}
+
+# How many corner and model pairs have a box TC over the limit.
+proc vrefsize::over_limit {figures models} {
+    variable corners
+    variable bounds
+    set count 0
+    foreach model $models {
+        foreach corner $corners {
+            if {[dict get $figures $model $corner tc] > [dict get $bounds tc_limit]} {
+                incr count
+            }
+        }
+    }
+    return $count
 }
 
 proc vrefsize::report {label figures} {
@@ -1051,9 +1078,10 @@ proc vrefsize::solve_stack {base params bias} {
     list $params [dict create slope $slope m $m ratio $ratio vbe27 [dict get $vbe 27]]
 }
 
-# The stack is stepped around the equation's size and the one with the least
-# worst TC over the corners and the models given is kept: bare for the drawn
-# devices alone, both overlay models for the sizing with leakage.
+# The stack is stepped around the equation's size, and the one that meets the
+# TC limit at the most corners and models, then with the least worst TC, is
+# kept: bare for the drawn devices alone, both overlay models for the sizing
+# with leakage.
 # The search walks fewer temperatures than the final figures, and the bare
 # search is kept for each M3, because it does not see the tubs.
 proc vrefsize::size_stack {base params models} {
@@ -1076,9 +1104,10 @@ proc vrefsize::size_stack {base params models} {
             continue
         }
         lassign $worst where tc
-        puts [format "stack %d fingers (%s): worst TC %.0f ppm/C at %s" $fingers [join $models {, }] $tc $where]
-        if {$best eq "" || $tc < [lindex $best 1]} {
-            set best [list $fingers $tc]
+        set over [over_limit $figures $models]
+        puts [format "stack %d fingers (%s): worst TC %.0f ppm/C at %s, %d over the limit" $fingers [join $models {, }] $tc $where $over]
+        if {$best eq "" || $over < [lindex $best 2] || ($over == [lindex $best 2] && $tc < [lindex $best 1])} {
+            set best [list $fingers $tc $over]
         }
     }
     if {$best eq ""} {
@@ -1103,9 +1132,23 @@ proc vrefsize::size {base params {leakage 0} {fraction 1.0}} {
     lassign [size_bias [file join $base bias] $params $fraction] params idd bias_note
     lassign [solve_stack [file join $base solve] $params [dict get $idd tt]] params solved
     dict set solved bias $bias_note
-    set params [size_stack [file join $base stack] $params bare]
+    if {$bias_note eq ""} {
+        set params [size_stack [file join $base stack] $params bare]
+    } else {
+        dict append solved bias "; the stack keeps the equation's size"
+    }
     lassign [size_natives [file join $base natives] $params] params vds note
     dict set solved natives $note
+
+    # Wider natives give M3 more Vds and so more current, so the bias is
+    # sized again with them, and the stack and natives follow M3.
+    set units [units_of $params]
+    lassign [size_bias [file join $base bias_again] $params $fraction] params idd bias_note
+    if {[units_of $params] != $units} {
+        dict set params stack_fingers [expr {max(1, round([dict get $params stack_fingers] * [units_of $params] / double($units)))}]
+        lassign [size_natives [file join $base natives_again] $params pw2nd [dict get $params native_fingers]] params vds note
+        dict set solved natives $note
+    }
     if {$leakage} {
         set params [size_stack [file join $base leakage] $params {pw2nd pw2dn}]
     }

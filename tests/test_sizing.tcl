@@ -861,6 +861,58 @@ check records_refuse_repeated_temperature {
     set result "refused: $message"
 }
 
+# STUDY RANKING
+set study_probe [interp create]
+$study_probe eval [list set argv0 $argv0]
+$study_probe eval {set argv {}; set argc 0}
+$study_probe eval [list source [file join $root sizing vref_study.tcl]]
+
+check better_counts_failed_walks_first {
+    foreach {score best expected} {
+        {0 3000} {1 200} 1
+        {1 200} {0 3000} 0
+        {0 300} {0 400} 1
+        {0 400} {0 300} 0
+        {2 100} {2 100} 0
+    } {
+        set got [$study_probe eval [list better $score $best]]
+        if {$got != $expected} {
+            error "better {$score} {$best} gave $got"
+        }
+    }
+    set result "fewer failed walks win, then the lower worst TC, in both orders"
+}
+
+check over_limit_counts_each_pair {
+    set figures {
+        pw2nd {tt {tc 149} ss {tc 151} ff {tc 150} sf {tc 150.1} fs {tc 3000}}
+        pw2dn {tt {tc 10} ss {tc 10} ff {tc 10} sf {tc 10} fs {tc 151}}
+    }
+    set got [vrefsize::over_limit $figures {pw2nd pw2dn}]
+    if {$got != 4} {
+        error "counted $got, not 4"
+    }
+    set result "150 ppm/C is within, 150.1 ppm/C is over"
+}
+
+check study_summary_picks_worst {
+    set figures [dict create]
+    foreach model {bare junctions pw2nd pw2dn} {
+        foreach corner {tt ss ff sf fs} tc {100 300 120 110 200} effect {0.010 -0.030 0.002 0.001 0.020} {
+            dict set figures $model $corner [dict create tc $tc vds 0.12 effect $effect]
+        }
+    }
+    dict set figures pw2nd sf vds 0.101
+    set text [$study_probe eval [list summary trial $figures]]
+    foreach fragment {{trial pw2nd: worst TC 300 ppm/C at ss} {least M3 Vds 101.0 mV} {effect at fs and 125 C +20.00 mV, largest 30.00 mV at ss}} {
+        if {[string first $fragment $text] < 0} {
+            error "no '$fragment' in: $text"
+        }
+    }
+    set result "worst TC, least Vds and largest effect found"
+}
+interp delete $study_probe
+
 if {$failures} {
     puts "sizing test: $failures checks failed"
     exit 1

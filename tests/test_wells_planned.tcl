@@ -43,6 +43,38 @@ check planned_overlay_has_a_header {
     set result $first
 }
 
+# SCHEMATIC AGAINST THE SIZING DECK
+# The same trial runs on the sizing's own subcircuit and on the schematic's
+# netlist, with the planned overlay, at tt and at 27 C and 125 C.
+check schematic_matches_sizing_deck {
+    set params [vrefsize::read_params $params_path]
+    set options [dict create corner tt vdd 3.3 model pw2nd temps {{125} {}}]
+    set deck [vrefsize::trial_deck $params $options]
+    set subckt [vrefsize::dut_subckt $params 1]
+    if {[string first $subckt $deck] < 0} {
+        error "the trial deck does not hold the sizing's subcircuit"
+    }
+    set drawn [string map [list $subckt ".include $netlist" "xdut vdd vref vss vref_trial" "xdut vdd vref vss vref"] $deck]
+    set run_root [file join $root build tests wells_planned]
+    set texts [vrefsize::run_all [list [file join $run_root sizing] $deck [file join $run_root schematic] $drawn] 2 300]
+    set lines {}
+    foreach temp {27 125} {
+        set sized [dict get [vrefsize::points [dict get $texts [file join $run_root sizing]]] $temp]
+        set drawn_point [dict get [vrefsize::points [dict get $texts [file join $run_root schematic]]] $temp]
+        foreach record [list $sized $drawn_point] {
+            if {[llength [vrefsize::guard $record]]} {
+                error "guards failed at $temp C: [vrefsize::guard $record]"
+            }
+        }
+        set difference [expr {[dict get $drawn_point vref] - [dict get $sized vref]}]
+        if {abs($difference) > 1e-3} {
+            error [format "VREF %.4f V on the schematic against %.4f V in the sizing deck at %d C" [dict get $drawn_point vref] [dict get $sized vref] $temp]
+        }
+        lappend lines [format "%d C: %.4f V and %.4f V" $temp [dict get $drawn_point vref] [dict get $sized vref]]
+    }
+    join $lines ", "
+}
+
 if {$failures} {
     puts "planned wells test: $failures checks failed"
     exit 1

@@ -15,8 +15,8 @@ The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/v
 | `make` | sets up the build folders that are missing and builds every layout into `build/gds/` and every netlist into `build/` |
 | `make test` | runs our own tests, then `signoff run` on each configuration, prints `signoff/pending` and ends with a line `N passed, N failed` |
 | `bash .ci/run` | installs the Debian packages that are missing, prints the tool versions and runs `make test` |
-| `tclsh sizing/vref_size.tcl` | sizes the reference's chosen structure and writes `sizing/vref.params` and `cells/vref/wells_planned.spice`; it exits with 2 when a bound of the sizing is unmet (about 15 minutes on 8 workers, `SIZING_WORKERS` sets how many) |
-| `tclsh sizing/vref_study.tcl` | runs the leakage study over every structure and writes `sizing/vref_study.txt` (about an hour on 8 workers) |
+| `tclsh sizing/vref_size.tcl` | sizes the reference's chosen structure and writes `sizing/vref.params` and `cells/vref/wells_planned.spice`; it exits with 2 when a bound of the sizing is unmet (about 20 minutes with 2 workers; `SIZING_WORKERS` sets how many) |
+| `tclsh sizing/vref_study.tcl` | runs the leakage study over every structure and writes `sizing/vref_study.txt` (about 30 minutes with 6 workers) |
 | `tclsh cells/vref/vref_sch.tcl` | writes the reference's schematic and symbol from `sizing/vref.params`; rerun it after every sizing |
 
 The tools are Magic, Netgen, ngspice, xschem, make and tclsh 8.6 with tcllib (yaml) and tcltest. `signoff` is the machine's own sign-off command and cannot be installed from a package registry. The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
@@ -31,7 +31,7 @@ The tools are Magic, Netgen, ngspice, xschem, make and tclsh 8.6 with tcllib (ya
 |---|---|
 | `magic/errwell/` | the Tcl package `errwell`, one file for each primitive and the shared helpers |
 | `cells/NAME/` | the layout script `NAME.tcl` and the xschem schematic and symbol of each block or sample cell |
-| `sizing/` | the sizing script of the reference, its parameters `vref.params`, and the leakage study script with its output `vref_study.txt` |
+| `sizing/` | the sizing script of the reference with its parameters `vref.params` and the console output of its last run `vref_size.out`, and the leakage study script with its sections `vref_study.txt` and console output `vref_study.out` |
 | `benches/` | the plain ngspice decks that measure each figure, and the held diodes `held.spice` that every overlay uses |
 | `cace/` | the CACE datasheet of the reference and its testbench templates |
 | `tools/` | the overlay check, and later the spec runner, the well overlay script and the ring check |
