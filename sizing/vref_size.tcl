@@ -332,14 +332,15 @@ proc vrefsize::trial_deck {params options} {
 }
 
 # A cold point starts from its warmer neighbour and settles for 50 s in a
-# transient, and the operating point is then seeded from where it settled.
+# transient, and the operating point is then seeded from where it settled,
+# because Newton from the neighbour alone fell into the jump state at fs below
+# -5 C, where the bias is under a picoampere. Where the seeded operating point
+# still fails its guards, the settled transient stands for the point.
+#
 # VREF is the mean of the last 20 s, because at fs and -20 C the transient
 # wanders by 0.3 mV about its mean at an abstol of 1e-15 A, and a tighter
 # abstol stops the transient with the held overlay. The drift is the change
 # of that mean from the 20 s before it, and band is the wander.
-# Newton from the neighbour alone fell into the jump state at fs below
-# -5 C, where the bias is under a picoampere. Where the seeded operating
-# point still fails its guards, the settled transient stands for the point.
 proc vrefsize::settle_lines {temp} {
     variable nodes
     set lines [list "destroy all" "let value = 1e3" "tran 50m 50 uic"]
@@ -954,7 +955,8 @@ proc vrefsize::size_natives {base params {model pw2nd} {least 2}} {
     list $params {} "no native size up to nf 80 keeps M3's Vds at 100 mV at 1.5 V; the last: $note"
 }
 
-# Every figure of one sizing: walks at 3.3 V bare and with each overlay model.
+# Every figure of one sizing: walks at 3.3 V with the devices alone (bare),
+# with their junctions, and with each overlay model.
 # Returns model -> corner -> figures, or the guard error of the walk.
 proc vrefsize::figures {base params {models {bare junctions pw2nd pw2dn}} {temps ""}} {
     variable corners
