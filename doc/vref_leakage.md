@@ -94,7 +94,7 @@ Each attempt is a section of the study run, on the chosen structure.
 | 3. The stack stepped with both overlay models (sizing with leakage) | 362 | 2875 | 896 | +261.6 / +55.6 |
 | 4. L 1 µm units (384 units, stack 106 fingers), the stack stepped with both models | 174 | 3515 | 944 | +352.5 / +86.1 |
 
-Attempt 3 kept the same 26 fingers as attempt 1. Of the sizes from 20 to 78 fingers whose walks passed their guards, none brought the worst pw2nd TC under 2853 ppm/°C (sizing run). The L 1 µm units narrow the corner spread, as the plan expects (sf draws 10.1 times fs at 27 °C, against 36 times with L 0.5 µm), and the devices alone come to 174 ppm/°C. Their larger pwells raise the effect to 352.5 mV, and no native size up to nf 80 keeps M3's Vds over 60.9 mV at fs. We keep L 0.5 µm against the plan's L of 1 µm or more, because that L loses both the leakage and the headroom bounds. M3's gate area is 248 µm², above the 200 µm² that the plan asks for mismatch.
+Attempt 2 fell short because the rings and margins of the pwells do not shrink with M3, so a smaller bias raises the leakage share. Attempt 3 kept the same 26 fingers as attempt 1. Of the sizes from 20 to 78 fingers whose walks passed their guards, none brought the worst pw2nd TC under 2853 ppm/°C (sizing run). The L 1 µm units narrow the corner spread, as the plan expects (sf draws 10.1 times fs at 27 °C, against 36 times with L 0.5 µm), and the devices alone come to 174 ppm/°C. Their larger pwells raise the effect to 352.5 mV, and no native size up to nf 80 keeps M3's Vds over 60.9 mV at fs. We keep L 0.5 µm against the plan's L of 1 µm or more, because that L loses both the leakage and the headroom bounds. M3's gate area is 248 µm², above the 200 µm² that the plan asks for mismatch.
 
 ## Cold points and the simulator
 
