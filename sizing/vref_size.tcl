@@ -289,9 +289,6 @@ proc vrefsize::trial_deck {params options} {
     if {$model in {pw2nd pw2dn}} {
         lappend lines [string map {" buffer " " buffer_out "} [overlay $params $model]]
     }
-    if {[dict exists $options extra]} {
-        lappend lines {*}[dict get $options extra]
-    }
     set seeds {}
     foreach node $nodes {
         lappend seeds "v([overlay_node $node])={s_$node}"
@@ -559,10 +556,6 @@ proc vrefsize::choose {points settles {where "the walk"}} {
     return $result
 }
 
-proc vrefsize::values_at {points temps key} {
-    lmap temp $temps {at $points $temp $key}
-}
-
 # MEASUREMENT DECKS
 # The unit with its body on its source: zero-Vgs current at the drain
 # voltage that M3 sees, and two diode-connected points e^2 apart in current
@@ -774,13 +767,13 @@ proc vrefsize::collect {pipe dir} {
 
 # Walks of one sizing at several corners and overlay models. Returns a
 # dictionary model -> corner -> points, or the error text where guards failed.
-proc vrefsize::walks {base params corners models vdd {temps ""} {extra {}}} {
+proc vrefsize::walks {base params corners models vdd {temps ""}} {
     variable hot
     variable cold
     set jobs {}
     foreach model $models {
         foreach corner $corners {
-            set options [dict create corner $corner vdd $vdd model $model {*}$extra]
+            set options [dict create corner $corner vdd $vdd model $model]
             if {$temps ne ""} {
                 dict set options temps $temps
             }

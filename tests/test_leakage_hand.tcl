@@ -3,19 +3,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set run_root [file join $root build tests leakage_hand]
 set tolerance 0.15
-set failures 0
+source [file join $root tests helpers.tcl]
 
 source [file join $root sizing vref_size.tcl]
-
-proc check {name script} {
-    global failures
-    if {[catch {uplevel 1 $script} detail]} {
-        puts "FAIL $name: $detail"
-        incr failures
-    } else {
-        puts "PASS $name: $detail"
-    }
-}
 
 # TRIAL
 # Tubs on VDD at tt and 125 C, where the wells move VREF by about 0.1 V. The
@@ -83,8 +73,4 @@ check effect_against_hand {
         [expr {1000 * $simulated}] [expr {1000 * $hand}] $m {*}[lmap well {m3 m4 m5 m6} {dict get $wells $well}] $bias
 }
 
-if {$failures} {
-    puts "leakage hand test: $failures checks failed"
-    exit 1
-}
-puts "leakage hand test: all checks passed"
+finish "leakage hand test"

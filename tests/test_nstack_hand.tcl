@@ -11,7 +11,7 @@ set cases [file join $root tests cases]
 set tolerance 0.005            ;# volts, a factor of 2 in current is about 40 mV
 set unit_current 0.5e-9        ;# two parallel units share the 1 nA of the bench
 set thermal_voltage [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
-set failures 0
+source [file join $root tests helpers.tcl]
 
 # RUNNER
 proc run_deck {name body {netlist ""} {extra_lines {}} {extra_init {}}} {
@@ -20,11 +20,6 @@ proc run_deck {name body {netlist ""} {extra_lines {}} {extra_init {}}} {
     set dir [file join $run_root $name]
     file delete -force $dir
     file mkdir $dir
-
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1"
-    foreach line $extra_init { puts $init $line }
-    close $init
 
     set wrapper [open [file join $dir wrapper.spice] w]
     puts $wrapper "* $name"
@@ -38,20 +33,7 @@ proc run_deck {name body {netlist ""} {extra_lines {}} {extra_init {}}} {
     puts $wrapper ".end"
     close $wrapper
 
-    # ngspice reads .spiceinit from the working folder, so it runs from the run folder
-    set here [pwd]
-    cd $dir
-    set status 0
-    if {[catch {exec env OMP_NUM_THREADS=1 timeout 300 ngspice -b wrapper.spice >& run.log} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    cd $here
-
-    set log [open [file join $dir run.log]]
-    set text [read $log]
-    close $log
-    return [list $status $text]
+    run_ngspice $dir wrapper.spice $extra_init
 }
 
 # Every line that mentions the name counts, so a second or malformed line is caught.
@@ -100,17 +82,6 @@ proc predict_vgs {vgs_low id_low vgs_high id_high current} {
 
 proc agree {first second tolerance} {
     expr {abs($first - $second) <= $tolerance}
-}
-
-# CHECKS
-proc check {name script} {
-    global failures
-    if {[catch {uplevel 1 $script} detail]} {
-        puts "FAIL $name: $detail"
-        incr failures
-    } else {
-        puts "PASS $name: $detail"
-    }
 }
 
 # The log must also show the expected cause, so a case cannot pass on an unrelated error.
@@ -243,8 +214,4 @@ foreach {name top middle bottom leak expected} {
     }
 }
 
-if {$failures} {
-    puts "nstack hand test: $failures checks failed"
-    exit 1
-}
-puts "nstack hand test: all checks passed"
+finish "nstack hand test"

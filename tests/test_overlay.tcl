@@ -12,18 +12,7 @@ set cases [file join $root tests cases]
 set same_tolerance 0.01
 set expected_tolerance 0.05
 set hand_tolerance 0.20
-set failures 0
-
-# CHECKS
-proc check {name script} {
-    global failures
-    if {[catch {uplevel 1 $script} detail]} {
-        puts "FAIL $name: $detail"
-        incr failures
-    } else {
-        puts "PASS $name: $detail"
-    }
-}
+source [file join $root tests helpers.tcl]
 
 # PREREQUISITES
 set missing {}
@@ -53,10 +42,6 @@ proc run_deck {name body temperature} {
     file delete -force $dir
     file mkdir $dir
 
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1"
-    close $init
-
     set wrapper [open [file join $dir wrapper.spice] w]
     puts $wrapper "* $name"
     puts $wrapper ".lib $models tt"
@@ -67,19 +52,7 @@ proc run_deck {name body temperature} {
     puts $wrapper ".end"
     close $wrapper
 
-    # ngspice reads .spiceinit from the working folder, so it runs from the run folder
-    set here [pwd]
-    cd $dir
-    set status 0
-    if {[catch {exec env OMP_NUM_THREADS=1 timeout 300 ngspice -b wrapper.spice >& run.log} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    cd $here
-
-    set log [open [file join $dir run.log]]
-    set text [read $log]
-    close $log
+    lassign [run_ngspice $dir wrapper.spice] status text
     if {$status != 0} {
         error "ngspice exit status $status (see [file join $dir run.log])"
     }
@@ -543,8 +516,4 @@ set good_line {xwell_m4 xdut.n1 vdd held_pw2nd area=97 perim=40}
 expect_refusal dut_ports_short {2 nodes for the 3 ports} $good_line $dut_file "xdut vdd vref vref"
 expect_refusal dut_subcircuit_missing {no subcircuit 'vref2'} $good_line $dut_file "xdut vdd vref vss vref2"
 
-if {$failures} {
-    puts "overlay test: $failures checks failed"
-    exit 1
-}
-puts "overlay test: all checks passed"
+finish "overlay test"

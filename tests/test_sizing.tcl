@@ -7,18 +7,7 @@ set overlay_script [file join $root tools overlay.tcl]
 set cases [file join $root tests cases]
 
 set hand_tolerance 1e-6
-set failures 0
-
-# CHECKS
-proc check {name script} {
-    global failures
-    if {[catch {uplevel 1 $script} detail]} {
-        puts "FAIL $name: $detail"
-        incr failures
-    } else {
-        puts "PASS $name: $detail"
-    }
-}
+source [file join $root tests helpers.tcl]
 
 proc near {value expected tolerance} {
     if {![string is double -strict $value] || !(abs($value - $expected) <= $tolerance * abs($expected))} {
@@ -913,8 +902,4 @@ check study_summary_picks_worst {
 }
 interp delete $study_probe
 
-if {$failures} {
-    puts "sizing test: $failures checks failed"
-    exit 1
-}
-puts "sizing test: all checks passed"
+finish "sizing test"

@@ -7,21 +7,10 @@ set params_path [file join $root sizing vref.params]
 set netlist [file join $root build vref.spice]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit_symbols [file join $pdk_root sky130A libs.tech xschem sky130_fd_pr]
-set failures 0
+source [file join $root tests helpers.tcl]
 
 file delete -force $run_root
 file mkdir $run_root
-
-# CHECKS
-proc check {name script} {
-    global failures
-    if {[catch {uplevel 1 $script} detail]} {
-        puts "FAIL $name: $detail"
-        incr failures
-    } else {
-        puts "PASS $name: $detail"
-    }
-}
 
 # HELPERS
 proc read_bytes {path} {
@@ -211,8 +200,4 @@ foreach {name key edit} {
     }
 }
 
-if {$failures} {
-    puts "vref schematic test: $failures checks failed"
-    exit 1
-}
-puts "vref schematic test: all checks passed"
+finish "vref schematic test"

@@ -4,20 +4,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set planned [file join $root cells vref wells_planned.spice]
 set netlist [file join $root build vref.spice]
 set params_path [file join $root sizing vref.params]
-set failures 0
+source [file join $root tests helpers.tcl]
 
 source [file join $root sizing vref_size.tcl]
 source [file join $root tools overlay.tcl]
-
-proc check {name script} {
-    global failures
-    if {[catch {uplevel 1 $script} detail]} {
-        puts "FAIL $name: $detail"
-        incr failures
-    } else {
-        puts "PASS $name: $detail"
-    }
-}
 
 # PLANNED OVERLAY AGAINST THE SCHEMATIC
 check planned_overlay_fits_schematic {
@@ -75,8 +65,4 @@ check schematic_matches_sizing_deck {
     join $lines ", "
 }
 
-if {$failures} {
-    puts "planned wells test: $failures checks failed"
-    exit 1
-}
-puts "planned wells test: all checks passed"
+finish "planned wells test"

@@ -18,25 +18,9 @@ if {$argc >= 1} { set params_path [file normalize [lindex $argv 0]] }
 if {$argc >= 2} { set out_dir [file normalize [lindex $argv 1]] }
 
 # READ PARAMETERS
-if {[catch {open $params_path} handle]} {
-    fail "cannot read $params_path"
-}
-set text [read $handle]
-close $handle
-
-set params [dict create]
-set number 0
-foreach line [split $text \n] {
-    incr number
-    regsub {#.*} $line {} line
-    if {[string trim $line] eq ""} continue
-    if {![regexp {^\s*(\S+)\s+(\S+)\s*$} $line -> key value]} {
-        fail "$params_path line $number: expected 'key value', got '[string trim $line]'"
-    }
-    if {[dict exists $params $key]} {
-        fail "$params_path line $number: key $key given twice"
-    }
-    dict set params $key $value
+source [file join $root sizing vref_size.tcl]
+if {[catch {vrefsize::read_params $params_path} params]} {
+    fail $params
 }
 
 proc param {key} {

@@ -36,7 +36,7 @@ The tools are Magic, Netgen, ngspice, xschem, make and tclsh 8.6 with tcllib (ya
 | `cace/` | the CACE datasheet of the reference and its testbench templates |
 | `tools/` | the overlay check, and later the spec runner, the well overlay script and the ring check |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | `run.tcl`, inputs we write (`cases/`), files taken from elsewhere (`fixtures/`) and planted-fault patches (`faults/`) |
+| `tests/` | `run.tcl`, the shared check and ngspice helpers `helpers.tcl`, inputs we write (`cases/`), files taken from elsewhere (`fixtures/`) and planted-fault patches (`faults/`) |
 | `doc/` | datasheets, studies and the table of design review findings |
 | `.ci/` | the CI script |
 
