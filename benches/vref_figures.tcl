@@ -1,0 +1,245 @@
+#!/usr/bin/env tclsh
+# Guards the operating points that benches/vref_walk.spice printed and prints
+# the figures of the tc, line and idd benches.
+
+namespace eval vrefbench {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable fields {temp vdd vref n1 n2 n3 nc1 nc2 idd iss vref_low idd_low}
+    variable limits {balance 0.01 gmin_vref 1e-4 gmin_idd 0.01}
+    variable grids {
+        tc   {-20 150 5}
+        line {1.5 5.0 0.1}
+    }
+}
+source [file join $vrefbench::root sizing vref_size.tcl]
+
+# RECORDS
+proc vrefbench::points {text} {
+    variable fields
+    set result {}
+    foreach line [split $text \n] {
+        if {![regexp {^point\s(.*)$} $line -> body]} continue
+        set values [regexp -all -inline {\S+} $body]
+        if {[llength $values] != [llength $fields]} {
+            error "garbled point line '$line'"
+        }
+        set record [dict create]
+        foreach field $fields value $values {
+            if {![vrefsize::is_number $value]} {
+                error "garbled point line '$line': $field is '$value'"
+            }
+            dict set record $field $value
+        }
+        lappend result $record
+    }
+    if {[llength $result] == 0} {
+        error "no operating point was printed"
+    }
+    return $result
+}
+
+# WINDOWS
+# The sizing's value at the corner and temperature, interpolated between its
+# temperatures, with the half-width of params.
+proc vrefbench::window {params process temp quantity} {
+    set key expect_${quantity}_$process
+    foreach need [list expect_temps $key window_n3 window_drop] {
+        if {![dict exists $params $need]} {
+            error "sizing/vref.params has no $need"
+        }
+    }
+    set temps [dict get $params expect_temps]
+    set values [dict get $params $key]
+    if {[llength $temps] != [llength $values] || [llength $temps] < 2} {
+        error "$key has [llength $values] values for [llength $temps] temperatures"
+    }
+    set half [dict get $params [expr {$quantity eq "n3" ? "window_n3" : "window_drop"}]]
+    for {set index 0} {$index < [llength $temps] - 1} {incr index} {
+        set low [lindex $temps $index]
+        set high [lindex $temps $index+1]
+        if {!($high > $low)} {
+            error "expect_temps do not rise at $low C"
+        }
+        if {$temp >= $low - 1e-9 && $temp <= $high + 1e-9} {
+            set share [expr {($temp - $low) / double($high - $low)}]
+            set value [expr {[lindex $values $index] + $share * ([lindex $values $index+1] - [lindex $values $index])}]
+            return [list [expr {$value - $half}] [expr {$value + $half}]]
+        }
+    }
+    error "no guard window at $temp C, outside [lindex $temps 0] C to [lindex $temps end] C"
+}
+
+# GUARDS
+# Returns the failed guards of one point, or an empty list.
+proc vrefbench::guard {record params process} {
+    variable limits
+    dict with record {}
+    set problems {}
+    set drops [dict create n3 $n3 m4 [expr {$vref - $n1}] m5 [expr {$n1 - $n2}] m6 [expr {$n2 - $n3}]]
+    dict for {quantity value} $drops {
+        lassign [window $params $process $temp $quantity] low high
+        if {!($value >= $low && $value <= $high)} {
+            set name [expr {$quantity eq "n3" ? "V(n3)" : "the $quantity drop"}]
+            lappend problems [format "%s %.4f V outside %.4f V to %.4f V" $name $value $low $high]
+        }
+    }
+    if {!($idd > 0)} {
+        lappend problems [format "supply current %.4g A is not positive" $idd]
+    } else {
+        if {abs($idd - $iss) > [dict get $limits balance] * $idd} {
+            lappend problems [format "supply %.5g A against ground %.5g A" $idd $iss]
+        }
+        if {!(abs($idd_low - $idd) < [dict get $limits gmin_idd] * $idd)} {
+            lappend problems [format "the smaller gmin moves the supply current from %.5g A to %.5g A" $idd $idd_low]
+        }
+    }
+    if {!(abs($vref_low - $vref) < [dict get $limits gmin_vref])} {
+        lappend problems [format "the smaller gmin moves VREF by %.3f mV" [expr {1000 * ($vref_low - $vref)}]]
+    }
+    return $problems
+}
+
+# COVERAGE
+# The points must lie on the bench's grid, each once, in any order.
+proc vrefbench::grid {bench} {
+    variable grids
+    lassign [dict get $grids $bench] first last step
+    set values {}
+    for {set index 0} {$first + $index * $step <= $last + 1e-9} {incr index} {
+        lappend values [expr {round(($first + $index * $step) * 1000) / 1000.0}]
+    }
+    if {$bench eq "tc"} {
+        lappend values 27.0
+    }
+    lsort -real $values
+}
+
+proc vrefbench::covered {points field expected} {
+    set found [lsort -real [lmap point $points {expr {round([dict get $point $field] * 1000) / 1000.0}}]]
+    if {$found ne $expected} {
+        error "points at $field [join $found {, }], not [join $expected {, }]"
+    }
+}
+
+proc vrefbench::same {points field value} {
+    foreach point $points {
+        if {abs([dict get $point $field] - $value) > 1e-6 * max(1.0, abs($value))} {
+            error "a point has $field [dict get $point $field], not $value"
+        }
+    }
+}
+
+proc vrefbench::at {points field value} {
+    foreach point $points {
+        if {abs([dict get $point $field] - $value) < 1e-6} {
+            return $point
+        }
+    }
+    error "no point at $field $value"
+}
+
+# FIGURES
+# Box TC over the points from low to high, against VREF at 27 C.
+proc vrefbench::box_tc {points low high} {
+    set values {}
+    foreach point $points {
+        set temp [dict get $point temp]
+        if {$temp >= $low - 1e-9 && $temp <= $high + 1e-9} {
+            lappend values [dict get $point vref]
+        }
+    }
+    set v27 [dict get [at $points temp 27] vref]
+    expr {1e6 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / ($v27 * ($high - $low))}
+}
+
+# Returns the figures as a dictionary name -> value, or an error that names
+# every failed guard. condition holds the corner's temp and vdd.
+proc vrefbench::figures {bench points params process condition} {
+    set temp [dict get $condition temp]
+    set vdd [dict get $condition vdd]
+    switch -- $bench {
+        tc {
+            covered $points temp [grid tc]
+            same $points vdd $vdd
+        }
+        line {
+            covered $points vdd [grid line]
+            same $points temp $temp
+        }
+        idd {
+            if {[llength $points] != 1} {
+                error "[llength $points] points, not one"
+            }
+            same $points temp $temp
+            same $points vdd $vdd
+        }
+        default {
+            error "unknown bench '$bench'"
+        }
+    }
+
+    set failures {}
+    foreach point $points {
+        set problems [guard $point $params $process]
+        if {[llength $problems]} {
+            lappend failures [format "%g C, %g V: %s" [dict get $point temp] [dict get $point vdd] [join $problems {, }]]
+        }
+    }
+    if {[llength $failures]} {
+        error "guards failed at [join $failures {; }]"
+    }
+
+    switch -- $bench {
+        tc {
+            dict create tc_ppm [box_tc $points -20 125] tc150_ppm [box_tc $points -20 150]
+        }
+        line {
+            set values [lmap point $points {dict get $point vref}]
+            set v33 [dict get [at $points vdd 3.3] vref]
+            dict create line_pct_v [expr {100 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / ($v33 * 3.5)}]
+        }
+        idd {
+            dict create idd_na [expr {1e9 * [dict get [lindex $points 0] idd]}]
+        }
+    }
+}
+
+# MAIN
+# As signoff's post script: the bench's log is run.log in SIGNOFF_DIR, and the
+# corner comes from SIGNOFF_PROCESS, SIGNOFF_TEMP and SIGNOFF_VDD. A failed
+# guard or a missing input prints no figure and exits with 1.
+proc vrefbench::main {arguments} {
+    variable root
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh benches/vref_figures.tcl tc|line|idd"
+        exit 2
+    }
+    set bench [lindex $arguments 0]
+    if {[catch {
+        foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
+            if {![info exists ::env($name)] || $::env($name) eq ""} {
+                error "$name is not set"
+            }
+        }
+        set log [file join $::env(SIGNOFF_DIR) run.log]
+        if {![file exists $log]} {
+            error "no log $log"
+        }
+        set handle [open $log]
+        set text [read $handle]
+        close $handle
+        set params [vrefsize::read_params [file join $root sizing vref.params]]
+        set condition [dict create temp $::env(SIGNOFF_TEMP) vdd $::env(SIGNOFF_VDD)]
+        figures $bench [points $text] $params $::env(SIGNOFF_PROCESS) $condition
+    } result]} {
+        puts "$bench: no figure: $result"
+        exit 1
+    }
+    dict for {name value} $result {
+        puts [format "%s = %.6g" $name $value]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    vrefbench::main $::argv
+}
