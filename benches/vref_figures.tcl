@@ -14,8 +14,13 @@ namespace eval vrefbench {
 source [file join $vrefbench::root sizing vref_size.tcl]
 
 # RECORDS
+# A log in which ngspice reported an error gives no points, because a failed
+# analysis can leave the last plot's values in place.
 proc vrefbench::points {text} {
     variable fields
+    if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
+        error "ngspice reported '[string trim $line]'"
+    }
     set result {}
     foreach line [split $text \n] {
         if {![regexp {^point\s(.*)$} $line -> body]} continue
@@ -210,8 +215,11 @@ proc vrefbench::figures {bench points params process condition} {
 # guard or a missing input prints no figure and exits with 1.
 proc vrefbench::main {arguments} {
     variable root
-    if {[llength $arguments] != 1} {
-        puts stderr "usage: tclsh benches/vref_figures.tcl tc|line|idd"
+    set params_path [file join $root sizing vref.params]
+    if {[llength $arguments] == 3 && [lindex $arguments 1] eq "--params"} {
+        set params_path [lindex $arguments 2]
+    } elseif {[llength $arguments] != 1} {
+        puts stderr "usage: tclsh benches/vref_figures.tcl tc|line|idd ?--params PATH?"
         exit 2
     }
     set bench [lindex $arguments 0]
@@ -228,7 +236,7 @@ proc vrefbench::main {arguments} {
         set handle [open $log]
         set text [read $handle]
         close $handle
-        set params [vrefsize::read_params [file join $root sizing vref.params]]
+        set params [vrefsize::read_params $params_path]
         set condition [dict create temp $::env(SIGNOFF_TEMP) vdd $::env(SIGNOFF_VDD)]
         figures $bench [points $text] $params $::env(SIGNOFF_PROCESS) $condition
     } result]} {

@@ -1202,7 +1202,11 @@ proc vrefsize::expectations {base params} {
             error "guard windows at $corner: $points"
         }
         foreach temp $window_temps {
-            set record [lindex $points [lsearch -real -index 0 $points $temp] 1]
+            set found [lsearch -exact -real -index 0 $points $temp]
+            if {$found < 0} {
+                error "guard windows at $corner: no point at $temp C"
+            }
+            set record [lindex $points $found 1]
             dict with record {}
             dict lappend result expect_n3_$corner [format %.4f $n3]
             dict lappend result expect_m4_$corner [format %.4f [expr {$vref - $n1}]]

@@ -1,0 +1,420 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set run_root [file join $root build tests benches]
+set params_path [file join $root sizing vref.params]
+source [file join $root tests helpers.tcl]
+source [file join $root benches vref_figures.tcl]
+
+set params [vrefsize::read_params $params_path]
+
+# A copy of the reference's files with one patch of tests/faults applied.
+proc patched {name files} {
+    global root run_root
+    set copy [file join $run_root copy_$name]
+    file delete -force $copy
+    foreach file $files {
+        file mkdir [file join $copy [file dirname $file]]
+        file copy [file join $root $file] [file join $copy $file]
+    }
+    exec patch -s -d $copy -p1 -i [file join $root tests faults $name.patch]
+    return $copy
+}
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The params file with one guard value moved.
+proc params_with {name key index value} {
+    global params run_root
+    set copy $params
+    dict set copy $key [lreplace [dict get $copy $key] $index $index [format %.6f $value]]
+    set path [file join $run_root params_$name.params]
+    vrefsize::write_params $path $copy
+    return $path
+}
+
+proc no_figure {result} {
+    if {[dict size [figures_of [dict get $result post]]]} {
+        error "printed [dict get $result post]"
+    }
+    if {[dict get $result post_status] == 0} {
+        error "the figures script exited with 0 and printed no figure"
+    }
+    string trim [lindex [split [dict get $result post] \n] 0]
+}
+
+# RUNS ON THE SCHEMATIC
+set idd_run [run_bench [file join $run_root idd_tt] idd]
+set tc_run [run_bench [file join $run_root tc_tt] tc]
+set line_run [run_bench [file join $run_root line_tt] line]
+set record [lindex [vrefbench::points [dict get $idd_run log]] 0]
+
+check idd_prints_on_the_schematic {
+    set figures [figures_of [dict get $idd_run post]]
+    if {![dict exists $figures idd_na]} {
+        error "no idd_na: [dict get $idd_run post]"
+    }
+    format "idd_na = %s at tt, 27 C" [dict get $figures idd_na]
+}
+
+# RECORDS
+check points_refuse_garbled_lines {
+    set good "point [join [dict values $record]]"
+    set short "point 27 3.3 0.73"
+    set lines {}
+    foreach text [list $short "$good\n[regsub {0\.7\d+} $good nan]" "ok\nnothing here"] expected {"garbled point line" "garbled point line" "no operating point"} {
+        if {![catch {vrefbench::points $text} message]} {
+            error "accepted '$text'"
+        }
+        if {[string first $expected $message] < 0} {
+            error "refused with '$message'"
+        }
+        lappend lines $expected
+    }
+    if {![catch {vrefbench::points "$good\nError: unknown subckt: xdut vdd vref vss vref"} message]} {
+        error "accepted a log with an ngspice error"
+    }
+    format "refused: %s, and an ngspice error" [join $lines ", "]
+}
+
+# WINDOWS
+check window_interpolates {
+    set temps [dict get $params expect_temps]
+    set values [dict get $params expect_n3_tt]
+    set at27 [lindex $values [lsearch -exact $temps 27]]
+    lassign [vrefbench::window $params tt 27 n3] low high
+    if {abs(($low + $high) / 2 - $at27) > 1e-9 || abs($high - $low - 0.06) > 1e-9} {
+        error "27 C window $low to $high around $at27"
+    }
+    set between [expr {([lindex $values [lsearch -exact $temps 30]] + [lindex $values [lsearch -exact $temps 35]]) / 2}]
+    lassign [vrefbench::window $params tt 32.5 n3] low high
+    if {abs(($low + $high) / 2 - $between) > 1e-9} {
+        error "32.5 C window centre [expr {($low + $high) / 2}], not $between"
+    }
+    format "27 C: %.4f V to %.4f V, 32.5 C centred on %.5f V" {*}[vrefbench::window $params tt 27 n3] $between
+}
+
+check window_refuses_missing_values {
+    set lines {}
+    foreach {case script expected} [list \
+        "below the range" {vrefbench::window $params tt -25 n3} "no guard window at -25 C" \
+        "above the range" {vrefbench::window $params tt 155 m4} "no guard window at 155 C" \
+        "unknown corner" {vrefbench::window $params nokit 27 n3} "has no expect_n3_nokit" \
+        "short list" {vrefbench::window [dict set params expect_m5_fs {0.1 0.2}] fs 27 m5} "has 2 values for 36"] {
+        if {![catch $script message]} {
+            error "$case accepted"
+        }
+        if {[string first $expected $message] < 0} {
+            error "$case refused with '$message'"
+        }
+        lappend lines $case
+    }
+    format "refused: %s" [join $lines ", "]
+}
+
+# GUARD LIMITS
+# Each guard on the measured tt point at 27 C, with its limit moved to just
+# past and just inside the measured value.
+check measured_point_passes {
+    set problems [vrefbench::guard $record $params tt]
+    if {[llength $problems]} {
+        error [join $problems ", "]
+    }
+    format "V(n3) %.4f V, VREF %.4f V" [dict get $record n3] [dict get $record vref]
+}
+
+check windows_just_past_and_inside {
+    set index [lsearch -exact [dict get $params expect_temps] 27]
+    dict with record {}
+    set measured [dict create n3 $n3 m4 [expr {$vref - $n1}] m5 [expr {$n1 - $n2}] m6 [expr {$n2 - $n3}]]
+    set lines {}
+    dict for {quantity value} $measured {
+        set half [dict get $params [expr {$quantity eq "n3" ? "window_n3" : "window_drop"}]]
+        foreach side {-1 1} {
+            foreach {step expected} {1e-4 fail -1e-4 pass} {
+                set copy $params
+                set centre [expr {$value - $side * ($half + $step)}]
+                dict set copy expect_${quantity}_tt [lreplace [dict get $copy expect_${quantity}_tt] $index $index $centre]
+                set problems [vrefbench::guard $record $copy tt]
+                set got [expr {[llength $problems] ? "fail" : "pass"}]
+                if {$got ne $expected} {
+                    error "$quantity with its [expr {$side > 0 ? "upper" : "lower"}] edge $step V past the value: $got ($problems)"
+                }
+            }
+        }
+        lappend lines $quantity
+    }
+    format "%s: 0.1 mV past either edge fails, 0.1 mV inside passes" [join $lines ", "]
+}
+
+check balance_just_past_and_inside {
+    set idd [dict get $record idd]
+    foreach {share expected} {0.0101 fail 0.0099 pass -0.0101 fail -0.0099 pass} {
+        set copy [dict replace $record iss [expr {$idd * (1 - $share)}]]
+        set problems [vrefbench::guard $copy $params tt]
+        set got [expr {[llength $problems] ? "fail" : "pass"}]
+        if {$got ne $expected} {
+            error "ground current [expr {100 * $share}] % off: $got ($problems)"
+        }
+    }
+    set result "ground current 1.01 % under or over fails, 0.99 % passes"
+}
+
+check gmin_just_past_and_inside {
+    dict with record {}
+    set lines {}
+    foreach {field offset expected} [list \
+        vref_low 1.01e-4 fail vref_low 0.99e-4 pass vref_low -1.01e-4 fail vref_low -0.99e-4 pass \
+        idd_low [expr {0.0101 * $idd}] fail idd_low [expr {0.0099 * $idd}] pass \
+        idd_low [expr {-0.0101 * $idd}] fail idd_low [expr {-0.0099 * $idd}] pass] {
+        set base [expr {$field eq "vref_low" ? $vref : $idd}]
+        set copy [dict replace $record $field [expr {$base + $offset}]]
+        set problems [vrefbench::guard $copy $params tt]
+        set got [expr {[llength $problems] ? "fail" : "pass"}]
+        if {$got ne $expected} {
+            error "$field moved by $offset: $got ($problems)"
+        }
+    }
+    set result "VREF moved 0.101 mV either way fails, 0.099 mV passes; the supply current 1.01 % fails, 0.99 % passes"
+}
+
+check current_must_be_positive {
+    set copy [dict replace $record idd [expr {-[dict get $record idd]}] iss [expr {-[dict get $record iss]}] idd_low [expr {-[dict get $record idd]}]]
+    set problems [vrefbench::guard $copy $params tt]
+    if {![string match "*is not positive*" $problems]} {
+        error "a negative supply current gave '$problems'"
+    }
+    lindex $problems 0
+}
+
+# One window end to end: the idd bench with the 27 C V(n3) value moved so
+# that the measured point lies just past, then just inside, its window.
+check idd_window_end_to_end {
+    set index [lsearch -exact [dict get $params expect_temps] 27]
+    set half [dict get $params window_n3]
+    set n3 [dict get $record n3]
+    set past [run_bench [file join $run_root idd_past] idd params [params_with past expect_n3_tt $index [expr {$n3 - $half - 2e-4}]]]
+    set inside [run_bench [file join $run_root idd_inside] idd params [params_with inside expect_n3_tt $index [expr {$n3 - $half + 2e-4}]]]
+    set message [no_figure $past]
+    if {![dict exists [figures_of [dict get $inside post]] idd_na]} {
+        error "just inside printed [dict get $inside post]"
+    }
+    format "0.2 mV past: %s; 0.2 mV inside: %s" $message [string trim [dict get $inside post]]
+}
+
+# COVERAGE
+check coverage_refuses_gaps_and_repeats {
+    set points [vrefbench::points [dict get $tc_run log]]
+    set condition {temp 27 vdd 3.3}
+    set lines {}
+    foreach {case copy expected} [list \
+        "a missing point" [lrange $points 0 end-1] "points at temp" \
+        "a repeated point" [lreplace $points end end [lindex $points 0]] "points at temp" \
+        "a point at another supply" [lreplace $points 3 3 [dict replace [lindex $points 3] vdd 3.2]] "a point has vdd 3.2"] {
+        if {![catch {vrefbench::figures tc $copy $params tt $condition} message]} {
+            error "$case accepted"
+        }
+        if {[string first $expected $message] < 0} {
+            error "$case refused with '$message'"
+        }
+        lappend lines $case
+    }
+    set idd_points [vrefbench::points [dict get $idd_run log]]
+    foreach {case copy condition expected} [list \
+        "two idd points" [concat $idd_points $idd_points] {temp 27 vdd 3.3} "2 points, not one" \
+        "idd at another temperature" $idd_points {temp 125 vdd 3.3} "a point has temp 27" \
+        "line without 3.3 V" [lmap point [vrefbench::points [dict get $line_run log]] {
+            expr {abs([dict get $point vdd] - 3.3) < 1e-6 ? [dict replace $point vdd 5.1] : $point}}] {temp 27 vdd 3.3} "points at vdd"] {
+        set bench [expr {[string match line* $case] ? "line" : "idd"}]
+        if {![catch {vrefbench::figures $bench $copy $params tt $condition} message]} {
+            error "$case accepted"
+        }
+        if {[string first $expected $message] < 0} {
+            error "$case refused with '$message'"
+        }
+        lappend lines $case
+    }
+    format "refused: %s" [join $lines ", "]
+}
+
+# Box TC with the greatest and least VREF in either order along the walk.
+check box_tc_orders {
+    set points {}
+    foreach temp [vrefbench::grid tc] {
+        lappend points [dict create temp $temp vref [expr {$temp == 27 ? 0.75 : 0.74}]]
+    }
+    set results {}
+    set hot [lsearch -exact -real [vrefbench::grid tc] 125]
+    foreach {high low} [list 0 $hot $hot 0] {
+        set copy $points
+        lset copy $high [dict replace [lindex $copy $high] vref 0.76]
+        lset copy $low [dict replace [lindex $copy $low] vref 0.73]
+        lappend results [vrefbench::box_tc $copy -20 125] [vrefbench::box_tc [lreverse $copy] -20 125]
+    }
+    set expected [expr {1e6 * 0.03 / (0.75 * 145)}]
+    foreach value $results {
+        if {abs($value - $expected) > 1e-6} {
+            error "box TC $value, not $expected"
+        }
+    }
+    set copy [lreplace $points end end [dict replace [lindex $points end] vref 0.80]]
+    if {abs([vrefbench::box_tc $copy -20 125] - 1e6 * 0.01 / (0.75 * 145)) > 1e-6} {
+        error "the 150 C point counted in the -20 C to 125 C figure"
+    }
+    format "%.2f ppm/C in all four orders, 150 C left out of tc_ppm" $expected
+}
+
+# MAIN
+check main_refuses_missing_inputs {
+    set lines {}
+    foreach {case environment expected} [list \
+        "no corner" [list SIGNOFF_DIR=[file join $run_root idd_tt] SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3] "SIGNOFF_PROCESS is not set" \
+        "no log" [list SIGNOFF_DIR=[file join $run_root absent] SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3] "no log"] {
+        set status [catch {exec env -u SIGNOFF_PROCESS {*}$environment tclsh [file join $root benches vref_figures.tcl] idd} output]
+        if {!$status || [string first $expected $output] < 0 || [regexp {idd_na = } $output]} {
+            error "$case: '$output'"
+        }
+        lappend lines $case
+    }
+    format "refused: %s" [join $lines ", "]
+}
+
+# PLANTED STATES
+check vref_held_at_zero_prints_no_idd {
+    set copy [patched vref_held_at_zero {benches/idd.spice}]
+    set result [run_bench [file join $run_root held_at_zero] idd deck [read_text [file join $copy benches idd.spice]]]
+    no_figure $result
+}
+
+check jump_state_prints_no_tc {
+    set copy [patched vref_jump_state {benches/vref_walk.spice}]
+    set deck [string map [list {$ROOT/benches/vref_walk.spice} [file join $copy benches vref_walk.spice]] [read_text [file join $root benches tc.spice]]]
+    set result [run_bench [file join $run_root jump_state] tc deck $deck process fs]
+    set message [no_figure $result]
+    if {![regexp {at -20 C, 3.3 V: V\(n3\) 0.6900 V outside} $message]} {
+        error "refused for another reason: $message"
+    }
+    if {[regexp {ground|gmin} $message]} {
+        error "the balance or gmin guard also refused it: $message"
+    }
+    set result "refused by the windows alone: [string range $message 0 160]..."
+}
+
+check missing_netlist_prints_no_figure {
+    no_figure [run_bench [file join $run_root no_netlist] idd netlist [file join $run_root absent.spice]]
+}
+
+check garbled_netlist_prints_no_figure {
+    set text [read_text [file join $root build vref.spice]]
+    set garbled [file join $run_root garbled.spice]
+    write_text $garbled [regsub {(XM4 VREF VREF n1 n1 )sky130_fd_pr__nfet_g5v0d10v5} $text {\1sky130_fd_pr__nfet_nokit}]
+    no_figure [run_bench [file join $run_root garbled] idd netlist $garbled]
+}
+
+# SECOND CALCULATIONS
+# tc_ppm at tt from the swept VREF values, sorted here, and against the
+# sizing run's figure for the same sizes from its own deck.
+check tc_against_box_by_hand {
+    set figures [figures_of [dict get $tc_run post]]
+    set values {}
+    set v27 ""
+    foreach line [split [dict get $tc_run log] \n] {
+        if {![string match "point *" $line]} continue
+        set temp [lindex $line 1]
+        if {$temp <= 125} {
+            lappend values [lindex $line 3]
+        }
+        if {$temp == 27} {
+            set v27 [lindex $line 3]
+        }
+    }
+    set sorted [lsort -real $values]
+    set by_hand [expr {1e6 * ([lindex $sorted end] - [lindex $sorted 0]) / ($v27 * 145.0)}]
+    set printed [dict get $figures tc_ppm]
+    if {abs($printed - $by_hand) > 1e-3 * $by_hand} {
+        error "tc_ppm $printed against $by_hand from the swept values"
+    }
+    if {![regexp -line {nc2/nc1 pw2nd tt: .*TC (\d+) ppm/C} [read_text [file join $root sizing vref_size.out]] -> sized]} {
+        error "sizing/vref_size.out has no pw2nd tt line"
+    }
+    if {abs($printed - $sized) > 0.02 * $sized} {
+        error "tc_ppm $printed against $sized ppm/C from the sizing run"
+    }
+    format "tc_ppm %s, %.1f from %d swept values, %s from the sizing run" $printed $by_hand [llength $values] $sized
+}
+
+# line_pct_v at tt against a .dc sweep of the supply in a deck of its own.
+check line_against_dc_sweep {
+    set printed [dict get [figures_of [dict get $line_run post]] line_pct_v]
+    set deck [join [list "* line by dc sweep" \
+        ".include [file join $root benches held.spice]" ".include [file join $root cells vref wells_planned.spice]" \
+        ".option reltol=1e-5 vntol=1e-9" "vsupply vdd 0 3.3" "xdut vdd vref vss vref" "vssmeter vss 0 0" \
+        ".control" "dc vsupply 1.5 5.0 0.05" "let span = vecmax(v(vref)) - vecmin(v(vref))" \
+        "let middle = v(vref)\[36\]" "let value = v(vdd)\[36\]" "echo \"sweep \$&span \$&middle \$&value\"" ".endc" ".end"] \n]
+    set result [run_bench [file join $run_root line_dc] line deck $deck]
+    if {![regexp -line {^sweep (\S+) (\S+) (\S+)$} [dict get $result log] -> span middle supply]} {
+        error "the sweep printed no result"
+    }
+    if {abs($supply - 3.3) > 1e-6} {
+        error "the middle point is at $supply V"
+    }
+    set swept [expr {100 * $span / ($middle * 3.5)}]
+    if {abs($printed - $swept) > 0.05 * $swept} {
+        error "line_pct_v $printed against $swept from the sweep"
+    }
+    format "line_pct_v %s against %.5f from a dc sweep" $printed $swept
+}
+
+# idd_na against the branch currents into VSS on the schematic: D1, the body
+# of each native and the tub diodes, each given its own meter.
+check idd_against_branch_currents {
+    set text [read_text [file join $root build vref.spice]]
+    set split [string map {
+        "XM1 VDD nc2 nc1 VSS " "XM1 VDD nc2 nc1 body1 "
+        "XM2 nc1 VREF nc2 VSS " "XM2 nc1 VREF nc2 body2 "
+        "XD1 VSS VSS n3 " "XD1 d1base d1base n3 "
+    } $text]
+    set split [string map [list ".ends" "vbody1 body1 VSS 0\nvbody2 body2 VSS 0\nvd1 d1base VSS 0\n.ends"] $split]
+    if {[regexp -all {vbody1|vbody2|vd1 } $split] != 3 || [string first "body1 " $split] < 0 || [string first "d1base d1base" $split] < 0} {
+        error "the schematic's devices were not found to split"
+    }
+    set netlist [file join $run_root branches.spice]
+    write_text $netlist $split
+    set overlay [string map {"xtub_m3 vss " "xtub_m3 tubs " "xtub_stack vss " "xtub_stack tubs "} \
+        [read_text [file join $root cells vref wells_planned.spice]]]
+    write_text [file join $run_root wells_split.spice] "$overlay\nvtubs tubs vss 0\n"
+    set lines {}
+    foreach temp {27 125} {
+        set deck [join [list "* branch currents" \
+            ".include [file join $root benches held.spice]" ".include [file join $run_root wells_split.spice]" \
+            ".option reltol=1e-5 vntol=1e-9 abstol=1e-16" "vsupply supply 0 3.3" "vddmeter supply vdd 0" \
+            "xdut vdd vref vss vref" "vssmeter vss 0 0" ".control" "optran 1 1 1 0 0 0" "op" \
+            "let branches = i(v.xdut.vd1) + i(v.xdut.vbody1) + i(v.xdut.vbody2) + i(vtubs)" \
+            "let supply = i(vddmeter)" "echo \"branches \$&branches \$&supply\"" ".endc" ".end"] \n]
+        set branch_run [run_bench [file join $run_root branches_$temp] idd deck $deck netlist $netlist temp $temp]
+        if {![regexp -line {^branches (\S+) (\S+)$} [dict get $branch_run log] -> branches supply]} {
+            error "the branch deck printed nothing at $temp C"
+        }
+        set bench [run_bench [file join $run_root idd_$temp] idd temp $temp]
+        set printed [dict get [figures_of [dict get $bench post]] idd_na]
+        if {abs($printed - 1e9 * $branches) > 0.01 * $printed} {
+            error [format "idd_na %s against %.5g nA in the branches at %d C" $printed [expr {1e9 * $branches}] $temp]
+        }
+        lappend lines [format "%d C: idd_na %s against %.5g nA" $temp $printed [expr {1e9 * $branches}]]
+    }
+    join $lines ", "
+}
+
+finish "bench test"
