@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Guards the operating points that benches/vref_walk.spice printed and prints
-# the figures of the tc, line and idd benches.
 
 namespace eval vrefbench {
     variable root [file normalize [file join [file dirname [info script]] ..]]

@@ -1,20 +1,15 @@
-* vref operating point walk, shared by the tc, line and idd benches
-*
-* The including deck composes three vectors before this block: temps and
-* supplies give each point (a supply of 0 keeps the deck's own), and restart
-* is 1 where the walk returns to the first point's solution as its seed.
-* Each point prints one line:
-*   point temp vdd vref n1 n2 n3 nc1 nc2 idd iss vref_low idd_low
-* where the last two come from a second operating point at a gmin 1e4 times
-* smaller. benches/vref_figures.tcl guards the points and prints the figures.
+* vref operating point walk
 
 .control
 * A point where gmin and source stepping fail must fail, so ngspice's
 * transient fallback is switched off.
 optran 1 1 1 0 0 0
 
-* A counter kept in a vector would be lost with the plot that holds it, so
-* the index is a control variable.
+* WALK
+* The including deck composes temps and supplies for each point (a supply of
+* 0 keeps its own) and restart, 1 where the seed returns to the first point's
+* solution. A counter kept in a vector would be lost with the plot that holds
+* it, so the index is a control variable.
 set seed_vref = 0.75
 set seed_n1 = 0.62
 set seed_n2 = 0.5
@@ -125,6 +120,7 @@ while $index < $points
   let value = i(vddmeter)
   set low_idd = $&value
 
+  * one line for benches/vref_figures.tcl, fields in this order
   echo "point $temp_now $got_vdd $got_vref $got_n1 $got_n2 $got_n3 $got_nc1 $got_nc2 $got_idd $got_iss $low_vref $low_idd"
   set seed_vref = $got_vref
   set seed_n1 = $got_n1

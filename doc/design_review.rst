@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay and the leakage study exist so far, so most covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study and the guarded tc, line and idd benches exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - At 125 °C a pwell no larger than M3's gate, on a tub at VDD, leaks 9% of the bias at tt and 28% at fs, which moves VREF by 19 mV and 52 mV against a box budget of 16 mV.
      - serious
      - The leakage budget is the summed effect of every well on VREF at fs and 125 °C, under 5 mV. The sizing solve includes the overlay, and the study runs with the pw2nd and the pw2dn overlay.
-     - The tc bench at tt and fs with the overlay, printing the leakage share at 125 °C, and a sizing case that fails past 5 mV at fs. The sizing case is built (``tests/test_sizing.tcl``). The leakage study finds the budget unmet in every structure, 261.6 mV with pw2nd and 55.6 mV with pw2dn at fs for the chosen one (``plan:budget:leakage``). The tc bench and the overlay from the layout are not built yet (``vref:spec:tc``, ``plan:check:wells``).
+     - The tc bench at tt and fs with the overlay, printing the leakage share at 125 °C, and a sizing case that fails past 5 mV at fs. The sizing case is built (``tests/test_sizing.tcl``). The leakage study finds the budget unmet in every structure, 261.6 mV with pw2nd and 55.6 mV with pw2dn at fs for the chosen one (``plan:budget:leakage``). The tc bench is built and measures the schematic at every corner with the pw2nd overlay (2880 ppm/°C at fs, ``vref:spec:tc/schematic``). It prints no leakage share; the share comes from the sizing run. The overlay from the layout is not built yet (``plan:check:wells``).
    * - 2
      - The 5 V NMOS extremes are sf and fs (vth0 shifted by -45 mV and +45 mV), so a bias of 100 pA at tt draws 0.85 nA at sf, not the 0.5 nA taken from ff.
      - serious
      - Every bound is searched over all five corners. The bias ceiling comes from sf at 27 °C and the floors from fs. Units use L of 1 µm or more, and M3 has about 200 µm² of gate.
-     - Sizing-script cases that give unequal corner currents in both orders and must pick sf and fs, the idd row at sf, and the process and mismatch study at all five corners. The sizing cases are built (``tests/test_sizing.tcl``) and the sizing searches every bound over all five corners. The idd row and the mismatch study are not built yet (``vref:spec:idd``, ``plan:study:mismatch``). The locked table already holds all five corners. The study keeps units of L 0.5 µm, because L 1 µm lost both the leakage and the headroom bounds (the reference leakage study, section Attempts).
+     - Sizing-script cases that give unequal corner currents in both orders and must pick sf and fs, the idd row at sf, and the process and mismatch study at all five corners. The sizing cases are built (``tests/test_sizing.tcl``) and the sizing searches every bound over all five corners. The idd bench is built and on the schematic gives its worst figure at sf (0.726 nA at 27 °C). The mismatch study is not built yet (``plan:study:mismatch``). The locked table already holds all five corners. The study keeps units of L 0.5 µm, because L 1 µm lost both the leakage and the headroom bounds (the reference leakage study, section Attempts).
    * - 3
      - A cold start takes 0.5 s to 2.3 s, and a settle time read at the stop time lets any stop under 300 ms pass.
      - serious
@@ -39,7 +39,7 @@ First review
      - Extraction renumbers devices, so a guard on D1's current cannot run, and an operating point stuck near VREF = 0 passes the 1 nA row with an idd in femtoamperes.
      - serious
      - VREF, n1, n2 and n3 are labelled in the top cell. The guards check V(n3) against a Vbe floor, a positive drop on each stack device, equal VDD and VSS currents and a second operating point at a gmin ten thousand times smaller. The D1 balance stays in the spec runner on the schematic.
-     - A test-only patch that holds VREF at 0 must make idd fail rather than print. Not built yet (``vref:spec:idd``, ``plan:tool:specrun``). gmin and abstol of 1e-18 are set in ``signoff/vref.toml``.
+     - A test-only patch that holds VREF at 0 must make idd fail rather than print. Built: ``tests/faults/vref_held_at_zero.patch`` in ``tests/test_benches.tcl``, where the V(n3) and drop windows and the balance all refuse the point. The windows come from the sizing at each corner and temperature, within 30 mV, which is tighter than the floor and positive drop of the fix. The D1 balance waits for the spec runner (``plan:tool:specrun``). gmin of 1e-18 is set in ``signoff/vref.toml``, and the decks state reltol, vntol and abstol.
    * - 6
      - A deck netlisted from a CACE template still holds its ``CACE{...}`` placeholders and voids the run.
      - serious
@@ -59,7 +59,7 @@ First review
      - The zero-Vgs current rises 132 to 610 times from 27 °C to 125 °C, so sf at 125 °C draws about 40 nA against the 20 nA stretch row.
      - moderate
      - The bias is sized from sf, and tubs are kept compact.
-     - The idd bench at sf and 125 °C (``signoff sim`` with ``--corner sf --at temp=125``). Not built yet (``vref:spec:idd``). The sizing is built, and on the schematic it already draws 85.8 nA at sf and 125 °C with the devices alone (``plan:stretch:vref``).
+     - The idd bench at sf and 125 °C. Built: on the schematic with the pw2nd overlay the idd125 row reads 118.3 nA at sf, and the sizing run gives 85.8 nA there with the devices alone (``plan:stretch:vref``).
 
 Second review
 -------------
@@ -103,7 +103,7 @@ Review of the overlay and start-up change
      - At fs and -20 °C an operating point landed at VREF = 2.790 V with 0.70 V on each stack device and passed the balance and gmin guards.
      - moderate
      - The sizing decks hold V(n3) and every stack drop in windows, switch off ngspice's transient fallback (``optran 1 1 1 0 0 0``), print a sentinel for an analysis that fails, and reach cold points by a settled transient from the warmer neighbour. A second false state (VREF 0.764 V with 1.04 µA from VDD at fs and -20 °C, from the transient fallback) passed every planned guard until the fallback was switched off.
-     - The guard cases of ``tests/test_sizing.tcl`` (the jump state, each window just past its edge). The bench case that forces the jump state comes with the benches (``vref:spec:tc``).
+     - The guard cases of ``tests/test_sizing.tcl`` (the jump state, each window just past its edge), and for the benches ``tests/test_benches.tcl``: the jump state planted in the walk's point at fs and -20 °C by ``tests/faults/vref_jump_state.patch`` is refused by the windows alone, and each window, the balance and the gmin limits fail just past and pass just inside. Built. Seeded at the jump state, the idd deck converged to the real point at fs, so the state could not be reached in the circuit itself.
    * - 14
      - Figures in the changed plan disagreed with the trials.
      - moderate
