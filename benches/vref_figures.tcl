@@ -155,6 +155,13 @@ proc vrefbench::box_tc {points low high} {
     expr {1e6 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / ($v27 * ($high - $low))}
 }
 
+# Line sensitivity over the points, against VREF at 3.3 V.
+proc vrefbench::line_pct {points} {
+    set values [lmap point $points {dict get $point vref}]
+    set v33 [dict get [at $points vdd 3.3] vref]
+    expr {100 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / ($v33 * 3.5)}
+}
+
 # Returns the figures as a dictionary name -> value, or an error that names
 # every failed guard. condition holds the corner's temp and vdd.
 proc vrefbench::figures {bench points params process condition} {
@@ -197,9 +204,7 @@ proc vrefbench::figures {bench points params process condition} {
             dict create tc_ppm [box_tc $points -20 125] tc150_ppm [box_tc $points -20 150]
         }
         line {
-            set values [lmap point $points {dict get $point vref}]
-            set v33 [dict get [at $points vdd 3.3] vref]
-            dict create line_pct_v [expr {100 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / ($v33 * 3.5)}]
+            dict create line_pct_v [line_pct $points]
         }
         idd {
             dict create idd_na [expr {1e9 * [dict get [lindex $points 0] idd]}]

@@ -112,7 +112,7 @@ check window_refuses_missing_values {
         "below the range" {vrefbench::window $params tt -25 n3} "no guard window at -25 C" \
         "above the range" {vrefbench::window $params tt 155 m4} "no guard window at 155 C" \
         "unknown corner" {vrefbench::window $params nokit 27 n3} "has no expect_n3_nokit" \
-        "short list" {vrefbench::window [dict set params expect_m5_fs {0.1 0.2}] fs 27 m5} "has 2 values for 36"] {
+        "short list" {vrefbench::window [dict replace $params expect_m5_fs {0.1 0.2}] fs 27 m5} "has 2 values for 36"] {
         if {![catch $script message]} {
             error "$case accepted"
         }
@@ -274,6 +274,27 @@ check box_tc_orders {
         error "the 150 C point counted in the -20 C to 125 C figure"
     }
     format "%.2f ppm/C in all four orders, 150 C left out of tc_ppm" $expected
+}
+
+check line_orders {
+    set points {}
+    foreach vdd [vrefbench::grid line] {
+        lappend points [dict create vdd $vdd vref [expr {abs($vdd - 3.3) < 1e-6 ? 0.70 : 0.7001}]]
+    }
+    set results {}
+    foreach {high low} {0 end end 0 5 20} {
+        set copy $points
+        lset copy $high [dict replace [lindex $copy $high] vref 0.7007]
+        lset copy $low [dict replace [lindex $copy $low] vref 0.6993]
+        lappend results [vrefbench::line_pct $copy] [vrefbench::line_pct [lreverse $copy]]
+    }
+    set expected [expr {100 * 0.0014 / (0.70 * 3.5)}]
+    foreach value $results {
+        if {abs($value - $expected) > 1e-9} {
+            error "line $value, not $expected"
+        }
+    }
+    format "%.5f %%/V in all six orders" $expected
 }
 
 # MAIN

@@ -818,6 +818,40 @@ check params_round_trip {
     format "%d parameters written and read back" [dict size $read]
 }
 
+check params_round_trip_with_windows {
+    file mkdir $run_root
+    set path [file join $run_root round_trip_windows.params]
+    set written [dict merge $params {stack_count 3 window_n3 0.03 window_drop 0.03 expect_temps {-20 27 150}}]
+    foreach corner {tt ss ff sf fs} {
+        foreach quantity {n3 m4 m5 m6} {
+            dict set written expect_${quantity}_$corner {0.4 0.41 0.42}
+        }
+    }
+    vrefsize::write_params $path $written
+    set read [vrefsize::read_params $path]
+    if {[dict get $read expect_temps] ne {-20 27 150} || [dict get $read expect_m6_fs] ne {0.4 0.41 0.42}} {
+        error "read back [dict get $read expect_temps] and [dict get $read expect_m6_fs]"
+    }
+    format "%d parameters with the windows written and read back" [dict size $read]
+}
+
+check read_params_refuses_garbled_windows {
+    file mkdir $run_root
+    set path [file join $run_root garbled_windows.params]
+    set lines {}
+    foreach {text expected} {
+        "expect_n3_tt 0.4,abc,0.5" "expect_n3_tt holds 'abc'"
+        "expect_n3_tt 0.4,,0.5" "expect_n3_tt holds ''"
+        "expect_n3_tt 0.4,nan" "expect_n3_tt holds 'nan'"
+    } {
+        set handle [open $path w]
+        puts $handle $text
+        close $handle
+        lappend lines [refused {vrefsize::read_params $path} [list $expected]]
+    }
+    set result "refused: [join $lines {; }]"
+}
+
 check need_names_missing_key {
     vrefsize::need $params {unit_w native_w}
     set message [refused {vrefsize::need [dict remove $params native_w] {unit_w native_w d1_model}} \
