@@ -299,11 +299,13 @@ check line_orders {
 
 # MAIN
 check main_refuses_missing_inputs {
+    set good [list SIGNOFF_DIR=[file join $run_root idd_tt] SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3]
     set lines {}
-    foreach {case environment expected} [list \
-        "no corner" [list SIGNOFF_DIR=[file join $run_root idd_tt] SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3] "SIGNOFF_PROCESS is not set" \
-        "no log" [list SIGNOFF_DIR=[file join $run_root absent] SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3] "no log"] {
-        set status [catch {exec env -u SIGNOFF_PROCESS {*}$environment tclsh [file join $root benches vref_figures.tcl] idd} output]
+    foreach {case environment arguments expected} [list \
+        "no corner" [lreplace $good 1 1] {} "SIGNOFF_PROCESS is not set" \
+        "no log" [lreplace $good 0 0 SIGNOFF_DIR=[file join $run_root absent]] {} "no log" \
+        "no parameters" $good [list --params [file join $run_root absent.params]] "no parameters file"] {
+        set status [catch {exec env -u SIGNOFF_PROCESS {*}$environment tclsh [file join $root benches vref_figures.tcl] idd {*}$arguments} output]
         if {!$status || [string first $expected $output] < 0 || [regexp {idd_na = } $output]} {
             error "$case: '$output'"
         }
