@@ -62,7 +62,7 @@ Every printed point is guarded by `benches/vref_figures.tcl`, which runs after t
 - ngspice reported no error. The transient fallback after failed gmin and source stepping is switched off (`optran 1 1 1 0 0 0`), so such a point fails.
 - The points cover the bench's grid, each once, at the corner's supply or temperature.
 
-The decks state reltol 1e-4, vntol 1e-9 and abstol 1e-16 A, beside gmin 1e-18 from `signoff/vref.toml`. At fs and -20 °C the bias is 0.24 pA. Newton from a settled seed did not converge there with reltol 1e-5 or abstol 1e-18, and with reltol 1e-4 and abstol 1e-16 every point of the five corners converged and passed its guards. The supply current at fs and -20 °C is resolved only in steps of 1.8 fA (0.74% of it), about the double-precision step of the currents at the supply node, so the balance there (0.49%) and the gmin step of the current (0.74%) sit close to their 1% limits. A cold crossing at a higher supply may meet that floor.
+The decks state reltol 1e-4, vntol 1e-9 and abstol 1e-16 A, beside gmin 1e-18 from `signoff/vref.toml`. At fs and -20 °C the bias is 0.24 pA. Newton from a settled seed did not converge there with reltol 1e-5 or abstol 1e-18, and with reltol 1e-4 and abstol 1e-16 every point of the five corners converged and passed its guards. The supply current at fs and -20 °C is resolved only in steps of 1.8 fA (0.74% of it), about the double-precision step of the currents at the supply node, so the balance there (0.49%) and the gmin step of the current (0.74%) sit close to their 1% limits. The first crossing runs met that floor: tc at fs at 1.5 V and 5.0 V and line at -20 °C at ss and fs printed no figure, each for a gmin step of VREF over 0.1 mV or an imbalance over 1% below -10 °C. The schematic with no overlay at all scatters as much there, and so does ngspice's KLU solver, so the floor is the models' at sub-picoampere currents, not the overlay's.
 
 Seeded at the jump state of the design review (VREF 2.79 V, 0.70 V on each stack device), the idd deck at fs converges to the real point at -20 °C, -10 °C and 0 °C. The test case for that state therefore plants it in the walk's printed point, where the windows alone refuse it.
 
