@@ -68,7 +68,7 @@ A second reading of the plan and the specification raised three more cases. Noth
 
 1. Start-up is never run hot or above 1.5 V. The zero state comes from well leakage, and the leakage share at fs and 125 °C is at least ten times its share at 27 °C. The tc bench cannot show a stuck start, because it may seed each point from a good neighbour, and every planned ramp takes 1 ms. Rule: the unseeded start-up transient runs at all five corners at 125 °C, at 1.5 V, 3.3 V and 5.0 V, with a 1 ms and a 1 s ramp, and any run that does not reach the guarded operating point fails. A start-up aid must pass these runs too. Status: not built yet (``plan:case:startup_hot``).
 
-2. The crossings are judged by the shortest bench, which is idd and prints no VREF. A buffer that loses headroom at 1.5 V would leave M3's well junction leaking in full, and at fs and 125 °C that moves VREF by about 7% while tc at 3.3 V, line at 27 °C and idd all pass. Rule: the crossings study runs tc at 1.5 V and 5.0 V and line at -20 °C and 125 °C, at all five corners, held to the locked tc and line limits. Status: not built yet (``plan:case:crossings_tc_line``).
+2. The crossings are judged by the shortest bench, which is idd and prints no VREF. A buffer that loses headroom at 1.5 V would leave M3's well junction leaking in full, and at fs and 125 °C that moves VREF by about 7% while tc at 3.3 V, line at 27 °C and idd all pass. Rule: the crossings study runs tc at 1.5 V and 5.0 V and line at -20 °C and 125 °C, at all five corners, held to the locked tc and line limits. Status: the benches exist, and a first run on the schematic is recorded in ``plan:case:crossings_tc_line``. tc at fs and line at -20 °C at ss and fs printed no figure there, because their cold points failed the gmin or balance guard. The study itself is not written yet.
 
 3. TC is signed off with the pw2nd overlay only, which leaks about 14 times more than the kit's pw2dn model. A design whose lowest point at 125 °C is lifted by pw2nd leakage can pass at 145 ppm/°C and reach about 188 ppm/°C when the lift vanishes. Rule: the sizing is accepted only when tc is at most 150 ppm/°C at all five corners on the extracted netlist with each overlay, pw2nd and pw2dn. The signed-off row stays on pw2nd. Status: not built yet (``plan:case:tc_overlays``).
 
