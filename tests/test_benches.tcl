@@ -316,8 +316,9 @@ check main_refuses_missing_inputs {
 
 # PLANTED STATES
 check vref_held_at_zero_prints_no_idd {
-    set copy [patched vref_held_at_zero {benches/idd.spice}]
-    set result [run_bench [file join $run_root held_at_zero] idd deck [read_text [file join $copy benches idd.spice]]]
+    set copy [patched vref_held_at_zero {benches/vref_walk.spice}]
+    set deck [string map [list {$ROOT/benches/vref_walk.spice} [file join $copy benches vref_walk.spice]] [read_text [file join $root benches idd.spice]]]
+    set result [run_bench [file join $run_root held_at_zero] idd deck $deck]
     no_figure $result
 }
 

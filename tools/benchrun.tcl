@@ -49,7 +49,7 @@ proc run_bench {dir bench args} {
         error "signoff/vref.toml has no \[spice\] options line"
     }
     set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set lines [split [string map [list {$ROOT} $root] [dict get $options deck]] \n]
+    set lines [split [dict get $options deck] \n]
     set header [list [lindex $lines 0] \
         ".lib [file join $pdk_root sky130A libs.tech combined sky130.lib.spice] [dict get $options process]" \
         ".option $spice_options" ".temp [dict get $options temp]" ".param vdd=[dict get $options vdd]" \
@@ -60,6 +60,8 @@ proc run_bench {dir bench args} {
     set handle [open [file join $dir run.sp] w]
     puts $handle [join [concat $header [lrange $lines 1 end]] \n]
     close $handle
+    # ngspice reads $ROOT in the decks' include paths from the environment.
+    set ::env(ROOT) $root
     lassign [run_ngspice $dir run.sp] status log
 
     set post_status 0

@@ -35,7 +35,7 @@ The tools are Magic, Netgen, ngspice, xschem, make and tclsh 8.6 with tcllib (ya
 | `magic/errwell/` | the Tcl package `errwell`, one file for each primitive and the shared helpers |
 | `cells/NAME/` | the layout script `NAME.tcl` and the xschem schematic and symbol of each block or sample cell |
 | `sizing/` | the sizing script of the reference with its parameters `vref.params` (sizes and the benches' guard windows), the console output of its last run `vref_size.out` and of the last windows run `vref_windows.out`, and the leakage study script with its sections `vref_study.txt` and console output `vref_study.out` |
-| `benches/` | the plain ngspice decks that measure each figure, the walk of guarded operating points that the reference's decks share (`vref_walk.spice`), the script that guards those points and prints the figures (`vref_figures.tcl`), and the held diodes `held.spice` that every overlay uses |
+| `benches/` | the plain ngspice decks that measure each figure, the block, its overlay and the walk of operating points that the reference's decks share (`vref_walk.spice`), the script that guards those points and prints the figures (`vref_figures.tcl`), and the held diodes `held.spice` that every overlay uses |
 | `cace/` | the CACE datasheet of the reference and its testbench templates |
 | `tools/` | the overlay check, the plain ngspice bench runner `benchrun.tcl` of the tests and the datasheet script, and later the spec runner, the well overlay script and the ring check |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |

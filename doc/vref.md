@@ -52,7 +52,7 @@ The steep rise of VREF at high temperature comes mostly from the well overlay's 
 
 ## Benches
 
-The three decks `benches/tc.spice`, `line.spice` and `idd.spice` include the held diodes and the well overlay, feed the block from {vdd} and share one walk of operating points (`benches/vref_walk.spice`). tc walks from 27 °C up to 150 °C and from 27 °C down to -20 °C in 5 °C steps. line walks from 3.3 V up to 5.0 V and down to 1.5 V in 0.1 V steps at the corner's temperature. idd solves one point at the corner's temperature and supply. Each point is seeded from the last good one, and a point below 27 °C first settles for 50 s in a transient from that seed, which only seeds its operating point.
+The three decks `benches/tc.spice`, `line.spice` and `idd.spice` differ only in the points they ask for. They share `benches/vref_walk.spice`, which holds the block fed from {vdd} with its ammeters, the held diodes and the well overlay, the solver settings and the walk of operating points. tc walks from 27 °C up to 150 °C and from 27 °C down to -20 °C in 5 °C steps. line walks from 3.3 V up to 5.0 V and down to 1.5 V in 0.1 V steps at the corner's temperature. idd solves one point at the corner's temperature and supply. Each point is seeded from the last good one, and a point below 27 °C first settles for 50 s in a transient from that seed, which only seeds its operating point.
 
 Every printed point is guarded by `benches/vref_figures.tcl`, which runs after the deck as its post script, because only a post script is told the corner. A bench prints no figure when any point fails one of these:
 
