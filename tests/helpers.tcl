@@ -19,5 +19,40 @@ proc finish {label} {
     puts "$label: all checks passed"
 }
 
+# The script must fail with every fragment in its message, so an unrelated error fails.
+proc refused {script fragments} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "accepted, giving '$message'"
+    }
+    foreach fragment $fragments {
+        if {[string first $fragment $message] < 0} {
+            error "refused without '$fragment': $message"
+        }
+    }
+    return $message
+}
+
+# FIGURES
+# Every line that mentions the name counts, so a second or malformed line is caught.
+proc figures {text name} {
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp "^\\s*$name\\s*=" $line]} continue
+        if {![regexp "^$name = (\\S+)\$" $line -> value] || ![string is double -strict $value]} {
+            error "malformed line '$line'"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+proc figure {text name} {
+    set values [figures $text $name]
+    if {[llength $values] != 1} {
+        error "[llength $values] lines of $name"
+    }
+    return [lindex $values 0]
+}
+
 # NGSPICE AND BENCHES
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools benchrun.tcl]

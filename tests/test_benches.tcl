@@ -62,31 +62,20 @@ set line_run [run_bench [file join $run_root line_tt] line]
 set record [lindex [vrefbench::points [dict get $idd_run log]] 0]
 
 check idd_prints_on_the_schematic {
-    set figures [figures_of [dict get $idd_run post]]
-    if {![dict exists $figures idd_na]} {
-        error "no idd_na: [dict get $idd_run post]"
-    }
-    format "idd_na = %s at tt, 27 C" [dict get $figures idd_na]
+    format "idd_na = %s at tt, 27 C" [figure [dict get $idd_run post] idd_na]
 }
 
 # RECORDS
 check points_refuse_garbled_lines {
     set good "point [join [dict values $record]]"
-    set short "point 27 3.3 0.73"
-    set lines {}
-    foreach text [list $short "$good\n[regsub {0\.7\d+} $good nan]" "ok\nnothing here"] expected {"garbled point line" "garbled point line" "no operating point"} {
-        if {![catch {vrefbench::points $text} message]} {
-            error "accepted '$text'"
-        }
-        if {[string first $expected $message] < 0} {
-            error "refused with '$message'"
-        }
-        lappend lines $expected
+    foreach {text expected} [list \
+        "point 27 3.3 0.73" "garbled point line" \
+        "$good\n[regsub {0\.7\d+} $good nan]" "garbled point line" \
+        "ok\nnothing here" "no operating point" \
+        "$good\nError: unknown subckt: xdut vdd vref vss vref" "ngspice reported"] {
+        refused {vrefbench::points $text} [list $expected]
     }
-    if {![catch {vrefbench::points "$good\nError: unknown subckt: xdut vdd vref vss vref"} message]} {
-        error "accepted a log with an ngspice error"
-    }
-    format "refused: %s, and an ngspice error" [join $lines ", "]
+    set result "refused: a short line, a word for a number, no point, an ngspice error"
 }
 
 # WINDOWS
@@ -107,21 +96,11 @@ check window_interpolates {
 }
 
 check window_refuses_missing_values {
-    set lines {}
-    foreach {case script expected} [list \
-        "below the range" {vrefbench::window $params tt -25 n3} "no guard window at -25 C" \
-        "above the range" {vrefbench::window $params tt 155 m4} "no guard window at 155 C" \
-        "unknown corner" {vrefbench::window $params nokit 27 n3} "has no expect_n3_nokit" \
-        "short list" {vrefbench::window [dict replace $params expect_m5_fs {0.1 0.2}] fs 27 m5} "has 2 values for 36"] {
-        if {![catch $script message]} {
-            error "$case accepted"
-        }
-        if {[string first $expected $message] < 0} {
-            error "$case refused with '$message'"
-        }
-        lappend lines $case
-    }
-    format "refused: %s" [join $lines ", "]
+    refused {vrefbench::window $params tt -25 n3} {"no guard window at -25 C"}
+    refused {vrefbench::window $params tt 155 m4} {"no guard window at 155 C"}
+    refused {vrefbench::window $params nokit 27 n3} {"has no expect_n3_nokit"}
+    refused {vrefbench::window [dict replace $params expect_m5_fs {0.1 0.2}] fs 27 m5} {"has 2 values for 36"}
+    set result "refused: below and above the range, an unknown corner, a short list"
 }
 
 # GUARD LIMITS
@@ -208,45 +187,25 @@ check idd_window_end_to_end {
     set past [run_bench [file join $run_root idd_past] idd params [params_with past expect_n3_tt $index [expr {$n3 - $half - 2e-4}]]]
     set inside [run_bench [file join $run_root idd_inside] idd params [params_with inside expect_n3_tt $index [expr {$n3 - $half + 2e-4}]]]
     set message [no_figure $past]
-    if {![dict exists [figures_of [dict get $inside post]] idd_na]} {
-        error "just inside printed [dict get $inside post]"
-    }
+    figure [dict get $inside post] idd_na
     format "0.2 mV past: %s; 0.2 mV inside: %s" $message [string trim [dict get $inside post]]
 }
 
 # COVERAGE
 check coverage_refuses_gaps_and_repeats {
-    set points [vrefbench::points [dict get $tc_run log]]
-    set condition {temp 27 vdd 3.3}
-    set lines {}
-    foreach {case copy expected} [list \
-        "a missing point" [lrange $points 0 end-1] "points at temp" \
-        "a repeated point" [lreplace $points end end [lindex $points 0]] "points at temp" \
-        "a point at another supply" [lreplace $points 3 3 [dict replace [lindex $points 3] vdd 3.2]] "a point has vdd 3.2"] {
-        if {![catch {vrefbench::figures tc $copy $params tt $condition} message]} {
-            error "$case accepted"
-        }
-        if {[string first $expected $message] < 0} {
-            error "$case refused with '$message'"
-        }
-        lappend lines $case
-    }
+    set tc_points [vrefbench::points [dict get $tc_run log]]
     set idd_points [vrefbench::points [dict get $idd_run log]]
-    foreach {case copy condition expected} [list \
-        "two idd points" [concat $idd_points $idd_points] {temp 27 vdd 3.3} "2 points, not one" \
-        "idd at another temperature" $idd_points {temp 125 vdd 3.3} "a point has temp 27" \
-        "line without 3.3 V" [lmap point [vrefbench::points [dict get $line_run log]] {
-            expr {abs([dict get $point vdd] - 3.3) < 1e-6 ? [dict replace $point vdd 5.1] : $point}}] {temp 27 vdd 3.3} "points at vdd"] {
-        set bench [expr {[string match line* $case] ? "line" : "idd"}]
-        if {![catch {vrefbench::figures $bench $copy $params tt $condition} message]} {
-            error "$case accepted"
-        }
-        if {[string first $expected $message] < 0} {
-            error "$case refused with '$message'"
-        }
-        lappend lines $case
-    }
-    format "refused: %s" [join $lines ", "]
+    set line_points [lmap point [vrefbench::points [dict get $line_run log]] {
+        expr {abs([dict get $point vdd] - 3.3) < 1e-6 ? [dict replace $point vdd 5.1] : $point}
+    }]
+    set at27 {temp 27 vdd 3.3}
+    refused {vrefbench::figures tc [lrange $tc_points 0 end-1] $params tt $at27} {"points at temp"}
+    refused {vrefbench::figures tc [lreplace $tc_points end end [lindex $tc_points 0]] $params tt $at27} {"points at temp"}
+    refused {vrefbench::figures tc [lreplace $tc_points 3 3 [dict replace [lindex $tc_points 3] vdd 3.2]] $params tt $at27} {"a point has vdd 3.2"}
+    refused {vrefbench::figures idd [concat $idd_points $idd_points] $params tt $at27} {"2 points, not one"}
+    refused {vrefbench::figures idd $idd_points $params tt {temp 125 vdd 3.3}} {"a point has temp 27"}
+    refused {vrefbench::figures line $line_points $params tt $at27} {"points at vdd"}
+    set result "refused: a missing, a repeated and an off-supply tc point, two idd points, idd at another temperature, line without 3.3 V"
 }
 
 # Box TC with the greatest and least VREF in either order along the walk.
@@ -351,7 +310,6 @@ check garbled_netlist_prints_no_figure {
 # tc_ppm at tt from the swept VREF values, sorted here, and against the
 # sizing run's figure for the same sizes from its own deck.
 check tc_against_box_by_hand {
-    set figures [figures_of [dict get $tc_run post]]
     set values {}
     set v27 ""
     foreach line [split [dict get $tc_run log] \n] {
@@ -366,7 +324,7 @@ check tc_against_box_by_hand {
     }
     set sorted [lsort -real $values]
     set by_hand [expr {1e6 * ([lindex $sorted end] - [lindex $sorted 0]) / ($v27 * 145.0)}]
-    set printed [dict get $figures tc_ppm]
+    set printed [figure [dict get $tc_run post] tc_ppm]
     if {abs($printed - $by_hand) > 1e-3 * $by_hand} {
         error "tc_ppm $printed against $by_hand from the swept values"
     }
@@ -381,7 +339,7 @@ check tc_against_box_by_hand {
 
 # line_pct_v at tt against a .dc sweep of the supply in a deck of its own.
 check line_against_dc_sweep {
-    set printed [dict get [figures_of [dict get $line_run post]] line_pct_v]
+    set printed [figure [dict get $line_run post] line_pct_v]
     set deck [join [list "* line by dc sweep" \
         ".include [file join $root benches held.spice]" ".include [file join $root cells vref wells_planned.spice]" \
         ".option reltol=1e-5 vntol=1e-9" "vsupply vdd 0 3.3" "xdut vdd vref vss vref" "vssmeter vss 0 0" \
@@ -432,7 +390,7 @@ check idd_against_branch_currents {
             error "the branch deck printed nothing at $temp C"
         }
         set bench [run_bench [file join $run_root idd_$temp] idd temp $temp]
-        set printed [dict get [figures_of [dict get $bench post]] idd_na]
+        set printed [figure [dict get $bench post] idd_na]
         if {abs($printed - 1e9 * $branches) > 0.01 * $printed} {
             error [format "idd_na %s against %.5g nA in the branches at %d C" $printed [expr {1e9 * $branches}] $temp]
         }

@@ -59,27 +59,6 @@ proc run_deck {name body temperature} {
     return $text
 }
 
-# Every line that mentions the name counts, so a second or malformed line is caught.
-proc figures {text name} {
-    set values {}
-    foreach line [split $text \n] {
-        if {![regexp "^\\s*$name\\s*=" $line]} continue
-        if {![regexp "^$name = (\\S+)\$" $line -> value] || ![string is double -strict $value]} {
-            error "malformed line '$line'"
-        }
-        lappend values $value
-    }
-    return $values
-}
-
-proc figure {text name} {
-    set values [figures $text $name]
-    if {[llength $values] != 1} {
-        error "[llength $values] lines of $name"
-    }
-    return [lindex $values 0]
-}
-
 set runs [dict create]
 proc start_run {name body temperature} {
     global runs cases

@@ -16,19 +16,6 @@ proc near {value expected tolerance} {
     return $value
 }
 
-# The script must fail with every fragment in its message, so an unrelated error fails.
-proc refused {script fragments} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "accepted, giving '$message'"
-    }
-    foreach fragment $fragments {
-        if {[string first $fragment $message] < 0} {
-            error "refused without '$fragment': $message"
-        }
-    }
-    return $message
-}
-
 # LOADING
 # The child gets the test's argv0, as a main program guarded on it would see when sourced here.
 check source_quiet {
