@@ -10,8 +10,18 @@ LIBRARY := $(wildcard magic/errwell/*.tcl)
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/$(cell).spice)
 
-.PHONY: all layout netlist test clean
-all: layout netlist
+.PHONY: all setup layout netlist test clean
+
+# Set-up runs in a make of its own ahead of the build to keep make -j from
+# starting a cell before the tools are installed. Plain make layout skips it,
+# because the planted-fault copies of signoff call it and must not install.
+all:
+	@$(MAKE) --no-print-directory setup
+	@$(MAKE) --no-print-directory layout
+
+setup:
+	bash tools/setup.sh
+
 layout: $(GDS) $(NETLISTS)
 netlist: $(NETLISTS)
 
