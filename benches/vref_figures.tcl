@@ -8,6 +8,11 @@ namespace eval vrefbench {
         tc   {-20 150 5}
         line {1.5 5.0 0.1}
     }
+    variable names {
+        tc   {tc_ppm tc150_ppm}
+        line {line_pct_v}
+        idd  {idd_na}
+    }
 }
 source [file join $vrefbench::root sizing vref_size.tcl]
 
@@ -213,35 +218,61 @@ proc vrefbench::figures {bench points params process condition} {
 }
 
 # MAIN
-# As signoff's post script: the bench's log is run.log in SIGNOFF_DIR, and the
-# corner comes from SIGNOFF_PROCESS, SIGNOFF_TEMP and SIGNOFF_VDD. A failed
-# guard or a missing input prints no figure and exits with 1.
+# As signoff's post script: the bench's log is run.log in SIGNOFF_DIR, or the
+# file given with --log, and the corner comes from SIGNOFF_PROCESS,
+# SIGNOFF_TEMP and SIGNOFF_VDD. A failed guard or a missing input prints no
+# figure and exits with 1. --names prints the names of the bench's figures.
 proc vrefbench::main {arguments} {
     variable root
-    set params_path [file join $root sizing vref.params]
-    if {[llength $arguments] == 3 && [lindex $arguments 1] eq "--params"} {
-        set params_path [lindex $arguments 2]
-    } elseif {[llength $arguments] != 1} {
-        puts stderr "usage: tclsh benches/vref_figures.tcl tc|line|idd ?--params PATH?"
+    variable names
+    set usage "usage: tclsh benches/vref_figures.tcl tc|line|idd ?--params PATH? ?--log PATH? | BENCH --names"
+    set bench [lindex $arguments 0]
+    if {[llength $arguments] == 2 && [lindex $arguments 1] eq "--names"} {
+        if {![dict exists $names $bench]} {
+            puts stderr "unknown bench '$bench'"
+            exit 2
+        }
+        puts [dict get $names $bench]
+        return
+    }
+    set options [dict create --params [file join $root sizing vref.params]]
+    if {[llength $arguments] % 2 != 1} {
+        puts stderr $usage
         exit 2
     }
-    set bench [lindex $arguments 0]
+    foreach {key value} [lrange $arguments 1 end] {
+        if {$key ni {--params --log}} {
+            puts stderr $usage
+            exit 2
+        }
+        dict set options $key $value
+    }
     if {[catch {
-        foreach name {SIGNOFF_DIR SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
+        foreach name {SIGNOFF_PROCESS SIGNOFF_TEMP SIGNOFF_VDD} {
             if {![info exists ::env($name)] || $::env($name) eq ""} {
                 error "$name is not set"
             }
         }
-        set log [file join $::env(SIGNOFF_DIR) run.log]
+        if {[dict exists $options --log]} {
+            set log [dict get $options --log]
+        } elseif {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            error "SIGNOFF_DIR is not set"
+        } else {
+            set log [file join $::env(SIGNOFF_DIR) run.log]
+        }
         if {![file exists $log]} {
             error "no log $log"
         }
         set handle [open $log]
         set text [read $handle]
         close $handle
-        set params [vrefsize::read_params $params_path]
+        set params [vrefsize::read_params [dict get $options --params]]
         set condition [dict create temp $::env(SIGNOFF_TEMP) vdd $::env(SIGNOFF_VDD)]
-        figures $bench [points $text] $params $::env(SIGNOFF_PROCESS) $condition
+        set result [figures $bench [points $text] $params $::env(SIGNOFF_PROCESS) $condition]
+        if {[dict keys $result] ne [dict get $names $bench]} {
+            error "figures [dict keys $result], not [dict get $names $bench]"
+        }
+        set result
     } result]} {
         puts "$bench: no figure: $result"
         exit 1

@@ -4,11 +4,15 @@ set benchrun_root [file normalize [file join [file dirname [info script]] ..]]
 # Runs deck in dir with one thread and a fixed seed, and returns the exit
 # status and the log. ngspice reads .spiceinit from the working folder, so it
 # runs from dir.
-proc run_ngspice {dir deck {init_lines {}}} {
+proc write_spiceinit {dir {init_lines {}}} {
     set init [open [file join $dir .spiceinit] w]
     puts $init "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1"
     foreach line $init_lines { puts $init $line }
     close $init
+}
+
+proc run_ngspice {dir deck {init_lines {}}} {
+    write_spiceinit $dir $init_lines
 
     set here [pwd]
     cd $dir
@@ -48,17 +52,12 @@ proc run_bench {dir bench args} {
     if {![regexp {\n\[spice\]\noptions = "([^"]*)"} $config -> spice_options]} {
         error "signoff/vref.toml has no \[spice\] options line"
     }
-    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set lines [split [dict get $options deck] \n]
-    set header [list [lindex $lines 0] \
-        ".lib [file join $pdk_root sky130A libs.tech combined sky130.lib.spice] [dict get $options process]" \
-        ".option $spice_options" ".temp [dict get $options temp]" ".param vdd=[dict get $options vdd]" \
-        ".include [dict get $options netlist]"]
 
     file delete -force $dir
     file mkdir $dir
     set handle [open [file join $dir run.sp] w]
-    puts $handle [join [concat $header [lrange $lines 1 end]] \n]
+    puts $handle [compose_deck [dict get $options deck] [dict get $options process] [dict get $options temp] \
+        [dict get $options vdd] [dict get $options netlist] $spice_options]
     close $handle
     # ngspice reads $ROOT in the decks' include paths from the environment.
     set ::env(ROOT) $root
@@ -72,6 +71,18 @@ proc run_bench {dir bench args} {
         set post_status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
     dict create status $status log $log post_status $post_status post $post
+}
+
+# DECKS
+# The deck as sign-off feeds it: the title line, then the kit's models at the
+# corner, the options, the temperature, {vdd} and the netlist.
+proc compose_deck {deck process temp vdd netlist spice_options} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set lines [split $deck \n]
+    set header [list [lindex $lines 0] \
+        ".lib [file join $pdk_root sky130A libs.tech combined sky130.lib.spice] $process" \
+        ".option $spice_options" ".temp $temp" ".param vdd=$vdd" ".include $netlist"]
+    join [concat $header [lrange $lines 1 end]] \n
 }
 
 # The figures that a figures script printed, as name -> value.
