@@ -83,7 +83,7 @@ proc specrun::read_row {name parameter corners vdds temps} {
         error "$figure needs exactly one of minimum and maximum"
     }
     lassign $kinds kind bound
-    if {[catch {dict get $bound value} limit] || ![string is double -strict $limit]} {
+    if {[catch {dict get $bound value} limit] || ![is_number $limit]} {
         error "$figure has no numeric limit"
     }
 
@@ -153,7 +153,7 @@ proc specrun::condition_values {conditions key where} {
         error "$key in $where is empty"
     }
     foreach value $values {
-        if {$key ne "corner" && ![string is double -strict $value]} {
+        if {$key ne "corner" && ![is_number $value]} {
             error "$key in $where is '$value'"
         }
         if {$key eq "corner" && $value ni {tt ss ff sf fs}} {
@@ -164,8 +164,13 @@ proc specrun::condition_values {conditions key where} {
 }
 
 # JUDGING
+# Tcl reads nan and inf as doubles, so a number is checked by its form.
+proc specrun::is_number {text} {
+    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
+}
+
 proc specrun::judge {row value} {
-    if {![string is double -strict $value]} {
+    if {![is_number $value]} {
         error "figure '$value' is not a number"
     }
     set limit [dict get $row limit]
@@ -182,7 +187,7 @@ proc specrun::worst {row values} {
         error "no values"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "figure '$value' is not a number"
         }
     }
@@ -258,7 +263,7 @@ proc specrun::balance {log} {
         error "garbled D1 balance line '[lindex $found 0]'"
     }
     foreach value $values {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "garbled D1 balance line '[lindex $found 0]'"
         }
     }
@@ -390,7 +395,7 @@ proc specrun::collect {key dir status options} {
     set figures [dict create]
     foreach line [split $output \n] {
         if {[regexp {^([A-Za-z0-9_]+) = (\S+)$} $line -> name value]} {
-            if {[dict exists $figures $name] || ![string is double -strict $value]} {
+            if {[dict exists $figures $name] || ![is_number $value]} {
                 return [dict create error "unread figure line '$line'"]
             }
             dict set figures $name $value
