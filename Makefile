@@ -10,7 +10,7 @@ LIBRARY := $(wildcard magic/errwell/*.tcl)
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/$(cell).spice)
 
-.PHONY: all setup layout netlist test clean
+.PHONY: all setup layout netlist figures cace test clean
 
 # Set-up runs in a make of its own ahead of the build to keep make -j from
 # starting a cell before the tools are installed. Plain make layout skips it,
@@ -18,6 +18,7 @@ NETLISTS := $(foreach cell,$(SCHEMATICS),build/$(cell).spice)
 all:
 	@$(MAKE) --no-print-directory setup
 	@$(MAKE) --no-print-directory layout
+	@$(MAKE) --no-print-directory figures
 
 setup:
 	bash tools/setup.sh
@@ -47,6 +48,18 @@ build/%.spice: cells/%/*.sch cells/%/*.sym
 build/vref.spice: cells/vref/vref.sch cells/vref/vref.sym
 cells/vref/vref.sch cells/vref/vref.sym:
 	@echo "$@ is missing; run tclsh cells/vref/vref_sch.tcl"; exit 1
+
+# FIGURES
+# Every row of the datasheet at the five corners on the schematic. The runner
+# exits with 1 while a row is unmet, which signoff/pending records, and with
+# 2 when it cannot run, which stops make.
+figures: netlist
+	tclsh tools/specrun.tcl; test $$? -le 1
+
+# Rows of the datasheet through CACE, which needs the project's root as ROOT.
+CACE_ROWS ?= idd
+cace: netlist
+	ROOT=$(CURDIR) build/venv/bin/cace cace/vref.yaml -s schematic -p $(CACE_ROWS) --no-plot --no-progress-bar
 
 # TESTS AND SIGN-OFF
 test: all

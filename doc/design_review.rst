@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study and the guarded tc, line and idd benches exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the guarded tc, line and idd benches, the CACE datasheet and the spec runner exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -39,12 +39,12 @@ First review
      - Extraction renumbers devices, so a guard on D1's current cannot run, and an operating point stuck near VREF = 0 passes the 1 nA row with an idd in femtoamperes.
      - serious
      - VREF, n1, n2 and n3 are labelled in the top cell. The guards check V(n3) against a Vbe floor, a positive drop on each stack device, equal VDD and VSS currents and a second operating point at a gmin ten thousand times smaller. The D1 balance stays in the spec runner on the schematic.
-     - A test-only patch that holds VREF at 0 must make idd fail rather than print. Built: ``tests/faults/vref_held_at_zero.patch`` in ``tests/test_benches.tcl``, where the V(n3) and drop windows and the balance all refuse the point. The windows come from the sizing at each corner and temperature, within 30 mV, which is tighter than the floor and positive drop of the fix. The D1 balance waits for the spec runner (``plan:tool:specrun``). gmin of 1e-18 is set in ``signoff/vref.toml``, and the decks state reltol, vntol and abstol.
+     - A test-only patch that holds VREF at 0 must make idd fail rather than print. Built: ``tests/faults/vref_held_at_zero.patch`` in ``tests/test_benches.tcl``, where the V(n3) and drop windows and the balance all refuse the point. The windows come from the sizing at each corner and temperature, within 30 mV, which is tighter than the floor and positive drop of the fix. The D1 balance is built in the spec runner: on the schematic, D1's emitter current must equal the current that M3 drives into VREF (its channel current with its drain junction's leakage, 1.0 nA at 125 °C) plus the overlay's well currents into VREF, n1, n2 and n3, within 1%. Every run of the schematic at the five corners holds it within 0.3% (``tests/test_specrun.tcl`` holds 0.99% and refuses 1.01%). gmin of 1e-18 is set in ``signoff/vref.toml``, and the decks state reltol, vntol and abstol.
    * - 6
      - A deck netlisted from a CACE template still holds its ``CACE{...}`` placeholders and voids the run.
      - serious
      - Plain decks in ``benches/`` are the single source of each measurement, and the CACE templates wrap the same deck body. A test holds the figure names equal across the datasheet, the locked limits and the decks.
-     - ``signoff run --only design,bench`` on the decks that ``make`` builds, and the figure-name test with a renamed figure, which must fail. Not built yet (``plan:cace:vref``). ``signoff/vref.toml`` names the plain decks.
+     - ``signoff run --only design,bench`` on the decks that ``make`` builds, and the figure-name test with a renamed figure, which must fail. Built for tc, line and idd: ``signoff/vref.toml`` names the plain decks, the templates ``cace/templates/tc.sch``, ``line.sch`` and ``idd.sch`` include the deck of their own name, CACE runs the idd row in CI (``tests/test_cace.tcl``), and ``tests/test_specmatch.tcl`` holds the figure names and limits equal and fails a copy with a renamed figure or a changed limit. The templates of start-up, spread and PSRR come with their decks (``plan:cace:vref``).
    * - 7
      - M1 and M2 share no gate or source, so ``mirror`` cannot draw them, and one native dummy on M1's drain diffusion raised the supply current from 3.1 pA to 27.7 nA.
      - serious

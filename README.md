@@ -6,15 +6,16 @@ Errwell is a Magic Tcl library of parameterised layout primitives for the SKY130
 
 The `ring` and `nstack` primitives and their sample cell `prim_nstack` are built. The sample cell is held to DRC, LVS, extraction and its matching row by `signoff/prims.toml`.
 
-The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), and its guarded tc, line and idd benches with its datasheet on the schematic (`doc/vref.md`). On the schematic the line and idd rows are met, and the TC row is unmet at every corner (2880 ppm/°C at fs). The study finds no structure that meets the 5 mV leakage budget or the TC row, and both stay in `signoff/pending` with their best figures. The reference's layout, its spread, start-up and PSRR benches, the other primitives, the doubler stage, the ring check, the planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason.
+The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line and idd benches with its datasheet on the schematic (`doc/vref.md`), the CACE datasheet `cace/vref.yaml` with testbenches for those three benches, and the spec runner `tools/specrun.tcl`. On the schematic the line and idd rows are met, and the TC row is unmet at every corner (2880 ppm/°C at fs). The study finds no structure that meets the 5 mV leakage budget or the TC row, and both stay in `signoff/pending` with their best figures. The reference's layout, its spread, start-up and PSRR benches, the other primitives, the doubler stage, the ring check, the planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | sets up the build folders that are missing and builds every layout into `build/gds/` and every netlist into `build/` |
+| `make` | installs what is missing (`make setup`), builds every layout into `build/gds/` and every netlist into `build/`, and prints every row of the reference's datasheet at the five corners on the schematic (`make figures`) |
+| `make setup` | runs `tools/setup.sh`, which installs the missing Debian packages and CACE 2.13.0 from PyPI in `build/venv`, and makes `~/.xschem`; it stops with a message for a tool that no registry serves |
 | `make test` | runs our own tests, then `signoff run` on each configuration, prints `signoff/pending` and ends with a line `N passed, N failed` |
-| `bash .ci/run` | installs the Debian packages that are missing, prints the tool versions and runs `make test` |
+| `bash .ci/run` | runs `tools/setup.sh`, prints the tool versions and runs `make test` |
 | `tclsh sizing/vref_size.tcl` | sizes the reference's chosen structure and writes `sizing/vref.params` and `cells/vref/wells_planned.spice`; it exits with 2 when a bound of the sizing is unmet (about 20 minutes with 2 workers; `SIZING_WORKERS` sets how many) |
 | `tclsh sizing/vref_study.tcl` | runs the leakage study over every structure and writes `sizing/vref_study.txt` (about 30 minutes with 6 workers) |
 | `tclsh sizing/vref_size.tcl --windows` | measures the benches' guard windows for the committed sizing again and writes them into `sizing/vref.params` (seconds) |
@@ -22,7 +23,19 @@ The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/v
 | `tclsh tools/vref_datasheet.tcl` | runs the tc, line and idd benches on the schematic at the five corners, prints the datasheet's table and draws `doc/vref_tc.svg` |
 | `tclsh cells/vref/vref_sch.tcl` | writes the reference's schematic and symbol from `sizing/vref.params`; rerun it after every sizing |
 
-The tools are Magic, Netgen, ngspice, xschem, make and tclsh 8.6 with tcllib (yaml) and tcltest. `signoff` is the machine's own sign-off command and cannot be installed from a package registry. The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
+The tools are Magic, Netgen, ngspice, xschem, make, tclsh 8.6 with tcllib (yaml) and tcltest, and Python 3 with venv for CACE. `signoff` is the machine's own sign-off command and cannot be installed from a package registry. The PDK is sky130A under `$PDK_ROOT` (default `/opt/pdk`).
+
+## Datasheet
+
+The reference's specification is the CACE datasheet `cace/vref.yaml`, whose rows and limits equal the locked table (`tests/test_specmatch.tcl` holds them). Its testbenches in `cace/templates/` wrap the decks of `benches/`, so CACE and sign-off measure with the same lines. CACE runs rows on the schematic, here idd (`make cace CACE_ROWS="tc line"` for others):
+
+    make netlist
+    ROOT=$PWD build/venv/bin/cace cace/vref.yaml -s schematic -p idd
+
+The spec runner reads the same datasheet and runs the decks on plain ngspice, one thread a run and the runs spread over the cores. It prints each row at each corner with pass or fail, checks the current balance through D1 on the schematic, and takes an extracted netlist with `--netlist`:
+
+    make netlist
+    tclsh tools/specrun.tcl --rows tc,idd --corners tt,fs
 
 ## Sign-off
 
@@ -36,8 +49,8 @@ The tools are Magic, Netgen, ngspice, xschem, make and tclsh 8.6 with tcllib (ya
 | `cells/NAME/` | the layout script `NAME.tcl` and the xschem schematic and symbol of each block or sample cell |
 | `sizing/` | the sizing script of the reference with its parameters `vref.params` (sizes and the benches' guard windows), the console output of its last run `vref_size.out` and of the last windows run `vref_windows.out`, and the leakage study script with its sections `vref_study.txt` and console output `vref_study.out` |
 | `benches/` | the plain ngspice decks that measure each figure, the block, its overlay and the walk of operating points that the reference's decks share (`vref_walk.spice`), the script that guards those points and prints the figures (`vref_figures.tcl`), and the held diodes `held.spice` that every overlay uses |
-| `cace/` | the CACE datasheet of the reference and its testbench templates |
-| `tools/` | the overlay check, the plain ngspice bench runner `benchrun.tcl` of the tests and the datasheet script, and later the spec runner, the well overlay script and the ring check |
+| `cace/` | the CACE datasheet of the reference, its testbench templates, the script that runs the benches' figures script on each CACE run, and the `.spiceinit` of its runs |
+| `tools/` | the set-up script, the overlay check, the plain ngspice bench runner `benchrun.tcl` of the tests and the datasheet script, the spec runner `specrun.tcl` with its TOML reader, the check that holds the datasheet to the locked table, and later the well overlay script and the ring check |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | `run.tcl`, the shared check helpers `helpers.tcl`, inputs we write (`cases/`), files taken from elsewhere (`fixtures/`) and planted-fault patches (`faults/`) |
 | `doc/` | datasheets, studies and the table of design review findings |

@@ -68,6 +68,12 @@ Seeded at the jump state of the design review (VREF 2.79 V, 0.70 V on each stack
 
 `tests/test_benches.tcl` holds these guards: each window, the balance and both gmin limits just past and just inside, a point held at 0 V and the planted jump state, a missing and a garbled netlist, and gaps in the walk. It also compares each figure at tt with a second calculation: tc_ppm with a box TC sorted from the swept values and with the sizing run (1016.7 against 1017 ppm/°C), line_pct_v with a `.dc` sweep of the supply (0.00402 against 0.00399 %/V), and idd_na with the sum of D1's, the natives' body and the tubs' currents into VSS (0.112856 against 0.11286 nA at 27 °C, 53.117 nA at 125 °C).
 
+## Datasheet and spec runner
+
+The rows and limits of the locked table also stand in the CACE datasheet `cace/vref.yaml`, whose testbenches include the same decks and whose post script runs `benches/vref_figures.tcl` on each run's log. The spec runner `tools/specrun.tcl` reads that datasheet and runs the decks on plain ngspice. Its run of 2026-12-24 on the schematic printed every figure of the table above at the five corners, and CACE's idd row of the same day (`tests/test_cace.tcl`) agreed with it within 0.2% at every corner (0.726 nA at sf).
+
+On the schematic the runner also checks the current through D1. D1's emitter current must equal the current that M3 drives into VREF plus the wells' currents into VREF, n1, n2 and n3, within 1%. M3's current counts its drain junction, which leaks 1.0 nA into VREF at 125 °C at every corner and would otherwise leave 1% to 5% unbalanced. In that run the largest imbalance of the 20 runs was 0.295%, for tc at fs, whose last point is at -20 °C.
+
 ## Not measured yet
 
 The layout and its extracted netlist, the spread, start-up and PSRR benches, the crossings, and tc with the pw2dn overlay. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.
