@@ -104,6 +104,48 @@ check "CACE and the spec runner agree on idd at every corner within 1%" {
     dict get $figures sf
 }
 
+# POST SCRIPT
+# The script that CACE calls after each run, on logs of our own.
+proc postprocess {conditions} {
+    global root
+    set python [file join $root build venv bin python]
+    set code "import sys, json; sys.path.insert(0, sys.argv\[1\]); import vref_figures; print(json.dumps(vref_figures.postprocess({}, json.loads(sys.argv\[2\]))))"
+    exec $python -c $code [file join $root cace scripts] $conditions 2>@1
+}
+
+proc conditions {simpath args} {
+    global root
+    set pairs [dict merge [dict create root $root simpath $simpath filename idd corner tt temperature 27 vdd 3.3] $args]
+    set items {}
+    dict for {key value} $pairs {
+        lappend items "\"$key\": \"$value\""
+    }
+    return "\{[join $items {, }]\}"
+}
+
+check "the post script gives the runner's idd from a good log" {
+    set log [file join $run_root specrun idd tt_27C_3.3V run.log]
+    if {![file exists $log]} {
+        error "no runner log $log"
+    }
+    set simpath [file join $run_root post_good]
+    file mkdir $simpath
+    file copy -force $log [file join $simpath ngspice_stdout.out]
+    set output [postprocess [conditions $simpath]]
+    if {$output ne "{\"idd_na\": \[0.112856\]}"} {
+        error $output
+    }
+    set output
+}
+
+check "the post script refuses a log with no point and a missing condition" {
+    set simpath [file join $run_root post_empty]
+    write_text [file join $simpath ngspice_stdout.out] "Note: nothing\n"
+    refused {postprocess [conditions $simpath]} {no operating point was printed}
+    refused {postprocess [conditions $simpath corner ""]} {the template gives no corner}
+    refused {postprocess [conditions [file join $run_root post_absent]]} {no log}
+}
+
 # A FAILED RUN
 # A copy of the datasheet whose templates include a deck that does not exist
 # must end CACE with an error, not a pass.

@@ -94,8 +94,9 @@ check real_files_match {
     format "%d rows equal, decks not built: %s" [dict get $real rows] [join [dict get $real unbuilt] ", "]
 }
 
-# Every row of an unbuilt bench must be pending as vref:spec:ROW with a
-# reason that names its deck as not built.
+# Every row of an unbuilt bench must be pending with a reason that names its
+# deck as not built: a binding row as vref:spec:ROW, and a stretch row, which
+# gates nothing in signoff, as the project's own plan:bench:BENCH.
 check unbuilt_rows_pending {
     set pending [dict create]
     foreach line [split [read_text [file join $root signoff pending]] \n] {
@@ -109,7 +110,7 @@ check unbuilt_rows_pending {
     foreach row [dict get [specrun::read_datasheet $datasheet] rows] {
         set bench [dict get $row bench]
         if {$bench ni [dict get $real unbuilt]} continue
-        set item vref:spec:[dict get $row name]
+        set item [expr {[dict get $row stretch] ? "plan:bench:$bench" : "vref:spec:[dict get $row name]"}]
         set deck [dict get $benches $bench deck]
         if {![dict exists $pending $item]} {
             lappend problems "no $item for $deck"

@@ -194,6 +194,15 @@ check "a missing datasheet, a garbled row and a missing netlist stop the runner"
     string cat "each exits with 2"
 }
 
+check "a row whose corners were not chosen is not measured and the runner goes on" {
+    set path [datasheet_with ss_only "    description: supply current at 27 C\n" "    description: supply current at 27 C\n    conditions:\n      corner:\n        enumerate: \[ss\]\n"]
+    lassign [specrun_cli [list --datasheet $path --rows idd --corners tt --out [file join $run_root ss_only]]] status output
+    if {$status != 1 || ![string match "*not measured: none of its corners was chosen*" $output]} {
+        error "exit $status: $output"
+    }
+    regexp -line -inline {^\s*not measured.*$} $output
+}
+
 # SCHEMATIC
 check "idd at every corner on the schematic passes with the D1 balance" {
     lassign [specrun_cli [list --rows idd --out [file join $run_root idd]]] status output

@@ -387,7 +387,7 @@ proc specrun::collect {key dir status options} {
     set output $log
     if {[dict exists $benches $bench post]} {
         set command [list env SIGNOFF_DIR=$dir SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$corner SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd \
-            sh -c "cd [shell_word $root] && [dict get $benches $bench post] --params [shell_word [dict get $options params]]"]
+            sh -c "cd [shell_word $root] && [dict get $benches $bench post][dict get $options post_arguments]"]
         if {[catch {exec {*}$command 2>@1} output]} {
             return [dict create error [string trim $output]]
         }
@@ -480,6 +480,9 @@ proc specrun::report {sheet benches options} {
                 }
             }
         }
+        if {$reason eq "" && ![llength $values]} {
+            set reason "none of its corners was chosen"
+        }
         if {$reason ne ""} {
             puts "  not measured: $reason"
             set status "not measured"
@@ -524,8 +527,7 @@ proc specrun::main {arguments} {
     variable queue
     variable total
     set options [dict create datasheet [file join $root cace vref.yaml] config [file join $root signoff vref.toml] \
-        netlist "" corners {} rows {} jobs [number_of_cores] out [file join $root build specrun] \
-        params [file join $root sizing vref.params]]
+        netlist "" corners {} rows {} jobs [number_of_cores] out [file join $root build specrun] params ""]
     if {[llength $arguments] % 2} {
         error [usage]
     }
@@ -541,6 +543,10 @@ proc specrun::main {arguments} {
     }
     if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
         error "--jobs must be a count"
+    }
+    dict set options post_arguments ""
+    if {[dict get $options params] ne ""} {
+        dict set options post_arguments " --params [shell_word [file normalize [dict get $options params]]]"
     }
     dict set options schematic [expr {[dict get $options netlist] eq ""}]
     if {[dict get $options schematic]} {
