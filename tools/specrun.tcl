@@ -617,8 +617,9 @@ proc specrun::main {arguments} {
     return $unmet
 }
 
+# nproc follows OMP_NUM_THREADS, which CI sets to 1 for each ngspice.
 proc specrun::number_of_cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict $count]} {
         return 1
     }
     return $count
