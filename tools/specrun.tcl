@@ -356,7 +356,9 @@ proc specrun::ended {pipe key dir started options} {
     incr running -1
     incr finished
 
-    set result [collect $key $dir $status $options]
+    if {[catch {collect $key $dir $status $options} result]} {
+        set result [dict create error $result]
+    }
     dict set results $key $result
     set seconds [expr {([clock milliseconds] - $started) / 1000}]
     if {[dict exists $result error]} {
@@ -626,6 +628,12 @@ proc specrun::number_of_cores {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    # An error inside an event handler would leave the runner waiting for
+    # runs that never end, so it stops the runner.
+    proc bgerror {message} {
+        puts stderr "specrun: $message"
+        exit 2
+    }
     if {[catch {specrun::main $::argv} unmet]} {
         puts stderr "specrun: $unmet"
         exit 2
