@@ -54,5 +54,20 @@ proc figure {text name} {
     return [lindex $values 0]
 }
 
+# FILES
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc write_text {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
 # NGSPICE AND BENCHES
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools benchrun.tcl]

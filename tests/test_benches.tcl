@@ -21,20 +21,6 @@ proc patched {name files} {
     return $copy
 }
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # The params file with one guard value moved.
 proc params_with {name key index value} {
     global params run_root

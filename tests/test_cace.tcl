@@ -8,20 +8,6 @@ source [file join $root tests helpers.tcl]
 file delete -force $run_root
 file mkdir $run_root
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Runs CACE on one row of a datasheet, with its runs under runs, and returns
 # the exit status, the console and the run's folder. A hung CACE counts as
 # failed after 15 minutes.

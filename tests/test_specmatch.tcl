@@ -12,20 +12,6 @@ source [file join $root tools specmatch.tcl]
 file delete -force $work
 file mkdir $work
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # COPIES
 # A copy of a real file in which the first old after the first anchor is
 # replaced. An edit that finds nothing to replace is an error, so a case
@@ -104,7 +90,7 @@ check unbuilt_rows_pending {
             dict set pending $item $reason
         }
     }
-    set benches [dict get [specmatch::read_config $config] benches]
+    set benches [dict get [specrun::read_config $config] benches]
     set problems {}
     set seen {}
     foreach row [dict get [specrun::read_datasheet $datasheet] rows] {
@@ -265,25 +251,26 @@ check config_bench_missing {
 }
 
 # TEMPLATE COPIES
-check template_option_differs {
-    set folder [file join $work options templates]
+# A copy of the templates folder in which one template is edited.
+proc templates_with {name template anchor old new} {
+    global work templates
+    set folder [file join $work $name templates]
     file mkdir $folder
     foreach path [glob [file join $templates *.sch]] {
         file copy -force $path $folder
     }
-    set copy [edited [file join $templates idd.sch] option ".option" "gmin=1e-18" "gmin=1e-15"]
-    file copy -force $copy $folder
+    set copy [edited [file join $templates $template] $name $anchor $old $new]
+    file copy -force $copy [file join $folder $template]
+    return $folder
+}
+
+check template_option_differs {
+    set folder [templates_with options idd.sch ".option" "gmin=1e-18" "gmin=1e-15"]
     mismatched [compared templates $folder] {"bench idd:" idd.sch "gmin=1e-15 abstol=1e-18" "gmin=1e-18 abstol=1e-18"}
 }
 
 check template_includes_other_deck {
-    set folder [file join $work include templates]
-    file mkdir $folder
-    foreach path [glob [file join $templates *.sch]] {
-        file copy -force $path $folder
-    }
-    set copy [edited [file join $templates line.sch] include "benches/CACE" "CACE\\{filename\\}.spice" "tc.spice"]
-    file copy -force $copy $folder
+    set folder [templates_with include line.sch "benches/CACE" "CACE\\{filename\\}.spice" "tc.spice"]
     mismatched [compared templates $folder] {"bench line:" line.sch "benches/line.spice"}
 }
 

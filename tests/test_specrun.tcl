@@ -8,20 +8,6 @@ source [file join $root tools specrun.tcl]
 file delete -force $run_root
 file mkdir $run_root
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # The runner's exit status and output.
 proc specrun_cli {arguments} {
     global root

@@ -21,12 +21,6 @@ proc read_bytes {path} {
     return $text
 }
 
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Returns the exit status and everything the generator printed.
 proc generate {params folder} {
     global generator

@@ -1,4 +1,5 @@
 set benchrun_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $benchrun_root tools toml.tcl]
 
 # NGSPICE
 # Runs deck in dir with one thread and a fixed seed, and returns the exit
@@ -46,12 +47,11 @@ proc run_bench {dir bench args} {
         dict set options deck [read $handle]
         close $handle
     }
-    set handle [open [file join $root signoff vref.toml]]
-    set config [read $handle]
-    close $handle
-    if {![regexp {\n\[spice\]\noptions = "([^"]*)"} $config -> spice_options]} {
-        error "signoff/vref.toml has no \[spice\] options line"
+    set config [toml::read_file [file join $root signoff vref.toml]]
+    if {![dict exists $config spice options]} {
+        error "signoff/vref.toml has no \[spice\] options"
     }
+    set spice_options [dict get $config spice options]
 
     file delete -force $dir
     file mkdir $dir

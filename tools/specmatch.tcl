@@ -54,26 +54,6 @@ proc specmatch::read_limits {path} {
     dict create corners [dict get $table corner] rows [dict get $table spec]
 }
 
-# CONFIGURATION
-# Returns the solver options and the benches by name, in the file's order.
-proc specmatch::read_config {path} {
-    set table [toml::read_file $path]
-    if {![dict exists $table spice options]} {
-        error "$path has no \[spice\] options"
-    }
-    set benches [dict create]
-    foreach bench [expr {[dict exists $table bench] ? [dict get $table bench] : {}}] {
-        if {![dict exists $bench name] || ![dict exists $bench deck]} {
-            error "$path: a bench has no name or deck"
-        }
-        if {[dict exists $benches [dict get $bench name]]} {
-            error "$path: bench [dict get $bench name] is given twice"
-        }
-        dict set benches [dict get $bench name] $bench
-    }
-    dict create options [dict get $table spice options] benches $benches
-}
-
 # CONDITIONS
 proc specmatch::numbers_equal {first second} {
     if {[llength $first] != [llength $second]} {
@@ -356,7 +336,7 @@ proc specmatch::compare {datasheet limits config {templates ""}} {
     }
     set sheet [specrun::read_datasheet $datasheet]
     set lock [read_limits $limits]
-    set setup [read_config $config]
+    set setup [specrun::read_config $config]
     set mismatches [default_problems $lock $sheet]
 
     # ROW SETS

@@ -2,7 +2,6 @@
 package require yaml
 
 set specrun_root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $specrun_root tools toml.tcl]
 source [file join $specrun_root tools benchrun.tcl]
 
 namespace eval specrun {
@@ -16,6 +15,28 @@ namespace eval specrun {
     variable finished 0
     variable total 0
     variable results [dict create]
+}
+
+# CONFIGURATION
+# The solver options, the .spiceinit lines and the benches by name of a
+# sign-off configuration.
+proc specrun::read_config {path} {
+    set table [toml::read_file $path]
+    if {![dict exists $table spice options]} {
+        error "$path has no \[spice\] options"
+    }
+    set benches [dict create]
+    foreach bench [expr {[dict exists $table bench] ? [dict get $table bench] : {}}] {
+        if {![dict exists $bench name] || ![dict exists $bench deck]} {
+            error "$path: a bench has no name or deck"
+        }
+        if {[dict exists $benches [dict get $bench name]]} {
+            error "$path: bench [dict get $bench name] is given twice"
+        }
+        dict set benches [dict get $bench name] $bench
+    }
+    set init [expr {[dict exists $table spice init] ? [dict get $table spice init] : {}}]
+    dict create options [dict get $table spice options] init $init benches $benches
 }
 
 # DATASHEET
@@ -561,19 +582,10 @@ proc specrun::main {arguments} {
     }
 
     set sheet [read_datasheet [dict get $options datasheet]]
-    set config [toml::read_file [dict get $options config]]
-    if {![dict exists $config spice options]} {
-        error "[dict get $options config] has no \[spice\] options"
-    }
-    dict set options spice_options [dict get $config spice options]
-    dict set options init [expr {[dict exists $config spice init] ? [dict get $config spice init] : {}}]
-    set benches [dict create]
-    foreach bench [expr {[dict exists $config bench] ? [dict get $config bench] : {}}] {
-        if {![dict exists $bench name] || ![dict exists $bench deck]} {
-            error "[dict get $options config]: a bench has no name or deck"
-        }
-        dict set benches [dict get $bench name] $bench
-    }
+    set config [read_config [dict get $options config]]
+    dict set options spice_options [dict get $config options]
+    dict set options init [dict get $config init]
+    set benches [dict get $config benches]
     dict set options benches $benches
 
     set rows [dict get $sheet rows]
