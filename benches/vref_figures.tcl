@@ -12,7 +12,12 @@ namespace eval vrefbench {
         tc   {tc_ppm tc150_ppm}
         line {line_pct_v}
         idd  {idd_na}
+        startup {settle_ms}
+        mc   {vref}
+        psrr {psrr100_db}
     }
+    variable settle_band 0.01    ;# of the final value
+    variable settle_span 0.6     ;# seconds of transient after the ramp
 }
 source [file join $vrefbench::root sizing vref_size.tcl]
 
@@ -44,6 +49,86 @@ proc vrefbench::points {text} {
         error "no operating point was printed"
     }
     return $result
+}
+
+# The transient of the startup bench: its ramp and stop time in seconds,
+# and its samples of VREF, as a dictionary with ramp, stop, times and values.
+proc vrefbench::transient {text} {
+    set headers [regexp -all -inline -line {^transient\s.*$} $text]
+    if {[llength $headers] != 1} {
+        error "[llength $headers] transient lines, not one"
+    }
+    set words [regexp -all -inline {\S+} [lindex $headers 0]]
+    if {[llength $words] != 3 || ![vrefsize::is_number [lindex $words 1]] || ![vrefsize::is_number [lindex $words 2]]} {
+        error "garbled transient line '[lindex $headers 0]'"
+    }
+    lassign $words -> ramp stop
+    set times {}
+    set values {}
+    foreach line [regexp -all -inline -line {^sample\M.*$} $text] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3 || ![vrefsize::is_number [lindex $words 1]] || ![vrefsize::is_number [lindex $words 2]]} {
+            error "garbled sample line '$line'"
+        }
+        lassign $words -> time value
+        if {[llength $times] && !($time > [lindex $times end])} {
+            error "the sample at $time s does not follow [lindex $times end] s"
+        }
+        lappend times $time
+        lappend values $value
+    }
+    if {[llength $times] < 2} {
+        error "[llength $times] samples of the transient"
+    }
+    dict create ramp $ramp stop $stop times $times values $values
+}
+
+# The time after which VREF stays within the band around final, interpolated
+# on the band's edge, or the stop time when the last sample lies outside. A
+# transient that ends before its stop time has no settle time.
+proc vrefbench::settle {times values final stop} {
+    variable settle_band
+    set last [expr {[llength $times] - 1}]
+    if {[lindex $times $last] < $stop * (1 - 1e-6)} {
+        error [format "the transient stopped at %.6g s, before its stop time %.6g s" [lindex $times $last] $stop]
+    }
+    set band [expr {$settle_band * abs($final)}]
+    set index $last
+    while {$index >= 0 && abs([lindex $values $index] - $final) <= $band} {
+        incr index -1
+    }
+    if {$index == $last} {
+        return [lindex $times $last]
+    }
+    if {$index < 0} {
+        return [lindex $times 0]
+    }
+    set outside [lindex $values $index]
+    set inside [lindex $values $index+1]
+    set edge [expr {$outside > $final ? $final + $band : $final - $band}]
+    set share [expr {($outside - $edge) / double($outside - $inside)}]
+    set early [lindex $times $index]
+    expr {$early + $share * ([lindex $times $index+1] - $early)}
+}
+
+# VREF and the supply in the psrr bench's ac line, as a dictionary with
+# frequency, supply and vref (magnitudes in V).
+proc vrefbench::ac_record {text} {
+    set lines [regexp -all -inline -line {^ac\s.*$} $text]
+    if {[llength $lines] != 1} {
+        error "[llength $lines] ac lines, not one"
+    }
+    set words [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 1 end]
+    if {[llength $words] != 3} {
+        error "garbled ac line '[lindex $lines 0]'"
+    }
+    foreach word $words {
+        if {![vrefsize::is_number $word]} {
+            error "garbled ac line '[lindex $lines 0]'"
+        }
+    }
+    lassign $words frequency supply vref
+    dict create frequency $frequency supply $supply vref $vref
 }
 
 # WINDOWS
@@ -168,8 +253,10 @@ proc vrefbench::line_pct {points} {
 }
 
 # Returns the figures as a dictionary name -> value, or an error that names
-# every failed guard. condition holds the corner's temp and vdd.
-proc vrefbench::figures {bench points params process condition} {
+# every failed guard. condition holds the corner's temp and vdd, and log the
+# run's log for the records of the startup and psrr benches.
+proc vrefbench::figures {bench points params process condition {log ""}} {
+    variable settle_span
     set temp [dict get $condition temp]
     set vdd [dict get $condition vdd]
     switch -- $bench {
@@ -181,7 +268,7 @@ proc vrefbench::figures {bench points params process condition} {
             covered $points vdd [grid line]
             same $points temp $temp
         }
-        idd {
+        idd - startup - mc - psrr {
             if {[llength $points] != 1} {
                 error "[llength $points] points, not one"
             }
@@ -214,6 +301,31 @@ proc vrefbench::figures {bench points params process condition} {
         idd {
             dict create idd_na [expr {1e9 * [dict get [lindex $points 0] idd]}]
         }
+        mc {
+            dict create vref [dict get [lindex $points 0] vref]
+        }
+        startup {
+            set record [transient $log]
+            dict with record {}
+            if {$stop < $ramp + $settle_span - 1e-9} {
+                error [format "the transient stops at %.6g s, under %g s after the %.6g s ramp" $stop $settle_span $ramp]
+            }
+            set final [dict get [lindex $points 0] vref]
+            dict create settle_ms [expr {1000 * [settle $times $values $final $stop]}]
+        }
+        psrr {
+            set record [ac_record $log]
+            if {abs([dict get $record frequency] - 100) > 1e-6} {
+                error "the ac line is at [dict get $record frequency] Hz, not 100 Hz"
+            }
+            if {abs([dict get $record supply] - 1) > 1e-6} {
+                error "the supply's ac magnitude is [dict get $record supply] V, not 1 V"
+            }
+            if {!([dict get $record vref] > 0)} {
+                error "VREF's ac magnitude is [dict get $record vref] V"
+            }
+            dict create psrr100_db [expr {20 * log10([dict get $record supply] / [dict get $record vref])}]
+        }
     }
 }
 
@@ -225,7 +337,7 @@ proc vrefbench::figures {bench points params process condition} {
 proc vrefbench::main {arguments} {
     variable root
     variable names
-    set usage "usage: tclsh benches/vref_figures.tcl tc|line|idd ?--params PATH? ?--log PATH? | BENCH --names"
+    set usage "usage: tclsh benches/vref_figures.tcl tc|line|idd|startup|mc|psrr ?--params PATH? ?--log PATH? | BENCH --names"
     set bench [lindex $arguments 0]
     if {[llength $arguments] == 2 && [lindex $arguments 1] eq "--names"} {
         if {![dict exists $names $bench]} {
@@ -268,7 +380,7 @@ proc vrefbench::main {arguments} {
         close $handle
         set params [vrefsize::read_params [dict get $options --params]]
         set condition [dict create temp $::env(SIGNOFF_TEMP) vdd $::env(SIGNOFF_VDD)]
-        set result [figures $bench [points $text] $params $::env(SIGNOFF_PROCESS) $condition]
+        set result [figures $bench [points $text] $params $::env(SIGNOFF_PROCESS) $condition $text]
         if {[dict keys $result] ne [dict get $names $bench]} {
             error "figures [dict keys $result], not [dict get $names $bench]"
         }

@@ -1,24 +1,15 @@
-* vref operating point walk, with the DUT and its well overlay
-.include $ROOT/benches/held.spice
-.include $ROOT/cells/vref/wells_planned.spice
-
-* SOLVER
-* At fs and -20 C the bias is 0.2 pA, and Newton stopped converging with
-* reltol under 1e-4 or abstol under 1e-16 A, while the second point at a
-* smaller gmin still agreed within 0.06 mV.
-.option reltol=1e-4 vntol=1e-9 abstol=1e-16 itl1=2000 itl6=2000
+* vref operating point walk
+.include $ROOT/benches/vref_dut.spice
 
 * SEEDS
 .param s_vref=0.75 s_n1=0.62 s_n2=0.5 s_n3=0.4 s_nc1=1.1 s_nc2=0.95
 .nodeset v(vref)={s_vref} v(xdut.n1)={s_n1} v(xdut.n2)={s_n2} v(xdut.n3)={s_n3} v(xdut.nc1)={s_nc1} v(xdut.nc2)={s_nc2}
 .ic v(vref)={s_vref} v(xdut.n1)={s_n1} v(xdut.n2)={s_n2} v(xdut.n3)={s_n3} v(xdut.nc1)={s_nc1} v(xdut.nc2)={s_nc2}
 
-* DUT
+* SUPPLY
+* The ac magnitude serves the psrr bench and leaves every other analysis alone.
 .param supply_now={vdd}
-vsupply supply 0 {supply_now}
-vddmeter supply vdd 0
-xdut vdd vref vss vref
-vssmeter vss 0 0
+vsupply supply 0 dc {supply_now} ac 1
 
 .control
 * A point where gmin and source stepping fail must fail, so ngspice's

@@ -94,7 +94,9 @@ parameters:
         template: mc.sch
         spiceinit_path: cace/spiceinit
         collate: iterations
-        variables: [vref]
+        variables: [null]
+        script: vref_figures.py
+        script_variables: [vref]
 
   line:
     display: Line sensitivity (%/V)
@@ -143,7 +145,9 @@ parameters:
       ngspice:
         template: startup.sch
         spiceinit_path: cace/spiceinit
-        variables: [settle_ms]
+        variables: [null]
+        script: vref_figures.py
+        script_variables: [settle_ms]
 
   area:
     display: Area (um2)
@@ -202,4 +206,6 @@ parameters:
       ngspice:
         template: psrr.sch
         spiceinit_path: cace/spiceinit
-        variables: [psrr100_db]
+        variables: [null]
+        script: vref_figures.py
+        script_variables: [psrr100_db]

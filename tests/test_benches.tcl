@@ -21,6 +21,18 @@ proc patched {name files} {
     return $copy
 }
 
+# A bench deck that includes the walk and the DUT of a patched copy.
+proc copied_deck {copy bench} {
+    global root
+    set map {}
+    foreach file {vref_walk.spice vref_dut.spice} {
+        lappend map "\$ROOT/benches/$file" [file join $copy benches $file]
+    }
+    set walk [file join $copy benches vref_walk.spice]
+    write_text $walk [string map $map [read_text $walk]]
+    string map $map [read_text [file join $root benches $bench.spice]]
+}
+
 # The params file with one guard value moved.
 proc params_with {name key index value} {
     global params run_root
@@ -45,6 +57,9 @@ proc no_figure {result} {
 set idd_run [run_bench [file join $run_root idd_tt] idd]
 set tc_run [run_bench [file join $run_root tc_tt] tc]
 set line_run [run_bench [file join $run_root line_tt] line]
+set startup_run [run_bench [file join $run_root startup_ss] startup process ss vdd 1.5]
+set psrr_run [run_bench [file join $run_root psrr_tt] psrr]
+set mc_run [run_bench [file join $run_root mc_tt] mc]
 set record [lindex [vrefbench::points [dict get $idd_run log]] 0]
 
 check idd_prints_on_the_schematic {
@@ -242,6 +257,172 @@ check line_orders {
     format "%.5f %%/V in all six orders" $expected
 }
 
+# START-UP
+# Synthetic transients after a 1 ms ramp, sampled every millisecond to
+# 601 ms, around the final value of the measured tt point.
+proc transient_log {values {stop 0.601}} {
+    set lines [list "transient 0.001 $stop"]
+    set index 0
+    foreach value $values {
+        lappend lines [format "sample %.6f %.9f" [expr {0.001 * $index}] $value]
+        incr index
+    }
+    join $lines \n
+}
+
+# The expression is evaluated in the caller for each time.
+proc samples {count script} {
+    upvar 1 time time
+    set values {}
+    for {set index 0} {$index < $count} {incr index} {
+        set time [expr {0.001 * $index}]
+        lappend values [uplevel 1 [list expr $script]]
+    }
+    return $values
+}
+
+proc settle_ms {log} {
+    global record params
+    dict get [vrefbench::figures startup [list $record] $params tt {temp 27 vdd 3.3} $log] settle_ms
+}
+
+set final [dict get $record vref]
+
+check still_rising_prints_the_stop_time {
+    set value [settle_ms [transient_log [samples 602 {$final * (0.5 + 0.45 * $time / 0.601)}]]]
+    if {!($value > 300) || abs($value - 601) > 1e-6} {
+        error "settle_ms $value"
+    }
+    format "VREF at 95 %% of its final value at the end: settle_ms %s" $value
+}
+
+check late_overshoot_prints_its_late_time {
+    set values [samples 602 {$time < 0.4505 ? 1.2 * $final : $final}]
+    set value [settle_ms [transient_log $values]]
+    set expected [expr {1000 * (0.450 + 0.001 * (1.2 - 1.01) / (1.2 - 1.0))}]
+    if {abs($value - $expected) > 1e-6} {
+        error "settle_ms $value, not $expected"
+    }
+    format "20 %% over until 450 ms: settle_ms %.4f" $value
+}
+
+check stopped_transient_prints_no_figure {
+    refused {settle_ms [transient_log [samples 302 {$final}]]} {"stopped at 0.301 s"}
+    refused {settle_ms [transient_log [samples 602 {$final}] 0.5]} {"under 0.6 s after"}
+    set result "refused: samples that end at 301 ms, and a transient of 500 ms"
+}
+
+check band_just_past_and_inside {
+    set lines {}
+    foreach side {1 -1} {
+        foreach {offset expected} [list 0.0101 [expr {0.3 + 0.001 * 0.0001 / 0.0101}] 0.0099 0.0] {
+            set values [samples 602 {abs($time - 0.3) < 1e-9 ? $final * (1 + $side * $offset) : $final}]
+            set value [vrefbench::settle [samples 602 {$time}] $values $final 0.601]
+            if {abs($value - $expected) > 1e-9} {
+                error "one sample [expr {$side * 100 * $offset}] % off at 300 ms: $value s"
+            }
+        }
+        lappend lines [expr {$side > 0 ? "above" : "below"}]
+    }
+    format "one sample 1.01 %% off (%s) settles after it, 0.99 %% off does not count" [join $lines " and "]
+}
+
+check later_excursion_wins_in_either_order {
+    set times [samples 602 {$time}]
+    foreach {first second} {1.05 0.95 0.95 1.05} {
+        set values [samples 602 {abs($time - 0.2) < 1e-9 ? $first * $final : (abs($time - 0.4) < 1e-9 ? $second * $final : $final)}]
+        set value [vrefbench::settle $times $values $final 0.601]
+        set expected [expr {0.4 + 0.001 * 0.04 / 0.05}]
+        if {abs($value - $expected) > 1e-9} {
+            error "$first then $second: $value s, not $expected s"
+        }
+    }
+    set result "5 % over at 200 ms and under at 400 ms, or the reverse: settles after 400 ms"
+}
+
+check transient_records_refuse_garbled_lines {
+    set good [transient_log [samples 602 {$final}]]
+    foreach {text expected} [list \
+        [regsub -line {^transient .*$} $good {}] "0 transient lines" \
+        "$good\ntransient 0.001 0.601" "2 transient lines" \
+        [regsub -line {^transient .*$} $good {transient 0.001}] "garbled transient line" \
+        [regsub -line {^sample 0.100000 .*$} $good {sample 0.100000 high}] "garbled sample line" \
+        [regsub -line {^sample 0.100000 .*$} $good {sample 0.099000 0.7}] "does not follow" \
+        [transient_log [list $final]] "1 samples"] {
+        refused {vrefbench::transient $text} [list $expected]
+    }
+    set result "refused: no transient line, two, a short one, a word for VREF, a time that does not rise, one sample"
+}
+
+check startup_prints_on_the_schematic {
+    set value [figure [dict get $startup_run post] settle_ms]
+    if {!($value > 0 && $value <= 300)} {
+        error "settle_ms $value at ss, 27 C, 1.5 V"
+    }
+    format "settle_ms = %s at ss, 27 C, 1.5 V" $value
+}
+
+# settle_ms against ngspice's own last crossings of the band's edges in the
+# same transient.
+check settle_against_last_crossings {
+    set deck [read_text [file join $root benches startup.spice]]
+    set measures [join [list {let upper = $got_vref * 1.01} {let lower = $got_vref * 0.99} \
+        {meas tran up when v(vref)=$&upper cross=last} {meas tran down when v(vref)=$&lower cross=last} \
+        {echo "crossings $&up $&down"} {echo "transient $ramp_now $stop"}] \n]
+    set deck [string map [list {echo "transient $ramp_now $stop"} $measures] $deck]
+    set result [run_bench [file join $run_root startup_crossings] startup deck $deck process ss vdd 1.5]
+    if {![regexp -line {^crossings (\S+) (\S+)$} [dict get $result log] -> up down] || ![string is double -strict $up] || ![string is double -strict $down]} {
+        error "no crossings printed"
+    }
+    set crossed [expr {1000 * max($up, $down)}]
+    set printed [figure [dict get $startup_run post] settle_ms]
+    if {abs($printed - $crossed) > 1e-3 * $crossed} {
+        error "settle_ms $printed against $crossed ms from the last crossings"
+    }
+    format "settle_ms %s against %.4f ms, the later of the last crossings at %.4f ms (upper) and %.4f ms (lower)" \
+        $printed $crossed [expr {1000 * $up}] [expr {1000 * $down}]
+}
+
+# SPREAD AND PSRR
+check mc_prints_the_point {
+    set value [figure [dict get $mc_run post] vref]
+    set point [lindex [vrefbench::points [dict get $mc_run log]] 0]
+    if {$value != [dict get $point vref]} {
+        error "vref $value against the point's [dict get $point vref]"
+    }
+    format "vref = %s at tt without mismatch" $value
+}
+
+check psrr_from_the_ac_line {
+    set value [figure [dict get $psrr_run post] psrr100_db]
+    set ac [vrefbench::ac_record [dict get $psrr_run log]]
+    set expected [expr {-20 * log10([dict get $ac vref])}]
+    if {abs($value - $expected) > 1e-3} {
+        error "psrr100_db $value against $expected from |v(vref)| [dict get $ac vref] V"
+    }
+    format "psrr100_db = %s at tt from |v(vref)| = %.4g V" $value [dict get $ac vref]
+}
+
+check ac_records_refuse_garbled_lines {
+    set log "point [join [dict values $record]]"
+    foreach {line expected} {
+        "" "0 ac lines"
+        "ac 100 1 0.05\nac 100 1 0.05" "2 ac lines"
+        "ac 100 1" "garbled ac line"
+        "ac 100 1 low" "garbled ac line"
+        "ac 100.01 1 0.05" "not 100 Hz"
+        "ac 100 0.9 0.05" "not 1 V"
+        "ac 100 1 0" "VREF's ac magnitude is 0"
+    } {
+        refused {vrefbench::figures psrr [list $record] $params tt {temp 27 vdd 3.3} "$log\n$line"} [list $expected]
+    }
+    set value [dict get [vrefbench::figures psrr [list $record] $params tt {temp 27 vdd 3.3} "$log\nac 100 1 0.01"] psrr100_db]
+    if {abs($value - 40) > 1e-9} {
+        error "0.01 V of VREF for 1 V gave $value dB"
+    }
+    set result "refused: none, two, short, a word, 100.01 Hz, 0.9 V, zero; 0.01 V gives 40 dB"
+}
+
 # MAIN
 check main_refuses_missing_inputs {
     set good [list SIGNOFF_DIR=[file join $run_root idd_tt] SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3]
@@ -260,16 +441,23 @@ check main_refuses_missing_inputs {
 }
 
 # PLANTED STATES
+set shared_files {benches/vref_walk.spice benches/vref_dut.spice}
+
 check vref_held_at_zero_prints_no_idd {
-    set copy [patched vref_held_at_zero {benches/vref_walk.spice}]
-    set deck [string map [list {$ROOT/benches/vref_walk.spice} [file join $copy benches vref_walk.spice]] [read_text [file join $root benches idd.spice]]]
-    set result [run_bench [file join $run_root held_at_zero] idd deck $deck]
+    set copy [patched vref_held_at_zero $shared_files]
+    set result [run_bench [file join $run_root held_at_zero] idd deck [copied_deck $copy idd]]
+    no_figure $result
+}
+
+check vref_held_at_zero_prints_no_settle_time {
+    set copy [patched vref_held_at_zero $shared_files]
+    set result [run_bench [file join $run_root held_at_zero_startup] startup deck [copied_deck $copy startup] process ss vdd 1.5]
     no_figure $result
 }
 
 check jump_state_prints_no_tc {
-    set copy [patched vref_jump_state {benches/vref_walk.spice}]
-    set deck [string map [list {$ROOT/benches/vref_walk.spice} [file join $copy benches vref_walk.spice]] [read_text [file join $root benches tc.spice]]]
+    set copy [patched vref_jump_state $shared_files]
+    set deck [copied_deck $copy tc]
     set result [run_bench [file join $run_root jump_state] tc deck $deck process fs]
     set message [no_figure $result]
     if {![regexp {at -20 C, 3.3 V: V\(n3\) 0.6900 V outside} $message]} {

@@ -118,8 +118,9 @@ check "the post script gives the runner's idd from a good log" {
     file mkdir $simpath
     file copy -force $log [file join $simpath ngspice_stdout.out]
     set output [postprocess [conditions $simpath]]
-    if {$output ne "{\"idd_na\": \[0.112856\]}"} {
-        error $output
+    set printed [exec env SIGNOFF_PROCESS=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=3.3 tclsh [file join $root benches vref_figures.tcl] idd --log $log]
+    if {![regexp {^idd_na = (\S+)$} $printed -> expected] || $output ne "{\"idd_na\": \[$expected\]}"} {
+        error "$output against '$printed' from the figures script"
     }
     set output
 }

@@ -74,10 +74,10 @@ check real_files_match {
     if {[llength [dict get $real mismatches]]} {
         error [join [dict get $real mismatches] "; "]
     }
-    if {[lsort [dict get $real unbuilt]] ne {mc psrr startup}} {
-        error "decks not built: [dict get $real unbuilt], not startup, mc and psrr"
+    if {[llength [dict get $real unbuilt]]} {
+        error "decks not built: [dict get $real unbuilt]"
     }
-    format "%d rows equal, decks not built: %s" [dict get $real rows] [join [dict get $real unbuilt] ", "]
+    format "%d rows equal, every deck built" [dict get $real rows]
 }
 
 # Every row of an unbuilt bench must be pending with a reason that names its
@@ -114,7 +114,7 @@ check unbuilt_rows_pending {
 
 check main_prints_the_count {
     set output [exec tclsh [file join $root tools specmatch.tcl]]
-    foreach line [list "specmatch: [dict get $real rows] rows equal" "specmatch: decks not built yet: startup, mc, psrr"] {
+    foreach line [list "specmatch: [dict get $real rows] rows equal" "specmatch: every deck is built"] {
         if {[string first $line $output] < 0} {
             error "printed '$output'"
         }
@@ -267,6 +267,12 @@ proc templates_with {name template anchor old new} {
 check template_option_differs {
     set folder [templates_with options idd.sch ".option" "gmin=1e-18" "gmin=1e-15"]
     mismatched [compared templates $folder] {"bench idd:" idd.sch "gmin=1e-15 abstol=1e-18" "gmin=1e-18 abstol=1e-18"}
+}
+
+# The mc template's seed line passes alone, and fails with a solver option in it.
+check template_seed_line_holds_the_seed_alone {
+    set folder [templates_with seed mc.sch ".option seed" "seed=CACE\\{iterations\\}" "seed=CACE\\{iterations\\} gmin=1e-15"]
+    mismatched [compared templates $folder] {"bench mc:" mc.sch "seed=CACE\\{iterations\\} gmin=1e-15" "gmin=1e-18 abstol=1e-18"}
 }
 
 check template_includes_other_deck {

@@ -286,7 +286,8 @@ proc specmatch::resolve {path} {
 }
 
 # The template must include the configured deck and set the configured
-# solver options on every .option line.
+# solver options on every .option line. A line that sets the seed alone
+# draws a mismatch sample and holds no solver option.
 proc specmatch::template_problems {bench deck options templates} {
     variable root
     set path [file join $templates $bench.sch]
@@ -304,6 +305,8 @@ proc specmatch::template_problems {bench deck options templates} {
         set line [string trimright [string trim $line] \"]
         if {[regexp -nocase {^\.include\s+(\S+)$} $line -> included]} {
             lappend includes $included
+        } elseif {[regexp -nocase {^\.options?\s+seed=\S+$} $line]} {
+            continue
         } elseif {[regexp -nocase {^\.options?\s+(.*)$} $line -> values]} {
             lappend option_lines [join [regexp -all -inline {\S+} $values]]
         }
