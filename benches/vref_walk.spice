@@ -1,15 +1,17 @@
 * vref operating point walk
+
+* SUPPLY
+* The source stands ahead of the DUT, in the order of the earlier walk. With
+* it after the DUT, tc at ss and -20 C failed its gmin guard by 0.114 mV.
+* The ac magnitude serves the psrr bench and leaves every other analysis alone.
+.param supply_now={vdd}
+vsupply supply 0 dc {supply_now} ac 1
 .include $ROOT/benches/vref_dut.spice
 
 * SEEDS
 .param s_vref=0.75 s_n1=0.62 s_n2=0.5 s_n3=0.4 s_nc1=1.1 s_nc2=0.95
 .nodeset v(vref)={s_vref} v(xdut.n1)={s_n1} v(xdut.n2)={s_n2} v(xdut.n3)={s_n3} v(xdut.nc1)={s_nc1} v(xdut.nc2)={s_nc2}
 .ic v(vref)={s_vref} v(xdut.n1)={s_n1} v(xdut.n2)={s_n2} v(xdut.n3)={s_n3} v(xdut.nc1)={s_nc1} v(xdut.nc2)={s_nc2}
-
-* SUPPLY
-* The ac magnitude serves the psrr bench and leaves every other analysis alone.
-.param supply_now={vdd}
-vsupply supply 0 dc {supply_now} ac 1
 
 .control
 * A point where gmin and source stepping fail must fail, so ngspice's
