@@ -10,6 +10,7 @@ namespace eval specrun {
     variable time_limit 900                            ;# seconds, a hung ngspice only
     variable stack_nets {vref xdut.n1 xdut.n2 xdut.n3} ;# between M3 and D1
     variable overlay cells/vref/wells_planned.spice
+    variable statistics {sigma/mean}
     variable queue {}
     variable running 0
     variable finished 0
@@ -139,6 +140,9 @@ proc specrun::read_row {name parameter corners vdds temps} {
             error "samples without a statistic"
         }
         set statistic [dict get $parameter statistic]
+        if {$statistic ni $::specrun::statistics} {
+            error "statistic '$statistic' is not one of [join $::specrun::statistics {, }]"
+        }
     }
 
     set conditions {}
@@ -219,6 +223,52 @@ proc specrun::worst {row values} {
     }
 }
 
+# SAMPLES
+# Sample N of a mismatch row is drawn with seed N, as signoff draws it.
+proc specrun::seeds {count} {
+    set seeds {}
+    for {set seed 1} {$seed <= $count} {incr seed} {
+        lappend seeds $seed
+    }
+    return $seeds
+}
+
+# The row's statistic over the figures of its samples, with sigma the sample
+# standard deviation, as a dictionary with figure, mean and sigma. Samples
+# that are all equal had no mismatch applied, so they give no figure.
+proc specrun::statistic {row values} {
+    set count [dict get $row samples]
+    if {[llength $values] != $count} {
+        error "[llength $values] of $count samples"
+    }
+    foreach value $values {
+        if {![is_number $value]} {
+            error "sample '$value' is not a number"
+        }
+    }
+    if {[llength [lsort -unique -real $values]] == 1} {
+        error "the $count samples are all [lindex $values 0], so no mismatch was applied"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+    switch -- [dict get $row statistic] {
+        sigma/mean {
+            if {$mean == 0} {
+                error "the mean of the samples is 0"
+            }
+            set figure [expr {$sigma / abs($mean)}]
+        }
+        default {
+            error "unknown statistic '[dict get $row statistic]'"
+        }
+    }
+    dict create figure $figure mean $mean sigma $sigma
+}
+
 proc specrun::limit_text {row} {
     set word [expr {[dict get $row kind] eq "max" ? "at most" : "at least"}]
     return "$word [dict get $row limit]"
@@ -228,7 +278,10 @@ proc specrun::limit_text {row} {
 # On the schematic the current into D1's emitter must equal the current that
 # M3 drives into VREF plus the well overlay's currents into the stack nets. A solution
 # whose current leaves the stack elsewhere, as the kit diode's anode resistance
-# once made it do, fails this check.
+# once made it do, fails this check. The probe solves its own operating point,
+# because the startup and psrr decks end with a transient and an ac analysis,
+# whose plots hold no operating point. After the walk's last op the same
+# point is solved again.
 proc specrun::balance_probe {netlist} {
     variable root
     variable overlay
@@ -265,7 +318,7 @@ proc specrun::balance_probe {netlist} {
     # junction, impact ionisation and GIDL currents.
     set parts [lmap part {id ibd isub igidl} {set part "$device\[$part\]"}]
     lassign $parts channel junction impact gidl
-    set lines [list "* D1 BALANCE" ".save all $emitter [join $parts]" ".control" \
+    set lines [list "* D1 BALANCE" ".save all $emitter [join $parts]" ".control" "op" \
         "let balance_emitter = $emitter" "let balance_drain = $channel - $junction + $impact + $gidl" \
         "let balance_wells = [join $wells { + }]" \
         {echo "balance $&balance_emitter $&balance_drain $&balance_wells"} ".endc"]
@@ -300,18 +353,34 @@ proc specrun::balance {log} {
 }
 
 # RUNS
-# One run for each bench, corner, temperature and supply that a row asks for.
-proc specrun::plan {rows benches chosen_corners} {
+# A mismatch row runs at the corners of --sample-corners when given, in place
+# of its own. --corners then chooses among a row's corners.
+proc specrun::row_corners {row options} {
+    set corners [dict get $row corners]
+    if {[dict get $row samples] > 0 && [llength [dict get $options sample-corners]]} {
+        set corners [dict get $options sample-corners]
+    }
+    set chosen [dict get $options corners]
+    lmap corner $corners {expr {[llength $chosen] && $corner ni $chosen ? [continue] : $corner}}
+}
+
+# One run for each bench, corner, temperature and supply that a row asks for,
+# and for a mismatch row one for each sample. A run's key ends with its seed,
+# 0 for a run without mismatch.
+proc specrun::plan {rows benches options} {
     set runs [dict create]
     foreach row $rows {
         set bench [dict get $row bench]
-        if {$bench eq "" || ![dict exists $benches $bench] || [dict get $row samples] > 0} continue
+        if {$bench eq "" || ![dict exists $benches $bench]} continue
         if {![file exists [file join $::specrun::root [dict get $benches $bench deck]]]} continue
-        foreach corner [dict get $row corners] {
-            if {[llength $chosen_corners] && $corner ni $chosen_corners} continue
+        set seeds [expr {[dict get $row samples] > 0 ? [seeds [dict get $row samples]] : 0}]
+        foreach corner [row_corners $row $options] {
             foreach temp [dict get $row temps] {
                 foreach vdd [dict get $row vdds] {
-                    dict set runs [list $bench $corner $temp $vdd] [dict create bench $bench corner $corner temp $temp vdd $vdd]
+                    foreach seed $seeds {
+                        dict set runs [list $bench $corner $temp $vdd $seed] \
+                            [dict create bench $bench corner $corner temp $temp vdd $vdd seed $seed]
+                    }
                 }
             }
         }
@@ -320,24 +389,37 @@ proc specrun::plan {rows benches chosen_corners} {
 }
 
 proc specrun::run_name {key} {
-    lassign $key bench corner temp vdd
-    format "%s at %s, %s C, %s V" $bench $corner $temp $vdd
+    lassign $key bench corner temp vdd seed
+    set name [format "%s at %s, %s C, %s V" $bench $corner $temp $vdd]
+    if {$seed > 0} {
+        append name ", sample $seed"
+    }
+    return $name
 }
 
 proc specrun::launch {key options} {
     variable root
     variable running
     variable time_limit
-    lassign $key bench corner temp vdd
+    lassign $key bench corner temp vdd seed
     set benches [dict get $options benches]
     set dir [file join [dict get $options out] $bench "${corner}_${temp}C_${vdd}V"]
+    set process $corner
+    set spice_options [dict get $options spice_options]
+    if {$seed > 0} {
+        # The kit's mismatch section of the corner and signoff's seed, so that
+        # sample N here is signoff's sample N.
+        append dir _sample_$seed
+        set process ${corner}_mm
+        set spice_options "seed=$seed $spice_options"
+    }
     file delete -force $dir
     file mkdir $dir
 
     set handle [open [file join $root [dict get $benches $bench deck]]]
     set deck [read $handle]
     close $handle
-    set text [compose_deck $deck $corner $temp $vdd [dict get $options netlist] [dict get $options spice_options]]
+    set text [compose_deck $deck $process $temp $vdd [dict get $options netlist] $spice_options]
     if {[dict get $options schematic]} {
         set lines [split [string trimright $text] \n]
         if {[string tolower [lindex $lines end]] eq ".end"} {
@@ -395,7 +477,7 @@ proc specrun::ended {pipe key dir started options} {
 # The figures of one finished run, as a dictionary with figures, or with error.
 proc specrun::collect {key dir status options} {
     variable root
-    lassign $key bench corner temp vdd
+    lassign $key bench corner temp vdd seed
     set handle [open [file join $dir run.log]]
     set log [read $handle]
     close $handle
@@ -409,8 +491,11 @@ proc specrun::collect {key dir status options} {
     set benches [dict get $options benches]
     set output $log
     if {[dict exists $benches $bench post]} {
-        set command [list env SIGNOFF_DIR=$dir SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$corner SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd \
-            sh -c "cd [shell_word $root] && [dict get $benches $bench post][dict get $options post_arguments]"]
+        set command [list env SIGNOFF_DIR=$dir SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$corner SIGNOFF_TEMP=$temp SIGNOFF_VDD=$vdd]
+        if {$seed > 0} {
+            lappend command SIGNOFF_SEED=$seed
+        }
+        lappend command sh -c "cd [shell_word $root] && [dict get $benches $bench post][dict get $options post_arguments]"
         if {[catch {exec {*}$command 2>@1} output]} {
             return [dict create error [string trim $output]]
         }
@@ -452,14 +537,28 @@ proc specrun::next_run {options} {
 }
 
 # REPORT
-# Each row at each of its runs, then its worst. Returns the count of binding
-# rows that are not met.
+# The figure of one run, or an error whose message is a pair of what to print
+# and the reason that the row is not measured.
+proc specrun::run_figure {result figure} {
+    if {[dict exists $result error]} {
+        error [list [dict get $result error] "a run printed no figure"]
+    }
+    if {![dict exists $result figures $figure]} {
+        error [list "the run printed no $figure" "a run printed no $figure"]
+    }
+    dict get $result figures $figure
+}
+
+# Each row at each of its runs, then its worst. A mismatch row gives its
+# statistic at each corner, and a sample without a figure voids the row.
+# Returns the count of binding rows that are not met.
 proc specrun::report {sheet benches options} {
     variable results
     set unmet 0
     foreach row [dict get $sheet rows] {
         set name [dict get $row name]
         set figure [dict get $row figure]
+        set samples [dict get $row samples]
         set label [expr {[dict get $row stretch] ? "stretch" : "binding"}]
         puts ""
         puts "$name: $figure [limit_text $row], [dict get $row display] ($label)"
@@ -471,33 +570,52 @@ proc specrun::report {sheet benches options} {
             set reason "no bench $bench in [dict get $options config]"
         } elseif {![file exists [file join $::specrun::root [dict get $benches $bench deck]]]} {
             set reason "[dict get $benches $bench deck] is not built"
-        } elseif {[dict get $row samples] > 0} {
-            set reason "this runner does not draw mismatch samples"
         }
 
         set values {}
+        set shown {}
         set where {}
         if {$reason eq ""} {
-            foreach corner [dict get $row corners] {
-                if {[llength [dict get $options corners]] && $corner ni [dict get $options corners]} continue
+            foreach corner [row_corners $row $options] {
                 foreach temp [dict get $row temps] {
                     foreach vdd [dict get $row vdds] {
-                        set key [list $bench $corner $temp $vdd]
-                        set result [dict get $results $key]
                         set at [format "%s %s C %s V" $corner $temp $vdd]
-                        if {[dict exists $result error]} {
-                            puts [format "  %-18s no figure: %s" $at [dict get $result error]]
-                            set reason "a run printed no figure"
+                        if {$samples == 0} {
+                            set result [dict get $results [list $bench $corner $temp $vdd 0]]
+                            if {[catch {run_figure $result $figure} value]} {
+                                puts [format "  %-18s no figure: %s" $at [lindex $value 0]]
+                                set reason [lindex $value 1]
+                                continue
+                            }
+                            puts [format "  %-18s %-12s %s" $at $value [judge $row $value]]
+                            lappend values $value
+                            lappend shown $value
+                            lappend where $at
                             continue
                         }
-                        if {![dict exists $result figures $figure]} {
-                            puts [format "  %-18s no figure: the run printed no %s" $at $figure]
-                            set reason "a run printed no $figure"
+
+                        # MISMATCH SAMPLES
+                        set drawn {}
+                        foreach seed [seeds $samples] {
+                            set result [dict get $results [list $bench $corner $temp $vdd $seed]]
+                            if {[catch {run_figure $result $figure} value]} {
+                                puts [format "  %-18s no figure: %s" "$at, sample $seed" [lindex $value 0]]
+                                set reason "a sample printed no $figure"
+                                continue
+                            }
+                            lappend drawn $value
+                        }
+                        if {[llength $drawn] != $samples} continue
+                        if {[catch {statistic $row $drawn} measured]} {
+                            puts [format "  %-18s no figure: %s" $at $measured]
+                            set reason "no [dict get $row statistic] at $at"
                             continue
                         }
-                        set value [dict get $result figures $figure]
-                        puts [format "  %-18s %-12s %s" $at $value [judge $row $value]]
+                        set value [dict get $measured figure]
+                        puts [format "  %-18s %-12.6g %s (%s of %d samples, mean %.6g, sigma %.4g)" $at $value [judge $row $value] \
+                            [dict get $row statistic] $samples [dict get $measured mean] [dict get $measured sigma]]
                         lappend values $value
+                        lappend shown [format %.6g $value]
                         lappend where $at
                     }
                 }
@@ -512,7 +630,8 @@ proc specrun::report {sheet benches options} {
         } else {
             set value [worst $row $values]
             set status [judge $row $value]
-            puts [format "  %-18s %-12s %s" "worst" $value "$status, at [lindex $where [lsearch -exact $values $value]]"]
+            set index [lsearch -exact $values $value]
+            puts [format "  %-18s %-12s %s" "worst" [lindex $shown $index] "$status, at [lindex $where $index]"]
         }
         if {![dict get $row stretch] && $status ne "pass"} {
             incr unmet
@@ -542,7 +661,7 @@ proc specrun::balance_summary {} {
 
 # MAIN
 proc specrun::usage {} {
-    return "usage: tclsh tools/specrun.tcl ?--datasheet PATH? ?--config PATH? ?--netlist PATH? ?--corners tt,ss? ?--rows tc,idd? ?--jobs N? ?--out DIR? ?--params PATH?"
+    return "usage: tclsh tools/specrun.tcl ?--datasheet PATH? ?--config PATH? ?--netlist PATH? ?--corners tt,ss? ?--sample-corners ss,ff? ?--rows tc,idd? ?--jobs N? ?--out DIR? ?--params PATH?"
 }
 
 proc specrun::main {arguments} {
@@ -550,7 +669,7 @@ proc specrun::main {arguments} {
     variable queue
     variable total
     set options [dict create datasheet [file join $root cace vref.yaml] config [file join $root signoff vref.toml] \
-        netlist "" corners {} rows {} jobs [number_of_cores] out [file join $root build specrun] params ""]
+        netlist "" corners {} sample-corners {} rows {} jobs [number_of_cores] out [file join $root build specrun] params ""]
     if {[llength $arguments] % 2} {
         error [usage]
     }
@@ -559,7 +678,7 @@ proc specrun::main {arguments} {
         if {[string range $key 0 1] ne "--" || ![dict exists $options $name]} {
             error [usage]
         }
-        if {$name in {corners rows}} {
+        if {$name in {corners sample-corners rows}} {
             set value [split $value ,]
         }
         dict set options $name $value
@@ -599,7 +718,7 @@ proc specrun::main {arguments} {
         set rows [lmap row $rows {expr {[dict get $row name] in [dict get $options rows] ? $row : [continue]}}]
         dict set sheet rows $rows
     }
-    foreach corner [dict get $options corners] {
+    foreach corner [concat [dict get $options corners] [dict get $options sample-corners]] {
         if {$corner ni {tt ss ff sf fs}} {
             error "corner '$corner' is not one of tt, ss, ff, sf and fs"
         }
@@ -608,7 +727,7 @@ proc specrun::main {arguments} {
         dict set options probe [balance_probe [dict get $options netlist]]
     }
 
-    set runs [plan $rows $benches [dict get $options corners]]
+    set runs [plan $rows $benches $options]
     set queue [dict keys $runs]
     set total [llength $queue]
     set where [expr {[dict get $options schematic] ? "the schematic" : [dict get $options netlist]}]
