@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the guarded tc, line and idd benches, the CACE datasheet and the spec runner exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the guarded tc, line, idd, start-up, mismatch and psrr benches, the start-up and spread studies, the CACE datasheet and the spec runner exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -24,12 +24,12 @@ First review
      - The 5 V NMOS extremes are sf and fs (vth0 shifted by -45 mV and +45 mV), so a bias of 100 pA at tt draws 0.85 nA at sf, not the 0.5 nA taken from ff.
      - serious
      - Every bound is searched over all five corners. The bias ceiling comes from sf at 27 °C and the floors from fs. Units use L of 1 µm or more, and M3 has about 200 µm² of gate.
-     - Sizing-script cases that give unequal corner currents in both orders and must pick sf and fs, the idd row at sf, and the process and mismatch study at all five corners. The sizing cases are built (``tests/test_sizing.tcl``) and the sizing searches every bound over all five corners. The idd bench is built and on the schematic gives its worst figure at sf (0.726 nA at 27 °C). The mismatch study is not built yet (``plan:study:mismatch``). The locked table already holds all five corners. The study keeps units of L 0.5 µm, because L 1 µm lost both the leakage and the headroom bounds (the reference leakage study, section Attempts).
+     - Sizing-script cases that give unequal corner currents in both orders and must pick sf and fs, the idd row at sf, and the process and mismatch study at all five corners. The sizing cases are built (``tests/test_sizing.tcl``) and the sizing searches every bound over all five corners. The idd bench is built and on the schematic gives its worst figure at sf (0.726 nA at 27 °C). The mismatch study drew 40 samples at each of the five corners with the spec runner (the reference's spread study). Mismatch alone gives 3σ of 0.87% to 0.98% of the mean, and with each corner's shift taken as 3σ of process the total reaches 5.99% at sf, over 5% (``plan:study:mismatch``). The locked table already holds all five corners. The study keeps units of L 0.5 µm, because L 1 µm lost both the leakage and the headroom bounds (the reference leakage study, section Attempts).
    * - 3
      - A cold start takes 0.5 s to 2.3 s, and a settle time read at the stop time lets any stop under 300 ms pass.
      - serious
      - The final value comes from a guarded operating point at 1.5 V, the transient runs to at least 600 ms, and the bench prints the stop time when VREF never settles. The locked start-up row runs at 1.5 V. Cold starts at ss and fs are in the crossings study, which sizes any aid.
-     - A case with a still-rising VREF that must print more than 300 ms, and the start-up bench at ss and fs at -20 °C. Not built yet (``vref:spec:startup``, ``plan:study:crossings``, ``plan:study:zero_state``). The 1.5 V condition is in the locked table.
+     - A case with a still-rising VREF that must print more than 300 ms, and the start-up bench at ss and fs at -20 °C. Built: ``tests/test_benches.tcl`` holds the still-rising case (601 ms), a late overshoot and a stopped transient. On the schematic the locked row gives 11.684 ms at ss and 1.5 V. The start-up study ran the bench at ss and fs at -20 °C, where no start settles within 300 ms (551.5 ms at ss and 1.5 V, fs never within 601 ms), and three recorded mends of the tub nets did not reach it (``plan:case:startup_cold``). The held overlay leaves no state near VREF = 0 V. The 1.5 V condition is in the locked table.
    * - 4
      - As first planned, no planted fault could be caught: the copy kept its old GDS, a rebuilt overlay stopped the build, and the block ring hid a missing native ring.
      - serious
@@ -44,7 +44,7 @@ First review
      - A deck netlisted from a CACE template still holds its ``CACE{...}`` placeholders and voids the run.
      - serious
      - Plain decks in ``benches/`` are the single source of each measurement, and the CACE templates wrap the same deck body. A test holds the figure names equal across the datasheet, the locked limits and the decks.
-     - ``signoff run --only design,bench`` on the decks that ``make`` builds, and the figure-name test with a renamed figure, which must fail. Built for tc, line and idd: ``signoff/vref.toml`` names the plain decks, the templates ``cace/templates/tc.sch``, ``line.sch`` and ``idd.sch`` include the deck of their own name, CACE runs the idd row in CI (``tests/test_cace.tcl``), and ``tests/test_specmatch.tcl`` holds the figure names and limits equal and fails a copy with a renamed figure or a changed limit. The templates of start-up, spread and PSRR come with their decks (``plan:cace:vref``).
+     - ``signoff run --only design,bench`` on the decks that ``make`` builds, and the figure-name test with a renamed figure, which must fail. Built for tc, line and idd: ``signoff/vref.toml`` names the plain decks, the templates ``cace/templates/tc.sch``, ``line.sch`` and ``idd.sch`` include the deck of their own name, CACE runs the idd row in CI (``tests/test_cace.tcl``), and ``tests/test_specmatch.tcl`` holds the figure names and limits equal and fails a copy with a renamed figure or a changed limit. The templates of start-up, spread and PSRR are built and include their decks. CACE ran the start-up and PSRR rows on the schematic. It has no sigma/mean calculation, so it does not judge the spread row (``plan:cace:vref``).
    * - 7
      - M1 and M2 share no gate or source, so ``mirror`` cannot draw them, and one native dummy on M1's drain diffusion raised the supply current from 3.1 pA to 27.7 nA.
      - serious
@@ -54,7 +54,7 @@ First review
      - The tub junctions couple VDD into VREF, whose resistance to ground is about 5.3 GΩ, so PSRR at 100 Hz is 9 to 26 dB against the 40 dB stretch row.
      - moderate
      - The leakage study considers feeding the tubs from a node with cascode rejection, such as M1's source.
-     - The psrr bench at every corner with the overlay. Not built yet (``plan:bench:psrr``).
+     - The psrr bench at every corner with the overlay. Built: on the schematic it gives 16.05 dB at fs to 54.65 dB at sf, unmet at tt (26.59 dB), ss and fs (``plan:stretch:vref``). ``tests/test_psrr_hand.tcl`` holds the figure at tt to a hand estimate from the tubs' junction capacitance and the stack's small-signal resistance within 15%. The stack's tubs already sit on nc1, which is M1's source, and M3's tub on nc2, which is M2's source, as the fix proposes. No other tub node was tried.
    * - 9
      - The zero-Vgs current rises 132 to 610 times from 27 °C to 125 °C, so sf at 125 °C draws about 40 nA against the 20 nA stretch row.
      - moderate
@@ -64,9 +64,9 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification raised three more cases. Nothing was simulated for them, and none has been simulated here either, because the reference, its benches and its overlay are not built. Each holds for the plan as written, since no planned run would show it. Each is a row of its own in ``signoff/pending``, and the rule below binds the part that will cover it.
+A second reading of the plan and the specification raised three more cases. The review simulated none of them. Each holds for the plan as written, since no planned run would show it, and the status of each names what has been run since. Each is a row of its own in ``signoff/pending``, and the rule below binds the part that will cover it.
 
-1. Start-up is never run hot or above 1.5 V. The zero state comes from well leakage, and the leakage share at fs and 125 °C is at least ten times its share at 27 °C. The tc bench cannot show a stuck start, because it may seed each point from a good neighbour, and every planned ramp takes 1 ms. Rule: the unseeded start-up transient runs at all five corners at 125 °C, at 1.5 V, 3.3 V and 5.0 V, with a 1 ms and a 1 s ramp, and any run that does not reach the guarded operating point fails. A start-up aid must pass these runs too. Status: not built yet (``plan:case:startup_hot``).
+1. Start-up is never run hot or above 1.5 V. The zero state comes from well leakage, and the leakage share at fs and 125 °C is at least ten times its share at 27 °C. The tc bench cannot show a stuck start, because it may seed each point from a good neighbour, and every planned ramp takes 1 ms. Rule: the unseeded start-up transient runs at all five corners at 125 °C, at 1.5 V, 3.3 V and 5.0 V, with a 1 ms and a 1 s ramp, and any run that does not reach the guarded operating point fails. A start-up aid must pass these runs too. Status: run on the schematic in the start-up study. Every one of the 30 runs reaches its guarded operating point. Seven 1 s ramps read over 300 ms, because the bench counts from the ramp's start and VREF enters its band only once the supply passes 0.956 V to 1.062 V (``plan:case:startup_hot``).
 
 2. The crossings are judged by the shortest bench, which is idd and prints no VREF. A buffer that loses headroom at 1.5 V would leave M3's well junction leaking in full, and at fs and 125 °C that moves VREF by about 7% while tc at 3.3 V, line at 27 °C and idd all pass. Rule: the crossings study runs tc at 1.5 V and 5.0 V and line at -20 °C and 125 °C, at all five corners, held to the locked tc and line limits. Status: the benches exist, and a first run on the schematic is recorded in ``plan:case:crossings_tc_line``. tc at fs and line at -20 °C at ss and fs printed no figure there, because their cold points failed the gmin or balance guard. The study itself is not written yet.
 

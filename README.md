@@ -6,7 +6,7 @@ Errwell is a Magic Tcl library of parameterised layout primitives for the SKY130
 
 The `ring` and `nstack` primitives and their sample cell `prim_nstack` are built. The sample cell is held to DRC, LVS, extraction and its matching row by `signoff/prims.toml`.
 
-The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line and idd benches with its datasheet on the schematic (`doc/vref.md`), the CACE datasheet `cace/vref.yaml` with testbenches for those three benches, and the spec runner `tools/specrun.tcl`. On the schematic the line and idd rows are met, and the TC row is unmet at every corner (2880 ppm/°C at fs). The study finds no structure that meets the 5 mV leakage budget or the TC row, and both stay in `signoff/pending` with their best figures. The reference's layout, its spread, start-up and PSRR benches, the other primitives, the doubler stage, the ring check, the planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason.
+The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. On the schematic the line, idd, start-up and spread rows are met, and the TC row is unmet at every corner (2880 ppm/°C at fs). The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process. The leakage study finds no structure that meets the 5 mV leakage budget or the TC row, and both stay in `signoff/pending` with their best figures. The reference's layout, the other primitives, the doubler stage, the ring check, the planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason.
 
 ## Use
 
@@ -37,6 +37,10 @@ The spec runner reads the same datasheet and runs the decks on plain ngspice, on
     make netlist
     tclsh tools/specrun.tcl --rows tc,idd --corners tt,fs
 
+A mismatch row such as spread runs one deck for each sample, with the corner's mismatch section of the kit and sample N drawn with seed N, as `signoff` draws it. `--sample-corners` runs those samples at other corners:
+
+    tclsh tools/specrun.tcl --rows spread --sample-corners tt,ss,ff,sf,fs
+
 ## Sign-off
 
 `signoff run signoff/NAME.toml` runs the kit's DRC and LVS, extracts the layout with R and C, runs our benches on the extracted netlist at every corner and holds each figure to the locked table in `signoff/NAME.limits.toml`. The limits files are copies of the specification and are never edited. Only a last line of SIGNOFF PASS counts as signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and the block is not signed off.
@@ -47,8 +51,8 @@ The spec runner reads the same datasheet and runs the decks on plain ngspice, on
 |---|---|
 | `magic/errwell/` | the Tcl package `errwell`, one file for each primitive and the shared helpers |
 | `cells/NAME/` | the layout script `NAME.tcl` and the xschem schematic and symbol of each block or sample cell |
-| `sizing/` | the sizing script of the reference with its parameters `vref.params` (sizes and the benches' guard windows), the console output of its last run `vref_size.out` and of the last windows run `vref_windows.out`, and the leakage study script with its sections `vref_study.txt` and console output `vref_study.out` |
-| `benches/` | the plain ngspice decks that measure each figure, the block, its overlay and the walk of operating points that the reference's decks share (`vref_walk.spice`), the script that guards those points and prints the figures (`vref_figures.tcl`), and the held diodes `held.spice` that every overlay uses |
+| `sizing/` | the sizing script of the reference with its parameters `vref.params` (sizes and the benches' guard windows), the console output of its last run `vref_size.out` and of the last windows run `vref_windows.out`, the leakage study script with its sections `vref_study.txt` and console output `vref_study.out`, the spec runner's console of the spread study `vref_spread.out`, and in `startup/` the start-up study's decks, its scripts `grid.tcl` and `study.tcl` and their outputs `grid.out` and `study.out` |
+| `benches/` | the plain ngspice decks that measure each figure, the block with its overlay and ammeters that every deck of the reference includes (`vref_dut.spice`), the walk of operating points that the reference's decks share (`vref_walk.spice`), the script that guards those points and prints the figures (`vref_figures.tcl`), and the held diodes `held.spice` that every overlay uses |
 | `cace/` | the CACE datasheet of the reference, its testbench templates, the script that runs the benches' figures script on each CACE run, and the `.spiceinit` of its runs |
 | `tools/` | the set-up script, the overlay check, the plain ngspice bench runner `benchrun.tcl` of the tests and the datasheet script, the spec runner `specrun.tcl` with its TOML reader, the check that holds the datasheet to the locked table, and later the well overlay script and the ring check |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
