@@ -62,13 +62,6 @@ proc drain {pipe run} {
     launch
 }
 
-cd $root
-set finished 0
-launch
-while {$finished < [llength $runs]} {
-    vwait finished
-}
-
 # SUMMARY
 proc read_text {path} {
     set handle [open $path]
@@ -78,45 +71,49 @@ proc read_text {path} {
 }
 
 # The figure comes from the post script's log, and VREF's operating point, its
-# peak and its last sample from the run's log.
-proc summary {run} {
-    global base
-    lassign $run corner temp vdd ramp
-    set logs [glob -nocomplain [file join $base ${corner}_${temp}_${vdd}_$ramp spec startup * run.log]]
+# peak and its last sample from the run's log. A run without one run log, a
+# point line or samples, or with a line that does not read, is an error.
+proc summary {folder} {
+    set logs [glob -nocomplain [file join $folder spec startup * run.log]]
     if {[llength $logs] != 1} {
-        return [list "no figure: [llength $logs] run logs" - - - -]
+        error "[llength $logs] run logs in $folder"
     }
     set dir [file dirname [lindex $logs 0]]
-    set post "no post log"
-    if {[file exists [file join $dir post.log]]} {
-        set post [string trim [read_text [file join $dir post.log]]]
+    if {![file exists [file join $dir post.log]]} {
+        error "no post log in $dir"
     }
-    if {[regexp {settle_ms = (\S+)} $post -> settle]} {
+    set post [string trim [read_text [file join $dir post.log]]]
+    if {[regexp {^settle_ms = (\S+)$} $post -> settle] && [string is double -strict $settle]} {
         set figure [format %.1f $settle]
     } else {
         set figure [regsub {^startup: } $post {}]
     }
+
     set text [read_text [lindex $logs 0]]
-    set op -
-    if {[regexp -line {^point (.*)$} $text -> body]} {
-        set op [format %.4f [lindex $body 2]]
+    set points [regexp -all -inline -line {^point .*$} $text]
+    if {[llength $points] != 1 || [llength [lindex $points 0]] != 13 || ![string is double -strict [lindex $points 0 3]]} {
+        error "[llength $points] point lines in $dir, not one that reads"
     }
-    set peak -
-    set peak_time -
-    set last -
-    foreach {-> time value} [regexp -all -inline -line {^sample (\S+) (\S+)$} $text] {
-        if {$peak eq "-" || $value > $peak} {
+    set op [format %.4f [lindex $points 0 3]]
+
+    set peak {}
+    set count 0
+    foreach line [regexp -all -inline -line {^sample\M.*$} $text] {
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]] || ![string is double -strict [lindex $line 2]]} {
+            error "unread sample line '$line' in $dir"
+        }
+        lassign $line -> time value
+        if {$peak eq {} || $value > $peak} {
             set peak $value
             set peak_time $time
         }
         set last $value
+        incr count
     }
-    if {$peak ne "-"} {
-        set peak [format %.4f $peak]
-        set peak_time [format %.1f [expr {1000 * $peak_time}]]
-        set last [format %.4f $last]
+    if {$count < 2} {
+        error "$count samples in $dir"
     }
-    list $figure $op $peak $peak_time $last
+    list $figure $op [format %.4f $peak] [format %.1f [expr {1000 * $peak_time}]] [format %.4f $last]
 }
 
 # The row's state as signoff printed it
@@ -128,16 +125,30 @@ proc verdict {run} {
     return unknown
 }
 
-set handle [open [file join $root sizing startup grid.out] w]
-puts $handle "# written by tclsh sizing/startup/grid.tcl, one signoff sim a run; generated"
-puts $handle [format "%-6s %5s %4s %5s %10s %8s %8s %9s %8s %-12s  %s" corner temp vdd ramp settle_ms op_vref peak_vref peak_ms end_vref signoff command]
-foreach run $runs {
-    lassign $run corner temp vdd ramp
-    lassign [summary $run] figure op peak peak_time last
-    if {![string is double -strict $figure]} {
-        puts $handle "# $corner $temp C $vdd V $ramp s: $figure"
-        set figure none
+# MAIN
+# Sourced by the tests for its summary alone.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    cd $root
+    set finished 0
+    launch
+    while {$finished < [llength $runs]} {
+        vwait finished
     }
-    puts $handle [format "%-6s %5s %4s %5s %10s %8s %8s %9s %8s %-12s  %s" $corner $temp $vdd $ramp $figure $op $peak $peak_time $last [verdict $run] [command_of $run]]
+
+    set handle [open [file join $root sizing startup grid.out] w]
+    puts $handle "# written by tclsh sizing/startup/grid.tcl, one signoff sim a run; generated"
+    puts $handle [format "%-6s %5s %4s %5s %10s %8s %8s %9s %8s %-12s  %s" corner temp vdd ramp settle_ms op_vref peak_vref peak_ms end_vref signoff command]
+    foreach run $runs {
+        lassign $run corner temp vdd ramp
+        if {[catch {summary [file join $base ${corner}_${temp}_${vdd}_$ramp]} values]} {
+            set values [list "no figure: $values" - - - -]
+        }
+        lassign $values figure op peak peak_time last
+        if {![string is double -strict $figure]} {
+            puts $handle "# $corner $temp C $vdd V $ramp s: $figure"
+            set figure none
+        }
+        puts $handle [format "%-6s %5s %4s %5s %10s %8s %8s %9s %8s %-12s  %s" $corner $temp $vdd $ramp $figure $op $peak $peak_time $last [verdict $run] [command_of $run]]
+    }
+    close $handle
 }
-close $handle

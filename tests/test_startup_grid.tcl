@@ -1,0 +1,70 @@
+#!/usr/bin/env tclsh
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set run_root [file join $root build tests startup_grid]
+source [file join $root tests helpers.tcl]
+source [file join $root sizing startup grid.tcl]
+
+set point "point 27 1.5 0.7116 0.6129 0.5137 0.4141 1.0091 0.8713 4.76e-11 4.76e-11 0.7116 4.76e-11"
+
+# A run folder laid out as signoff sim leaves it, with the given post log and
+# run log. An empty post text writes no post log.
+proc run_folder {name post log} {
+    global run_root
+    set folder [file join $run_root $name]
+    file delete -force $folder
+    set dir [file join $folder spec startup ss_run]
+    file mkdir $dir
+    if {$post ne ""} {
+        write_text [file join $dir post.log] $post\n
+    }
+    write_text [file join $dir run.log] $log
+    return $folder
+}
+
+proc samples {pairs} {
+    join [lmap {time value} $pairs {string cat "sample $time $value"}] \n
+}
+
+# READINGS
+check "a good run gives its figure, point, peak, peak time and last sample" {
+    set folder [run_folder good "settle_ms = 11.684" "$point\n[samples {0 0 0.001 0.95 0.002 0.99 0.1 0.7116}]\n"]
+    set got [summary $folder]
+    if {$got ne {11.7 0.7116 0.9900 2.0 0.7116}} { error $got }
+    set got
+}
+
+check "the peak is the greatest sample whether it comes first or second" {
+    set first [summary [run_folder peak_first "settle_ms = 5" "$point\n[samples {0.001 0.9 0.002 0.8}]\n"]]
+    set second [summary [run_folder peak_second "settle_ms = 5" "$point\n[samples {0.001 0.8 0.002 0.9}]\n"]]
+    if {[lrange $first 2 3] ne {0.9000 1.0} || [lrange $second 2 3] ne {0.9000 2.0}} {
+        error "$first and $second"
+    }
+    list $first $second
+}
+
+check "a post log without a figure gives its words" {
+    set got [summary [run_folder no_figure "startup: no figure: guards failed" "$point\n[samples {0 0 0.001 0.6}]\n"]]
+    if {[lindex $got 0] ne "no figure: guards failed"} { error $got }
+    lindex $got 0
+}
+
+# REFUSED RUNS
+check "a garbled or missing input is refused" {
+    set messages {}
+    lappend messages [refused {summary [run_folder garbled "settle_ms = 5" "$point\nsample 0.001 0.9\nsample 0.002 x\n"]} {unread sample line 'sample 0.002 x'}]
+    lappend messages [refused {summary [run_folder short "settle_ms = 5" "$point\nsample 0.001 0.9\nsample 0.002\n"]} {unread sample line}]
+    lappend messages [refused {summary [run_folder one_sample "settle_ms = 5" "$point\nsample 0.001 0.9\n"]} {1 samples}]
+    lappend messages [refused {summary [run_folder no_point "settle_ms = 5" "[samples {0 0 0.001 0.6}]\n"]} {0 point lines}]
+    lappend messages [refused {summary [run_folder two_points "settle_ms = 5" "$point\n$point\n[samples {0 0 0.001 0.6}]\n"]} {2 point lines}]
+    lappend messages [refused {summary [run_folder short_point "settle_ms = 5" "point 27 1.5 0.7116\n[samples {0 0 0.001 0.6}]\n"]} {not one that reads}]
+    lappend messages [refused {summary [run_folder no_post "" "$point\n[samples {0 0 0.001 0.6}]\n"]} {no post log}]
+    set folder [run_folder two_logs "settle_ms = 5" "$point\n[samples {0 0 0.001 0.6}]\n"]
+    file mkdir [file join $folder spec startup other_run]
+    write_text [file join $folder spec startup other_run run.log] ""
+    lappend messages [refused {summary $folder} {2 run logs}]
+    lappend messages [refused {summary [file join $run_root absent]} {0 run logs}]
+    llength $messages
+}
+
+finish "start-up grid test"

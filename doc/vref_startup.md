@@ -135,7 +135,7 @@ Charge during the 1 ms ramp, into VREF through M3's pwell junction and into `n1`
 | fs, 3.3 V | 122.0 fC | 137.7 fC | 150.7 fC | 0.859 V | 0.776 V | 0.50 / 0.25 pA |
 | fs, 5.0 V | 160.9 fC | 243.4 fC | 194.0 fC | 1.129 V | 0.755 V | 0.44 / 0.27 pA |
 
-`sizing/startup/node_ac.spice` injects an ac current into VREF at the operating point. VREF's capacitance at 100 kHz is 0.77 pF (ss, -20 °C) to 0.80 pF (fs, -20 °C), of which 44% is M3's pwell junction to `nc2`, 41% M2's gate, 9% M3 and 5% M4. The impedance falls 3 dB at 1.78 Hz at ss and 0.534 Hz at fs, time constants of 89 ms and 298 ms, against 1.7 ms at ss and 0.65 ms at tt at 27 °C (all at 1.5 V).
+`sizing/startup/node_ac.spice` injects an ac current into VREF at the operating point. VREF's capacitance at 100 kHz is 0.77 pF (ss, -20 °C) to 0.80 pF (fs, -20 °C), of which 44% is M3's pwell junction to `nc2`, 41% M2's gate, 9% M3 and 5% M4. The impedance falls 3 dB at 1.78 Hz at ss and 0.534 Hz at fs, time constants of 89 ms and 298 ms, against 1.7 ms at ss and 0.65 ms at tt at 27 °C (all at 1.5 V). The node's low-frequency resistance at tt and 27 °C, 1.466 GΩ, equals the stack resistance found by current injection in the supply-rejection hand test (1466 MΩ at 3.3 V). At ss and -20 °C the resistance, 191 GΩ, times the capacitance at 100 kHz gives 147 ms, 1.65 times the pole's 89 ms, so less capacitance acts at the pole than at 100 kHz. That difference was not analysed further.
 
 From these runs the cold misses come about as follows:
 
