@@ -3,7 +3,7 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := prim_nstack
+CELLS := prim_nstack prim_pnparray prim_mirror prim_natpair
 SCHEMATICS := $(CELLS) vref
 LIBRARY := $(wildcard magic/errwell/*.tcl)
 

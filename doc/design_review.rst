@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the guarded tc, line, idd, start-up, mismatch and psrr benches, the start-up and spread studies, the CACE datasheet and the spec runner exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the start-up and spread studies, the CACE datasheet and the spec runner exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -49,7 +49,7 @@ First review
      - M1 and M2 share no gate or source, so ``mirror`` cannot draw them, and one native dummy on M1's drain diffusion raised the supply current from 3.1 pA to 27.7 nA.
      - serious
      - ``mirror`` gains a ``pair`` mode. Native dummies sit on their own diffusion with all four terminals on VSS.
-     - An idd bench on the native ``mirror`` sample cell. Not built yet (``plan:cell:mirror``).
+     - An idd bench on the native ``mirror`` sample cell. Built: ``benches/natpair.spice`` on the extracted ``prim_natpair`` (two natives in ``pair`` mode with a native dummy at each end) gives 0.030 pA beyond the 20 pA bias at every corner, and ``spec:natpair_leak`` holds it within 1 pA. The planted fault ``natpair_dummy_on_drain``, one native dummy on the outer device's drain diffusion, is caught by that row at 30.9 nA to 507.5 nA.
    * - 8
      - The tub junctions couple VDD into VREF, whose resistance to ground is about 5.3 GΩ, so PSRR at 100 Hz is 9 to 26 dB against the 40 dB stretch row.
      - moderate

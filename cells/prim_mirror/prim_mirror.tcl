@@ -1,0 +1,31 @@
+lappend auto_path [file normalize [file join [file dirname [info script]] ../../magic]]
+package require errwell
+
+set root [file normalize [file join [file dirname [info script]] ../..]]
+load prim_mirror -silent
+set mirror [errwell::mirror {
+    cell prim_mirror_core
+    device nfet_g5v0d10v5
+    w 10 l 4
+    mode mirror
+    pattern {DBBABBD}
+    gate IN source VSS
+    groups {A {drain IN} B {drain OUT}}
+    body VSS
+}]
+errwell::place prim_mirror_core
+
+# PORTS IN THE TOP CELL
+set index 1
+foreach net {IN OUT VSS} {
+    lassign [dict get $mirror ports $net] x1 y1 x2 y2
+    errwell::rect metal3 $x1 $y1 $x2 $y2
+    errwell::pin $net metal3 $x1 $y1 $x2 $y2
+    port $net index $index
+    incr index
+}
+
+select top cell
+file mkdir [file join $root build gds]
+gds write [file join $root build gds prim_mirror.gds]
+quit -noprompt

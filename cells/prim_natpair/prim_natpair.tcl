@@ -1,0 +1,33 @@
+lappend auto_path [file normalize [file join [file dirname [info script]] ../../magic]]
+package require errwell
+
+set root [file normalize [file join [file dirname [info script]] ../..]]
+load prim_natpair -silent
+set pair [errwell::mirror {
+    cell prim_natpair_core
+    device nfet_05v0_nvt
+    w 10 l 1
+    mode pair
+    pattern {DABD}
+    groups {
+        A {gate G1 source S1 drain D1}
+        B {gate G2 source S2 drain D2}
+    }
+    body VSS
+}]
+errwell::place prim_natpair_core
+
+# PORTS IN THE TOP CELL
+set index 1
+foreach net {D1 G1 S1 D2 G2 S2 VSS} {
+    lassign [dict get $pair ports $net] x1 y1 x2 y2
+    errwell::rect metal3 $x1 $y1 $x2 $y2
+    errwell::pin $net metal3 $x1 $y1 $x2 $y2
+    port $net index $index
+    incr index
+}
+
+select top cell
+file mkdir [file join $root build gds]
+gds write [file join $root build gds prim_natpair.gds]
+quit -noprompt

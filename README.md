@@ -4,9 +4,9 @@ Errwell is a Magic Tcl library of parameterised layout primitives for the SKY130
 
 ## Status
 
-The `ring` and `nstack` primitives and their sample cell `prim_nstack` are built. The sample cell is held to DRC, LVS, extraction and its matching row by `signoff/prims.toml`.
+The `ring`, `nstack`, `pnparray` and `mirror` primitives and their sample cells `prim_nstack`, `prim_pnparray`, `prim_mirror` and `prim_natpair` are built (`doc/primitives.md`). `signoff/prims.toml` holds each sample cell to DRC, LVS, extraction and its rows at the five corners, with the mismatch row of the mirror on its samples and three planted faults, and ends in SIGNOFF PASS.
 
-The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. On the schematic the line, idd, start-up and spread rows are met, and the TC row is unmet at every corner (2880 ppm/°C at fs). The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process. The leakage study finds no structure that meets the 5 mV leakage budget or the TC row, and both stay in `signoff/pending` with their best figures. The reference's layout, the other primitives, the doubler stage, the ring check, the planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason.
+The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. On the schematic the line, idd, start-up and spread rows are met, and the TC row is unmet at every corner (2880 ppm/°C at fs). The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process. The leakage study finds no structure that meets the 5 mV leakage budget or the TC row, and both stay in `signoff/pending` with their best figures. The reference's layout, the MiM array primitive, the doubler stage, the ring check, the planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason.
 
 ## Use
 
