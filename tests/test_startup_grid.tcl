@@ -22,8 +22,9 @@ proc run_folder {name post log} {
     return $folder
 }
 
+# The transient line and the samples of a run that stops at 0.601 s
 proc samples {pairs} {
-    join [lmap {time value} $pairs {string cat "sample $time $value"}] \n
+    join [concat [list "transient 0.001 0.601"] [lmap {time value} $pairs {string cat "sample $time $value"}]] \n
 }
 
 # READINGS
@@ -52,12 +53,13 @@ check "a post log without a figure gives its words" {
 # REFUSED RUNS
 check "a garbled or missing input is refused" {
     set messages {}
-    lappend messages [refused {summary [run_folder garbled "settle_ms = 5" "$point\nsample 0.001 0.9\nsample 0.002 x\n"]} {unread sample line 'sample 0.002 x'}]
-    lappend messages [refused {summary [run_folder short "settle_ms = 5" "$point\nsample 0.001 0.9\nsample 0.002\n"]} {unread sample line}]
-    lappend messages [refused {summary [run_folder one_sample "settle_ms = 5" "$point\nsample 0.001 0.9\n"]} {1 samples}]
-    lappend messages [refused {summary [run_folder no_point "settle_ms = 5" "[samples {0 0 0.001 0.6}]\n"]} {0 point lines}]
-    lappend messages [refused {summary [run_folder two_points "settle_ms = 5" "$point\n$point\n[samples {0 0 0.001 0.6}]\n"]} {2 point lines}]
-    lappend messages [refused {summary [run_folder short_point "settle_ms = 5" "point 27 1.5 0.7116\n[samples {0 0 0.001 0.6}]\n"]} {not one that reads}]
+    lappend messages [refused {summary [run_folder garbled "settle_ms = 5" "$point\n[samples {0.001 0.9 0.002 x}]\n"]} {garbled sample line 'sample 0.002 x'}]
+    lappend messages [refused {summary [run_folder short "settle_ms = 5" "$point\n[samples {0.001 0.9}]\nsample 0.002\n"]} {garbled sample line}]
+    lappend messages [refused {summary [run_folder one_sample "settle_ms = 5" "$point\n[samples {0.001 0.9}]\n"]} {1 samples}]
+    lappend messages [refused {summary [run_folder no_transient "settle_ms = 5" "$point\nsample 0 0\nsample 0.001 0.6\n"]} {0 transient lines}]
+    lappend messages [refused {summary [run_folder no_point "settle_ms = 5" "[samples {0 0 0.001 0.6}]\n"]} {no operating point}]
+    lappend messages [refused {summary [run_folder two_points "settle_ms = 5" "$point\n$point\n[samples {0 0 0.001 0.6}]\n"]} {2 points}]
+    lappend messages [refused {summary [run_folder short_point "settle_ms = 5" "point 27 1.5 0.7116\n[samples {0 0 0.001 0.6}]\n"]} {garbled point line}]
     lappend messages [refused {summary [run_folder no_post "" "$point\n[samples {0 0 0.001 0.6}]\n"]} {no post log}]
     set folder [run_folder two_logs "settle_ms = 5" "$point\n[samples {0 0 0.001 0.6}]\n"]
     file mkdir [file join $folder spec startup other_run]

@@ -16,16 +16,6 @@ set mirror [errwell::mirror {
 errwell::place prim_mirror_core
 
 # PORTS IN THE TOP CELL
-set index 1
-foreach net {IN OUT VSS} {
-    lassign [dict get $mirror ports $net] x1 y1 x2 y2
-    errwell::rect metal3 $x1 $y1 $x2 $y2
-    errwell::pin $net metal3 $x1 $y1 $x2 $y2
-    port $net index $index
-    incr index
-}
-
-select top cell
-file mkdir [file join $root build gds]
-gds write [file join $root build gds prim_mirror.gds]
+errwell::top_ports $mirror {IN OUT VSS} metal3
+errwell::write_gds [file join $root build gds prim_mirror.gds]
 quit -noprompt

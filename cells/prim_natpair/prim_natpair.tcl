@@ -18,16 +18,6 @@ set pair [errwell::mirror {
 errwell::place prim_natpair_core
 
 # PORTS IN THE TOP CELL
-set index 1
-foreach net {D1 G1 S1 D2 G2 S2 VSS} {
-    lassign [dict get $pair ports $net] x1 y1 x2 y2
-    errwell::rect metal3 $x1 $y1 $x2 $y2
-    errwell::pin $net metal3 $x1 $y1 $x2 $y2
-    port $net index $index
-    incr index
-}
-
-select top cell
-file mkdir [file join $root build gds]
-gds write [file join $root build gds prim_natpair.gds]
+errwell::top_ports $pair {D1 G1 S1 D2 G2 S2 VSS} metal3
+errwell::write_gds [file join $root build gds prim_natpair.gds]
 quit -noprompt

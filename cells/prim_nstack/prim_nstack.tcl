@@ -18,18 +18,6 @@ set stack [errwell::nstack {
 errwell::place prim_nstack_core
 
 # PORTS IN THE TOP CELL
-set order {TOP N1 N2 BOT TUB VSS}
-set index 1
-foreach net $order {
-    lassign [dict get $stack ports $net] x1 y1 x2 y2
-    set layer [expr {$net in {TUB VSS} ? "metal1" : "metal2"}]
-    errwell::rect $layer $x1 $y1 $x2 $y2
-    errwell::pin $net $layer $x1 $y1 $x2 $y2
-    port $net index $index
-    incr index
-}
-
-select top cell
-file mkdir [file join $root build gds]
-gds write [file join $root build gds prim_nstack.gds]
+errwell::top_ports $stack {TOP N1 N2 BOT TUB VSS} metal2 {TUB metal1 VSS metal1}
+errwell::write_gds [file join $root build gds prim_nstack.gds]
 quit -noprompt

@@ -14,17 +14,6 @@ set array [errwell::pnparray {
 errwell::place prim_pnparray_core
 
 # PORTS IN THE TOP CELL
-set index 1
-foreach net {E B VSS} {
-    lassign [dict get $array ports $net] x1 y1 x2 y2
-    set layer [expr {$net eq "VSS" ? "metal1" : "metal2"}]
-    errwell::rect $layer $x1 $y1 $x2 $y2
-    errwell::pin $net $layer $x1 $y1 $x2 $y2
-    port $net index $index
-    incr index
-}
-
-select top cell
-file mkdir [file join $root build gds]
-gds write [file join $root build gds prim_pnparray.gds]
+errwell::top_ports $array {E B VSS} metal2 {VSS metal1}
+errwell::write_gds [file join $root build gds prim_pnparray.gds]
 quit -noprompt

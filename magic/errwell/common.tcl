@@ -109,6 +109,26 @@ proc errwell::pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Copies each port of a primitive into the top cell as a labelled pin,
+# numbered in the given order, on layer unless layers names another.
+proc errwell::top_ports {result order layer {layers {}}} {
+    set index 1
+    foreach net $order {
+        lassign [dict get $result ports $net] x1 y1 x2 y2
+        set drawn [expr {[dict exists $layers $net] ? [dict get $layers $net] : $layer}]
+        rect $drawn $x1 $y1 $x2 $y2
+        pin $net $drawn $x1 $y1 $x2 $y2
+        port $net index $index
+        incr index
+    }
+}
+
+proc errwell::write_gds {path} {
+    select top cell
+    file mkdir [file dirname $path]
+    gds write $path
+}
+
 proc errwell::instance_box {} {
     snap internal
     return [lmap value [box values] {magic::i2u $value}]

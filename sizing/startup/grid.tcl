@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root benches vref_figures.tcl]
 set base [file join build startup_study grid]
 set jobs 5
 
@@ -71,8 +72,9 @@ proc read_text {path} {
 }
 
 # The figure comes from the post script's log, and VREF's operating point, its
-# peak and its last sample from the run's log. A run without one run log, a
-# point line or samples, or with a line that does not read, is an error.
+# peak and its last sample from the run's log, read by the benches' own
+# readers. A run without one run log, one point or a readable transient is an
+# error.
 proc summary {folder} {
     set logs [glob -nocomplain [file join $folder spec startup * run.log]]
     if {[llength $logs] != 1} {
@@ -90,30 +92,22 @@ proc summary {folder} {
     }
 
     set text [read_text [lindex $logs 0]]
-    set points [regexp -all -inline -line {^point .*$} $text]
-    if {[llength $points] != 1 || [llength [lindex $points 0]] != 13 || ![string is double -strict [lindex $points 0 3]]} {
-        error "[llength $points] point lines in $dir, not one that reads"
+    set points [vrefbench::points $text]
+    if {[llength $points] != 1} {
+        error "[llength $points] points in $dir, not one"
     }
-    set op [format %.4f [lindex $points 0 3]]
-
-    set peak {}
-    set count 0
-    foreach line [regexp -all -inline -line {^sample\M.*$} $text] {
-        if {[llength $line] != 3 || ![string is double -strict [lindex $line 1]] || ![string is double -strict [lindex $line 2]]} {
-            error "unread sample line '$line' in $dir"
+    set record [vrefbench::transient $text]
+    set values [dict get $record values]
+    set highest 0
+    foreach value $values index [lsearch -all $values *] {
+        if {$value > [lindex $values $highest]} {
+            set highest $index
         }
-        lassign $line -> time value
-        if {$peak eq {} || $value > $peak} {
-            set peak $value
-            set peak_time $time
-        }
-        set last $value
-        incr count
     }
-    if {$count < 2} {
-        error "$count samples in $dir"
-    }
-    list $figure $op [format %.4f $peak] [format %.1f [expr {1000 * $peak_time}]] [format %.4f $last]
+    set peak [lindex $values $highest]
+    set peak_time [lindex [dict get $record times] $highest]
+    list $figure [format %.4f [dict get [lindex $points 0] vref]] [format %.4f $peak] \
+        [format %.1f [expr {1000 * $peak_time}]] [format %.4f [lindex $values end]]
 }
 
 # The row's state as signoff printed it

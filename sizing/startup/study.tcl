@@ -2,6 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tools benchrun.tcl]
+source [file join $root benches vref_figures.tcl]
 set here [file join $root sizing startup]
 set base [file join $root build startup_study study]
 set mend_conditions {
@@ -106,13 +107,19 @@ proc print_mend {deck} {
         regexp {settle_ms = (\S+)} $verdict -> settle
         set vref -
         set idd -
-        if {[regexp -line {^point (.*)$} $log -> body]} {
-            set vref [format %.4f [lindex $body 2]]
-            set idd [format %.4g [expr {1e9 * [lindex $body 8]}]]
+        if {![catch {vrefbench::points $log} points] && [llength $points] == 1} {
+            set vref [format %.4f [dict get [lindex $points 0] vref]]
+            set idd [format %.4g [expr {1e9 * [dict get [lindex $points 0] idd]}]]
         }
-        set values [lmap {-> value} [regexp -all -inline -line {^sample \S+ (\S+)$} $log] {set value}]
-        set peak [expr {[llength $values] ? [format %.4f [tcl::mathfunc::max {*}$values]] : "-"}]
-        set last [expr {[llength $values] ? [format %.4f [lindex $values end]] : "-"}]
+        set peak -
+        set last -
+        if {[catch {vrefbench::transient $log} record]} {
+            append verdict " (transient: $record)"
+        } else {
+            set values [dict get $record values]
+            set peak [format %.4f [tcl::mathfunc::max {*}$values]]
+            set last [format %.4f [lindex $values end]]
+        }
         set note [expr {$settle eq "none" ? $verdict : "passed"}]
         puts [format "  %-4s %5s %4s %10s %8s %9s %8s %8s  %s" $process $temp $vdd $settle $vref $idd $peak $last $note]
     }
