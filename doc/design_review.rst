@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, and the review of the overlay and start-up change found five more. Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the start-up and spread studies, the CACE datasheet and the spec runner exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet and the spec runner exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -109,3 +109,43 @@ Review of the overlay and start-up change
      - moderate
      - Corrected in the plan. Each figure of our own names the run that made it.
      - Nothing to build.
+
+Third review
+------------
+
+The third review covered the replica compensation of the well leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - 15
+     - At fs and 125 °C M3's pwell is reverse-biased only by M3's Vds and passes 94.6% to 98.2% of its replica's current, so the VREF sink over-draws.
+     - serious
+     - M3's Vds at fs, 125 °C and 1.5 V raised to 160 mV or more, or M3's replica biased within 20 mV of M3's own reverse bias, with tracking runs at 0.9 and 1.1 of the replica diodes.
+     - M3's tub moved to ``nc1``, so M2 no longer carries the pwell and tub currents, and the native search of ``sizing/vref_size.tcl`` holds M3's Vds at 160 mV or more at 125 °C and 1.5 V at every corner (161.9 mV at sf, 177.6 mV at fs and 3.3 V). M3's pwell then passes 99.44% to 99.61% of its replica's current, and the VREF sink over-draws by 0.17 nA to 0.33 nA (sizing run, section Replica compensation of the reference leakage study). The hot floor has cases just past and just inside in ``tests/test_replica.tcl``. The tracking runs are in the leakage study's section Robustness of the compensation.
+   * - 16
+     - A 10% sink error moved the TC at fs from 315 to 516 and 713 ppm/°C, and the spread row at 27 °C cannot see it.
+     - serious
+     - The VREF pair sized for 2% and the stack pairs for 3% at 3σ from the kit's mismatch, the area row rechecked, and tc on 20 mismatch samples at tt and fs.
+     - The sink search of ``sizing/vref_size.tcl`` measures the copy error over 100 seeds of the kit's mismatch section and keeps 12 units of W 20 µm L 6 µm (1.83% at 3σ) and 14 units of W 10 µm L 4 µm (2.61%). The estimated area is 27797 µm² against 12000 µm² (``vref:spec:area``). The mismatch runs of tc are in the leakage study's section Robustness of the compensation. The stack sinks also copy 1.8% to 13% more than their pwells, systematically (``plan:case:sink_copy``).
+   * - 17
+     - ``nstack`` cannot draw a replica pwell, so the block cannot be built only from primitives.
+     - serious
+     - ``nstack`` gains a replica option with a sample cell in ``signoff/prims.toml``, and the ring table lists the replica pwells and the mirrors.
+     - Not built yet; it comes with the reference's layout (``plan:cell:vref``).
+   * - 18
+     - With the replica the feasibility run's cold points needed reltol up to 1e-3, and with pw2dn at fs none held below 0 °C.
+     - serious
+     - The benches' own walk runs with the replica at all five corners and both overlays before any layout, and each failed point is reported. The guards stay as they are.
+     - ``signoff run signoff/vref.toml`` on the compensated schematic: the tc bench fails a cold point at every corner and prints no figure (``vref:spec:tc/schematic``). A copy of the walk converged at sf with reltol 1e-3 and not with the replica nets seeded. The pw2dn runs are in the leakage study's section Robustness of the compensation.
+   * - 19
+     - From the feasibility run's points the best tilt leaves at least 164 ppm/°C at ss and 207 ppm/°C at fs, and the cold-side rise was not traced.
+     - moderate
+     - The cold-side slope traced to its devices before the stack is sized again, and the wide-stack fault a command fault at the corners where the clean design meets the TC row.
+     - The trace is the leakage study's section Cold-side slope. The stack was sized again with the compensation and both overlays (30 fingers), and the devices alone still give 220 ppm/°C at ss and 328 ppm/°C at fs. The wide-stack fault waits for the layout (``plan:fault:wide_stack``).

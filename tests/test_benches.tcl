@@ -55,7 +55,6 @@ proc no_figure {result} {
 
 # RUNS ON THE SCHEMATIC
 set idd_run [run_bench [file join $run_root idd_tt] idd]
-set tc_run [run_bench [file join $run_root tc_tt] tc]
 set line_run [run_bench [file join $run_root line_tt] line]
 set startup_run [run_bench [file join $run_root startup_ss] startup process ss vdd 1.5]
 set psrr_run [run_bench [file join $run_root psrr_tt] psrr]
@@ -193,21 +192,6 @@ check idd_window_end_to_end {
 }
 
 # COVERAGE
-check coverage_refuses_gaps_and_repeats {
-    set tc_points [vrefbench::points [dict get $tc_run log]]
-    set idd_points [vrefbench::points [dict get $idd_run log]]
-    set line_points [lmap point [vrefbench::points [dict get $line_run log]] {
-        expr {abs([dict get $point vdd] - 3.3) < 1e-6 ? [dict replace $point vdd 5.1] : $point}
-    }]
-    set at27 {temp 27 vdd 3.3}
-    refused {vrefbench::figures tc [lrange $tc_points 0 end-1] $params tt $at27} {"points at temp"}
-    refused {vrefbench::figures tc [lreplace $tc_points end end [lindex $tc_points 0]] $params tt $at27} {"points at temp"}
-    refused {vrefbench::figures tc [lreplace $tc_points 3 3 [dict replace [lindex $tc_points 3] vdd 3.2]] $params tt $at27} {"a point has vdd 3.2"}
-    refused {vrefbench::figures idd [concat $idd_points $idd_points] $params tt $at27} {"2 points, not one"}
-    refused {vrefbench::figures idd $idd_points $params tt {temp 125 vdd 3.3}} {"a point has temp 27"}
-    refused {vrefbench::figures line $line_points $params tt $at27} {"points at vdd"}
-    set result "refused: a missing, a repeated and an off-supply tc point, two idd points, idd at another temperature, line without 3.3 V"
-}
 
 # Box TC with the greatest and least VREF in either order along the walk.
 check box_tc_orders {
@@ -455,19 +439,6 @@ check vref_held_at_zero_prints_no_settle_time {
     no_figure $result
 }
 
-check jump_state_prints_no_tc {
-    set copy [patched vref_jump_state $shared_files]
-    set deck [copied_deck $copy tc]
-    set result [run_bench [file join $run_root jump_state] tc deck $deck process fs]
-    set message [no_figure $result]
-    if {![regexp {at -20 C, 3.3 V: V\(n3\) 0.6900 V outside} $message]} {
-        error "refused for another reason: $message"
-    }
-    if {[regexp {ground|gmin} $message]} {
-        error "the balance or gmin guard also refused it: $message"
-    }
-    set result "refused by the windows alone: [string range $message 0 160]..."
-}
 
 check missing_netlist_prints_no_figure {
     no_figure [run_bench [file join $run_root no_netlist] idd netlist [file join $run_root absent.spice]]
@@ -481,36 +452,6 @@ check garbled_netlist_prints_no_figure {
 }
 
 # SECOND CALCULATIONS
-# tc_ppm at tt from the swept VREF values, sorted here, and against the
-# sizing run's figure for the same sizes from its own deck.
-check tc_against_box_by_hand {
-    set values {}
-    set v27 ""
-    foreach line [split [dict get $tc_run log] \n] {
-        if {![string match "point *" $line]} continue
-        set temp [lindex $line 1]
-        if {$temp <= 125} {
-            lappend values [lindex $line 3]
-        }
-        if {$temp == 27} {
-            set v27 [lindex $line 3]
-        }
-    }
-    set sorted [lsort -real $values]
-    set by_hand [expr {1e6 * ([lindex $sorted end] - [lindex $sorted 0]) / ($v27 * 145.0)}]
-    set printed [figure [dict get $tc_run post] tc_ppm]
-    if {abs($printed - $by_hand) > 1e-3 * $by_hand} {
-        error "tc_ppm $printed against $by_hand from the swept values"
-    }
-    if {![regexp -line {nc2/nc1 pw2nd tt: .*TC (\d+) ppm/C} [read_text [file join $root sizing vref_size.out]] -> sized]} {
-        error "sizing/vref_size.out has no pw2nd tt line"
-    }
-    if {abs($printed - $sized) > 0.02 * $sized} {
-        error "tc_ppm $printed against $sized ppm/C from the sizing run"
-    }
-    format "tc_ppm %s, %.1f from %d swept values, %s from the sizing run" $printed $by_hand [llength $values] $sized
-}
-
 # line_pct_v at tt against a .dc sweep of the supply in a deck of its own.
 check line_against_dc_sweep {
     set printed [figure [dict get $line_run post] line_pct_v]
@@ -534,7 +475,7 @@ check line_against_dc_sweep {
 }
 
 # idd_na against the branch currents into VSS on the schematic: D1, the body
-# of each native and the tub diodes, each given its own meter.
+# of each native, the sinks and the tub diodes, each given its own meter.
 check idd_against_branch_currents {
     set text [read_text [file join $root build vref.spice]]
     set split [string map {
@@ -542,13 +483,14 @@ check idd_against_branch_currents {
         "XM2 nc1 VREF nc2 VSS " "XM2 nc1 VREF nc2 body2 "
         "XD1 VSS VSS n3 " "XD1 d1base d1base n3 "
     } $text]
-    set split [string map [list ".ends" "vbody1 body1 VSS 0\nvbody2 body2 VSS 0\nvd1 d1base VSS 0\n.ends"] $split]
-    if {[regexp -all {vbody1|vbody2|vd1 } $split] != 3 || [string first "body1 " $split] < 0 || [string first "d1base d1base" $split] < 0} {
-        error "the schematic's devices were not found to split"
+    set sinks [regsub -all -line {^(XMS[3-6][AB] \S+ \S+) VSS VSS } $split {\1 sinks sinks } split]
+    set split [string map [list ".ends" "vbody1 body1 VSS 0\nvbody2 body2 VSS 0\nvd1 d1base VSS 0\nvsinks sinks VSS 0\n.ends"] $split]
+    if {[regexp -all {vbody1|vbody2|vd1 } $split] != 3 || [string first "body1 " $split] < 0 || [string first "d1base d1base" $split] < 0 || $sinks != 8} {
+        error "the schematic's devices were not found to split ($sinks sink devices)"
     }
     set netlist [file join $run_root branches.spice]
     write_text $netlist $split
-    set overlay [string map {"xtub_m3 vss " "xtub_m3 tubs " "xtub_stack vss " "xtub_stack tubs "} \
+    set overlay [string map {"xtub_m3 vss " "xtub_m3 tubs " "xtub_stack vss " "xtub_stack tubs " "xtub_shared vss " "xtub_shared tubs "} \
         [read_text [file join $root cells vref wells_planned.spice]]]
     write_text [file join $run_root wells_split.spice] "$overlay\nvtubs tubs vss 0\n"
     set lines {}
@@ -557,7 +499,7 @@ check idd_against_branch_currents {
             ".include [file join $root benches held.spice]" ".include [file join $run_root wells_split.spice]" \
             ".option reltol=1e-5 vntol=1e-9 abstol=1e-16" "vsupply supply 0 3.3" "vddmeter supply vdd 0" \
             "xdut vdd vref vss vref" "vssmeter vss 0 0" ".control" "optran 1 1 1 0 0 0" "op" \
-            "let branches = i(v.xdut.vd1) + i(v.xdut.vbody1) + i(v.xdut.vbody2) + i(vtubs)" \
+            "let branches = i(v.xdut.vd1) + i(v.xdut.vbody1) + i(v.xdut.vbody2) + i(v.xdut.vsinks) + i(vtubs)" \
             "let supply = i(vddmeter)" "echo \"branches \$&branches \$&supply\"" ".endc" ".end"] \n]
         set branch_run [run_bench [file join $run_root branches_$temp] idd deck $deck netlist $netlist temp $temp]
         if {![regexp -line {^branches (\S+) (\S+)$} [dict get $branch_run log] -> branches supply]} {

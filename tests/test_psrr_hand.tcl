@@ -7,7 +7,7 @@ set kit [file join $pdk_root sky130A libs.tech combined]
 set process tt
 set temp 27
 
-# VREF follows nc2 through a divider with 2*pi*f*C*R near 1, so a factor of 2 in
+# VREF follows M3's tub through a divider with 2*pi*f*C*R near 1, so a factor of 2 in
 # the coupling capacitance or in the stack's resistance moves the hand value by
 # only -32% or +25%. 15% in magnitude (1.2 dB) catches both, with five times the
 # 3% that the left-out device capacitances gave in the tt trial.
@@ -203,15 +203,15 @@ proc junction_capacitance {card well_area perimeter reverse temp} {
     expr {$bottom + $side}
 }
 
-# VREF's ripple from the tub nets' phasors. M3's pwell couples nc2 into VREF,
+# VREF's ripple from the tub nets' phasors. M3's pwell couples its tub into VREF,
 # and each stack pwell couples nc1 into its node, whose current reaches VREF
 # as the share below/total of the resistive stack. The node then moves by that
 # share of VREF's ripple, which loads VREF by C*share^2.
-proc hand_vref {coupling stack nc1 nc2 frequency {scale_c 1.0} {scale_r 1.0}} {
+proc hand_vref {coupling stack nc1 m3_tub frequency {scale_c 1.0} {scale_r 1.0}} {
     set omega [expr {2 * acos(-1) * $frequency}]
     set total [expr {[dict get $stack total] * $scale_r}]
     set admittance [list 0.0 [expr {$scale_c * $omega * [dict get $coupling m3]}]]
-    set drive [complex_times $admittance $nc2]
+    set drive [complex_times $admittance $m3_tub]
     set load [complex_add [list [expr {1 / $total}] 0.0] $admittance]
     foreach {well node} $::stack_wells {
         set share [expr {[dict get $stack below_$node] / [dict get $stack total]}]
@@ -239,7 +239,7 @@ check overlay_wells {
     if {[lsort [dict keys $wells]] ne {m3 m4 m5 m6}} {
         error "held pw2nd wells [dict keys $wells] in cells/vref/wells_planned.spice"
     }
-    foreach {well pwell tub} {m3 vref nc2 m4 n1 nc1 m5 n2 nc1 m6 n3 nc1} {
+    foreach {well pwell tub} {m3 vref nc1 m4 n1 nc1 m5 n2 nc1 m6 n3 nc1} {
         set found [list [dict get $wells $well pwell] [dict get $wells $well tub]]
         if {$found ne [list $pwell $tub]} {
             error "well $well on $found, not on $pwell and $tub"
@@ -340,9 +340,9 @@ check psrr_against_hand {
         error "a figure, the stack or a capacitance is missing"
     }
     set nc1 [probe $probes "phasor xdut.nc1"]
-    set nc2 [probe $probes "phasor xdut.nc2"]
+    set m3_tub [probe $probes "phasor xdut.[dict get $wells m3 tub]"]
     set simulated [expr {pow(10, -$simulated_db / 20.0)}]
-    set hand [hand_vref $coupling $stack $nc1 $nc2 $frequency]
+    set hand [hand_vref $coupling $stack $nc1 $m3_tub $frequency]
     set omega_c_r [expr {2 * acos(-1) * $frequency * [dict get $coupling m3] * [dict get $stack total]}]
     set message [format "simulated %.4f (%.2f dB), hand %.4f (%.2f dB), hand/simulated %.3f, 2*pi*f*C(m3)*R %.2f" \
         $simulated $simulated_db $hand [expr {-20 * log10($hand)}] [expr {$hand / $simulated}] $omega_c_r]
@@ -355,10 +355,10 @@ check psrr_against_hand {
 check hand_catches_factor_two {
     if {$hand eq {}} { error "no hand value" }
     set nc1 [probe $probes "phasor xdut.nc1"]
-    set nc2 [probe $probes "phasor xdut.nc2"]
+    set m3_tub [probe $probes "phasor xdut.[dict get $wells m3 tub]"]
     set lines {}
     foreach {name scale_c scale_r} {"C/2" 0.5 1 "2C" 2 1 "R/2" 1 0.5 "2R" 1 2} {
-        set value [hand_vref $coupling $stack $nc1 $nc2 $frequency $scale_c $scale_r]
+        set value [hand_vref $coupling $stack $nc1 $m3_tub $frequency $scale_c $scale_r]
         if {[agree $value $simulated]} {
             error [format "%s gives %.4f, within %.0f%% of %.4f" $name $value [expr {100 * $tolerance}] $simulated]
         }

@@ -716,14 +716,14 @@ check kit_device_multiplier {
         }
     }
     foreach line $lines {
-        if {[regexp {mult=} $line]} {
-            error "mult= in '$line'"
-        }
-        if {![regexp {\sm=[0-9]+(\s|$)} $line]} {
+        if {![regexp {\sm=([0-9]+)(\s|$)} $line -> m]} {
             error "no m= in '$line'"
         }
+        if {![regexp {\smult=([0-9]+)(\s|$)} $line -> mult] || $mult != $m} {
+            error "mult= does not equal m= in '$line'"
+        }
     }
-    format "%d device lines, each with m= and none with mult=" [llength $lines]
+    format "%d device lines, each with m= and an equal mult=" [llength $lines]
 }
 
 check kit_device_junctions {

@@ -61,11 +61,58 @@ check "a garbled or missing input is refused" {
     lappend messages [refused {summary [run_folder two_points "settle_ms = 5" "$point\n$point\n[samples {0 0 0.001 0.6}]\n"]} {2 points}]
     lappend messages [refused {summary [run_folder short_point "settle_ms = 5" "point 27 1.5 0.7116\n[samples {0 0 0.001 0.6}]\n"]} {garbled point line}]
     lappend messages [refused {summary [run_folder no_post "" "$point\n[samples {0 0 0.001 0.6}]\n"]} {no post log}]
+    lappend messages [refused {summary [run_folder failed_op "" "Error: The operating point could not be simulated successfully.\npoint -20\n"]} {no post log {after ngspice's 'The operating point could not be simulated successfully.'}}]
     set folder [run_folder two_logs "settle_ms = 5" "$point\n[samples {0 0 0.001 0.6}]\n"]
     file mkdir [file join $folder spec startup other_run]
     write_text [file join $folder spec startup other_run run.log] ""
     lappend messages [refused {summary $folder} {2 run logs}]
     lappend messages [refused {summary [file join $run_root absent]} {0 run logs}]
+    llength $messages
+}
+
+# OPTIONS
+check "without options the grid runs as recorded" {
+    set chosen [options {}]
+    if {$chosen ne {set grid out sizing/startup/grid.out jobs 5}} { error $chosen }
+    if {[llength $runs] != 51 || $base ne [file join build startup_study grid]} {
+        error "[llength $runs] runs in $base"
+    }
+    set chosen
+}
+
+check "the compensated set has its own runs, folders and output" {
+    set chosen [options {--set compensated --jobs 4 --out build/grid_compensated.out}]
+    if {$chosen ne {set compensated out build/grid_compensated.out jobs 4}} { error $chosen }
+    if {[dict get [options {--set compensated}] out] ne "sizing/startup/grid_compensated.out"} {
+        error "default output [dict get [options {--set compensated}] out]"
+    }
+    set expected {}
+    foreach corner {tt ss ff sf fs} {
+        foreach vdd {1.5 3.3 5.0} {
+            lappend expected [list $corner 27 $vdd 1e-3]
+        }
+    }
+    foreach corner {tt ss ff sf fs} {
+        lappend expected [list $corner 125 1.5 1e-3]
+    }
+    lappend expected {ss -20 1.5 1e-3} {fs -20 1.5 1e-3}
+    if {[runs_of compensated] ne $expected} { error [runs_of compensated] }
+    if {[base_of compensated] ne [file join build startup_study compensated]} { error [base_of compensated] }
+    llength $expected
+}
+
+check "a garbled or unknown option is refused" {
+    set messages {}
+    lappend messages [refused {options {--sets compensated}} {unknown option '--sets'}]
+    lappend messages [refused {options {compensated}} {'compensated' has no value}]
+    lappend messages [refused {options {--set compensated --out}} {'--out' has no value}]
+    lappend messages [refused {options {--set cold}} {unknown set 'cold'}]
+    lappend messages [refused {options {--set grid --set compensated}} {--set is given twice}]
+    lappend messages [refused {options {--out {}}} {no output file}]
+    lappend messages [refused {options {--out --jobs}} {no output file}]
+    foreach jobs {0 -1 x 2.5 {}} {
+        lappend messages [refused {options [list --jobs $jobs]} {not a positive whole number}]
+    }
     llength $messages
 }
 

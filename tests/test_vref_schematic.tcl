@@ -121,8 +121,9 @@ check netlist_subckt {
     lassign [netlist_devices $netlist] subckt devices
     if {$subckt ne ".subckt vref VDD VREF VSS"} { error "subcircuit line '$subckt'" }
     set names [lsort [dict keys $devices]]
-    if {$names ne {D1 M1 M2 M3 M4 M5 M6}} { error "devices $names" }
-    set result "$subckt, seven devices"
+    set expected {D1 M1 M2 M3 M4 M5 M6 MS3A MS3B MS3D MS4A MS4B MS4D MS5A MS5B MS5D MS6A MS6B MS6D}
+    if {$names ne $expected} { error "devices $names, expected $expected" }
+    set result "$subckt, [llength $names] devices"
 }
 
 set unit_w [dict get $params unit_w]
@@ -132,7 +133,24 @@ set m3 [list [expr {[dict get $params m3_fingers] * $unit_w}] [dict get $params 
 set stack [list [expr {[dict get $params stack_fingers] * $unit_w}] [dict get $params unit_l] \
     [dict get $params stack_fingers] 1]
 
+foreach pair {vref stack} {
+    set sink($pair) [list [dict get $params sink_${pair}_w] [dict get $params sink_${pair}_l] 1 [dict get $params sink_${pair}_units]]
+    set dummy($pair) [list [dict get $params sink_${pair}_w] [dict get $params sink_${pair}_l] 1 4]
+}
+
 foreach {name symbol nodes size} [list \
+    MS3A nfet_g5v0d10v5 {r3 r3 VSS VSS}     $sink(vref) \
+    MS3B nfet_g5v0d10v5 {VREF r3 VSS VSS}   $sink(vref) \
+    MS3D nfet_g5v0d10v5 {VSS VSS VSS VSS}   $dummy(vref) \
+    MS4A nfet_g5v0d10v5 {r4 r4 VSS VSS}     $sink(stack) \
+    MS4B nfet_g5v0d10v5 {n1 r4 VSS VSS}     $sink(stack) \
+    MS4D nfet_g5v0d10v5 {VSS VSS VSS VSS}   $dummy(stack) \
+    MS5A nfet_g5v0d10v5 {r5 r5 VSS VSS}     $sink(stack) \
+    MS5B nfet_g5v0d10v5 {n2 r5 VSS VSS}     $sink(stack) \
+    MS5D nfet_g5v0d10v5 {VSS VSS VSS VSS}   $dummy(stack) \
+    MS6A nfet_g5v0d10v5 {r6 r6 VSS VSS}     $sink(stack) \
+    MS6B nfet_g5v0d10v5 {n3 r6 VSS VSS}     $sink(stack) \
+    MS6D nfet_g5v0d10v5 {VSS VSS VSS VSS}   $dummy(stack) \
     M1 nfet_05v0_nvt  {VDD nc2 nc1 VSS}    $native \
     M2 nfet_05v0_nvt  {nc1 VREF nc2 VSS}   $native \
     M3 nfet_g5v0d10v5 {nc2 VREF VREF VREF} $m3 \

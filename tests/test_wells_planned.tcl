@@ -57,10 +57,10 @@ check schematic_matches_sizing_deck {
             }
         }
         set difference [expr {[dict get $drawn_point vref] - [dict get $sized vref]}]
-        if {abs($difference) > 1e-3} {
+        if {abs($difference) > 1e-4} {
             error [format "VREF %.4f V on the schematic against %.4f V in the sizing deck at %d C" [dict get $drawn_point vref] [dict get $sized vref] $temp]
         }
-        lappend lines [format "%d C: %.4f V and %.4f V" $temp [dict get $drawn_point vref] [dict get $sized vref]]
+        lappend lines [format "%d C: %.5f V and %.5f V" $temp [dict get $drawn_point vref] [dict get $sized vref]]
     }
     join $lines ", "
 }

@@ -318,9 +318,19 @@ proc specrun::balance_probe {netlist} {
     # junction, impact ionisation and GIDL currents.
     set parts [lmap part {id ibd isub igidl} {set part "$device\[$part\]"}]
     lassign $parts channel junction impact gidl
+
+    # Each sink's output takes its drain current, junction included, out of
+    # a stack net.
+    set sinks {}
+    foreach {- name model} [regexp -all -inline -line -nocase {^(XMS[3-6]B)\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)} $text] {
+        set sink "@m.xdut.[string tolower $name].m[string tolower $model]"
+        lappend parts "$sink\[id\]" "$sink\[ibd\]"
+        lappend sinks "$sink\[id\] - $sink\[ibd\]"
+    }
+    set sunk [expr {[llength $sinks] ? " - ([join $sinks { + }])" : ""}]
     set lines [list "* D1 BALANCE" ".save all $emitter [join $parts]" ".control" "op" \
         "let balance_emitter = $emitter" "let balance_drain = $channel - $junction + $impact + $gidl" \
-        "let balance_wells = [join $wells { + }]" \
+        "let balance_wells = [join $wells { + }]$sunk" \
         {echo "balance $&balance_emitter $&balance_drain $&balance_wells"} ".endc"]
     join $lines \n
 }

@@ -60,6 +60,18 @@ set native_l [length native_l]
 set native_fingers [count native_fingers]
 set d1_model [param d1_model]
 
+set replica [expr {[dict exists $params replica] ? [param replica] : 0}]
+if {$replica ni {0 1}} {
+    fail "key replica: '$replica' is not 0 or 1"
+}
+if {$replica} {
+    foreach pair {vref stack} {
+        set sink_w($pair) [length sink_${pair}_w]
+        set sink_l($pair) [length sink_${pair}_l]
+        set sink_units($pair) [count sink_${pair}_units]
+    }
+}
+
 if {$stack_count != 3} {
     fail "key stack_count: $stack_count, but the schematic draws exactly three stack devices, M4 to M6"
 }
@@ -219,6 +231,32 @@ foreach name {M4 M5 M6} {
     lappend lines [fet nfet_g5v0d10v5 $name $x [row $name] $stack_width $unit_length $stack_fingers 1]
 }
 lappend lines "C {sky130_fd_pr/pnp_05v5.sym} $x [row D1] 0 0 {name=D1\nmodel=$d1_symbol_model\nm=1\nspiceprefix=X\n\}"
+
+# SINKS
+# Each sink pair and its dummies sit in a second column, wired by pin labels.
+# The replica pwells hold no device, so they appear only in the well overlay.
+proc pins {x y drain gate source body} {
+    list [label [expr {$x + 20}] [expr {$y - 30}] $drain right] \
+        [label [expr {$x - 20}] $y $gate left] \
+        [label [expr {$x + 20}] [expr {$y + 30}] $source right] \
+        [label [expr {$x + 20}] $y $body right]
+}
+
+if {$replica} {
+    set column 900
+    set y -900
+    foreach index {3 4 5 6} node {VREF n1 n2 n3} pair {vref stack stack stack} {
+        set width [micron $sink_w($pair)]
+        set length [micron $sink_l($pair)]
+        lappend lines [fet nfet_g5v0d10v5 MS${index}A $column $y $width $length 1 $sink_units($pair)]
+        lappend lines {*}[pins $column $y r$index r$index VSS VSS]
+        lappend lines [fet nfet_g5v0d10v5 MS${index}B [expr {$column + 300}] $y $width $length 1 $sink_units($pair)]
+        lappend lines {*}[pins [expr {$column + 300}] $y $node r$index VSS VSS]
+        lappend lines [fet nfet_g5v0d10v5 MS${index}D [expr {$column + 600}] $y $width $length 1 4]
+        lappend lines {*}[pins [expr {$column + 600}] $y VSS VSS VSS VSS]
+        incr y 140
+    }
+}
 
 # LABELS
 lappend lines [label $left [row M1] nc2 left]

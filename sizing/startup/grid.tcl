@@ -2,29 +2,103 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root benches vref_figures.tcl]
-set base [file join build startup_study grid]
-set jobs 5
 
 # RUNS
-# corner, temperature, supply, ramp
-set runs {}
-foreach corner {tt ss ff sf fs} {
-    foreach vdd {1.5 3.3 5.0} {
-        lappend runs [list $corner 27 $vdd 1e-3]
-    }
-}
-foreach corner {ss fs} {
-    foreach vdd {1.5 3.3 5.0} {
-        lappend runs [list $corner -20 $vdd 1e-3]
-    }
-}
-foreach corner {tt ss ff sf fs} {
-    foreach vdd {1.5 3.3 5.0} {
-        foreach ramp {1e-3 1} {
-            lappend runs [list $corner 125 $vdd $ramp]
+# Each set lists its runs as corner, temperature, supply and ramp, and has its
+# own run folders and output.
+proc runs_of {set} {
+    set runs {}
+    switch -- $set {
+        grid {
+            foreach corner {tt ss ff sf fs} {
+                foreach vdd {1.5 3.3 5.0} {
+                    lappend runs [list $corner 27 $vdd 1e-3]
+                }
+            }
+            foreach corner {ss fs} {
+                foreach vdd {1.5 3.3 5.0} {
+                    lappend runs [list $corner -20 $vdd 1e-3]
+                }
+            }
+            foreach corner {tt ss ff sf fs} {
+                foreach vdd {1.5 3.3 5.0} {
+                    foreach ramp {1e-3 1} {
+                        lappend runs [list $corner 125 $vdd $ramp]
+                    }
+                }
+            }
+        }
+        compensated {
+            foreach corner {tt ss ff sf fs} {
+                foreach vdd {1.5 3.3 5.0} {
+                    lappend runs [list $corner 27 $vdd 1e-3]
+                }
+            }
+            foreach corner {tt ss ff sf fs} {
+                lappend runs [list $corner 125 1.5 1e-3]
+            }
+            foreach corner {ss fs} {
+                lappend runs [list $corner -20 1.5 1e-3]
+            }
+        }
+        default {
+            error "unknown set '$set', not grid or compensated"
         }
     }
+    return $runs
 }
+
+proc base_of {set} {
+    file join build startup_study $set
+}
+
+proc default_out {set} {
+    expr {$set eq "grid" ? "sizing/startup/grid.out" : "sizing/startup/grid_$set.out"}
+}
+
+# OPTIONS
+# Returns set, out and jobs. Without options the script runs the grid into
+# sizing/startup/grid.out, five runs at a time.
+proc options {arguments} {
+    set usage "usage: tclsh sizing/startup/grid.tcl ?--set grid|compensated? ?--out FILE? ?--jobs N?"
+    if {[llength $arguments] % 2} {
+        error "$usage: '[lindex $arguments end]' has no value"
+    }
+    set given [dict create]
+    foreach {key value} $arguments {
+        if {$key ni {--set --out --jobs}} {
+            error "$usage: unknown option '$key'"
+        }
+        if {[dict exists $given $key]} {
+            error "$usage: $key is given twice"
+        }
+        dict set given $key $value
+    }
+    set set grid
+    if {[dict exists $given --set]} {
+        set set [dict get $given --set]
+    }
+    runs_of $set
+    set out [default_out $set]
+    if {[dict exists $given --out]} {
+        set out [dict get $given --out]
+        if {$out eq "" || [string match -* $out]} {
+            error "$usage: '$out' is no output file"
+        }
+    }
+    set jobs 5
+    if {[dict exists $given --jobs]} {
+        set jobs [dict get $given --jobs]
+        if {![string is digit -strict $jobs] || $jobs < 1} {
+            error "$usage: --jobs '$jobs' is not a positive whole number"
+        }
+    }
+    dict create set $set out $out jobs [scan $jobs %d]
+}
+
+set base [base_of grid]
+set runs [runs_of grid]
+set jobs 5
 
 proc command_of {run} {
     global base
@@ -36,7 +110,6 @@ proc command_of {run} {
 # LAUNCH
 # Each run is its own signoff sim with one core, and at most jobs of them run at once.
 set env(OMP_NUM_THREADS) 1
-set waiting $runs
 set running 0
 
 proc launch {} {
@@ -81,8 +154,14 @@ proc summary {folder} {
         error "[llength $logs] run logs in $folder"
     }
     set dir [file dirname [lindex $logs 0]]
+    # signoff runs no post script after an ngspice error, so the first error
+    # of the run log is named with the missing post log.
     if {![file exists [file join $dir post.log]]} {
-        error "no post log in $dir"
+        set cause ""
+        if {[regexp -line {^Error: (.*\S)\s*$} [read_text [lindex $logs 0]] -> first]} {
+            set cause " after ngspice's '$first'"
+        }
+        error "no post log in $dir$cause"
     }
     set post [string trim [read_text [file join $dir post.log]]]
     if {[regexp {^settle_ms = (\S+)$} $post -> settle] && [string is double -strict $settle]} {
@@ -120,17 +199,36 @@ proc verdict {run} {
 }
 
 # MAIN
-# Sourced by the tests for its summary alone.
+# Sourced by the tests for its options and summary alone.
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {options $argv} chosen]} {
+        puts stderr $chosen
+        exit 2
+    }
+    set base [base_of [dict get $chosen set]]
+    set runs [runs_of [dict get $chosen set]]
+    set jobs [dict get $chosen jobs]
+    set waiting $runs
+    set day [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     cd $root
+    set out [file join $root [dict get $chosen out]]
+    if {![file isdirectory [file dirname $out]]} {
+        puts stderr "no folder for $out"
+        exit 2
+    }
     set finished 0
     launch
     while {$finished < [llength $runs]} {
         vwait finished
     }
 
-    set handle [open [file join $root sizing startup grid.out] w]
-    puts $handle "# written by tclsh sizing/startup/grid.tcl, one signoff sim a run; generated"
+    # The recorded grid keeps its first line
+    set handle [open $out w]
+    if {[llength $argv]} {
+        puts $handle "# output of tclsh sizing/startup/grid.tcl $argv (run of $day), one signoff sim a run; generated"
+    } else {
+        puts $handle "# written by tclsh sizing/startup/grid.tcl, one signoff sim a run; generated"
+    }
     puts $handle [format "%-6s %5s %4s %5s %10s %8s %8s %9s %8s %-12s  %s" corner temp vdd ramp settle_ms op_vref peak_vref peak_ms end_vref signoff command]
     foreach run $runs {
         lassign $run corner temp vdd ramp

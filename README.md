@@ -6,7 +6,7 @@ Errwell is a Magic Tcl library of parameterised layout primitives for the SKY130
 
 The `ring`, `nstack`, `pnparray` and `mirror` primitives and their sample cells `prim_nstack`, `prim_pnparray`, `prim_mirror` and `prim_natpair` are built (`doc/primitives.md`). `signoff/prims.toml` holds each sample cell to DRC, LVS, extraction and its rows at the five corners, with the mismatch row of the mirror on its samples and three planted faults, and ends in SIGNOFF PASS.
 
-The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. On the schematic the line, idd, start-up and spread rows are met, and the TC row is unmet at every corner (2880 ppm/°C at fs). The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process. The leakage study finds no structure that meets the 5 mV leakage budget or the TC row, and both stay in `signoff/pending` with their best figures. The reference's layout, the MiM array primitive, the doubler stage, the ring check, the planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason.
+The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. The schematic carries the replica compensation of the well leakage: a replica pwell beside each of M3's and the stack's pwells in one tub on `nc1`, and four sink mirrors that take the copied current out of VREF, `n1`, `n2` and `n3`. On the compensated schematic the line, idd, start-up and spread rows are met. The tc bench prints no figure at any corner, because a cold point fails its guards at each, and the sizing run gives 74 to 141 ppm/°C at tt, ff and sf with ss and fs out of reach. The sizing estimates 27797 µm² for the block against the 12000 µm² area row. The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process on the uncompensated design. The reference's layout, the MiM array primitive, the doubler stage, the ring check, the planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason. Test files whose failing cases stay in are listed in `tests/misses` and do not fail `make test`.
 
 ## Use
 
@@ -16,9 +16,9 @@ The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/v
 | `make setup` | runs `tools/setup.sh`, which installs the missing Debian packages and CACE 2.13.0 from PyPI in `build/venv`, and makes `~/.xschem`; it stops with a message for a tool that no registry serves |
 | `make test` | runs our own tests, then `signoff run` on each configuration, prints `signoff/pending` and ends with a line `N passed, N failed` |
 | `bash .ci/run` | runs `tools/setup.sh`, prints the tool versions and runs `make test` |
-| `tclsh sizing/vref_size.tcl` | sizes the reference's chosen structure and writes `sizing/vref.params` and `cells/vref/wells_planned.spice`; it exits with 2 when a bound of the sizing is unmet (about 20 minutes with 2 workers; `SIZING_WORKERS` sets how many) |
+| `tclsh sizing/vref_size.tcl` | sizes the reference with the replica compensation and writes `sizing/vref.params` and `cells/vref/wells_planned.spice`; it exits with 2 when a bound of the sizing is unmet (about 50 minutes with 6 workers; `SIZING_WORKERS` sets how many) |
 | `tclsh sizing/vref_study.tcl` | runs the leakage study over every structure and writes `sizing/vref_study.txt` (about 30 minutes with 6 workers) |
-| `tclsh sizing/vref_size.tcl --windows` | measures the benches' guard windows for the committed sizing again and writes them into `sizing/vref.params` (seconds) |
+| `tclsh sizing/vref_size.tcl --windows` | measures the benches' guard windows for the committed sizing again and writes them into `sizing/vref.params` (`--model pw2dn --out PATH` writes a copy with the pw2dn overlay's windows) |
 | `signoff sim signoff/vref.toml tc --schematic` | runs one bench of the reference on its schematic at every corner while designing (`--corner fs` for one) |
 | `tclsh tools/vref_datasheet.tcl` | runs the tc, line and idd benches on the schematic at the five corners, prints the datasheet's table and draws `doc/vref_tc.svg` |
 | `tclsh cells/vref/vref_sch.tcl` | writes the reference's schematic and symbol from `sizing/vref.params`; rerun it after every sizing |

@@ -1,6 +1,6 @@
 # Hybrid BJT-CMOS picowatt reference (vref)
 
-The reference gives about 0.7 V to 0.77 V from a supply of 1.5 V to 5.0 V and draws 0.02 nA to 0.73 nA at 27 °C over the five corners. A zero-Vgs nfet_g5v0d10v5 (M3) sets the bias current, which flows through three diode-connected stack devices (M4 to M6) of the same unit and the pnp D1. Each stack device adds a PTAT drop against D1's CTAT Vbe. Two native cascodes (M1, M2) hold M3's drain above its source, so that the bias does not follow the supply.
+The reference gives about 0.67 V to 0.76 V from a supply of 1.5 V to 5.0 V and draws 0.024 nA to 0.765 nA at 27 °C over the five corners. A zero-Vgs nfet_g5v0d10v5 (M3) sets the bias current, which flows through three diode-connected stack devices (M4 to M6) of the same unit and the pnp D1. Each stack device adds a PTAT drop against D1's CTAT Vbe. Two native cascodes (M1, M2) hold M3's drain above its source, so that the bias does not follow the supply. A replica pwell beside each of M3's and the stack's pwells copies that pwell's leakage, and a sink mirror for each takes the copy back out of VREF, `n1`, `n2` and `n3`, where the real pwell injects it.
 
 All figures below are from the schematic with the planned well overlay (pw2nd). The layout is not drawn yet, so no figure after extraction exists.
 
@@ -16,60 +16,55 @@ All figures below are from the schematic with the planned well overlay (pw2nd). 
 
 | device | kind | size | connection |
 |---|---|---|---|
-| M1 | nfet_05v0_nvt | W 560 µm, L 1 µm, nf 56 | drain VDD, gate `nc2`, source `nc1`, body VSS |
-| M2 | nfet_05v0_nvt | W 560 µm, L 1 µm, nf 56 | drain `nc1`, gate VREF, source `nc2`, body VSS |
-| M3 | nfet_g5v0d10v5 | 124 units of W 4 µm, L 0.5 µm (31 fingers, 4 rows) | drain `nc2`, gate, source and body VREF; pwell on VREF, tub on `nc2` |
-| M4, M5, M6 | nfet_g5v0d10v5 | W 104 µm, L 0.5 µm, nf 26 each | diode-connected from VREF to `n3`, each body on its source; one tub on `nc1` |
+| M1 | nfet_05v0_nvt | W 400 µm, L 1 µm, nf 20 | drain VDD, gate `nc2`, source `nc1`, body VSS |
+| M2 | nfet_05v0_nvt | W 400 µm, L 1 µm, nf 20 | drain `nc1`, gate VREF, source `nc2`, body VSS |
+| M3 | nfet_g5v0d10v5 | 132 units of W 4 µm, L 0.5 µm (33 fingers, 4 rows) | drain `nc2`, gate, source and body VREF; pwell on VREF, tub on `nc1` |
+| M4, M5, M6 | nfet_g5v0d10v5 | W 120 µm, L 0.5 µm, nf 30 each | diode-connected from VREF to `n3`, each body on its source; tub on `nc1` |
 | D1 | pnp_05v5 | W3p40L3p40 | emitter `n3`, base and collector VSS |
+| MS3A, MS3B | nfet_g5v0d10v5 | 12 units each of W 20 µm, L 6 µm | MS3A diode-connected on `r3`, MS3B drains VREF with its gate on `r3`; sources and bodies VSS |
+| MS4A to MS6B | nfet_g5v0d10v5 | 14 units each of W 10 µm, L 4 µm | inputs diode-connected on `r4` to `r6`, outputs drain `n1` to `n3`; sources and bodies VSS |
+| MS3D to MS6D | nfet_g5v0d10v5 | 4 units of each pair's size | dummies, every terminal on VSS |
 
-The sizes come from `sizing/vref.params`, and the leakage study explains the choice of tubs.
+The replica pwells hold no device. Each sits in the shared tub on `nc1` with the area and perimeter of its real pwell, and its tap is `r3` (M3's) or `r4` to `r6` (M4 to M6's). They are part of the well overlay, not of the schematic. The sizes come from `sizing/vref.params`, and the leakage study explains the choice of tubs, the sink sizes and the block's estimated area (27797 µm², over the 12000 µm² row).
 
 ## Figures on the schematic
 
-Made by `tclsh tools/vref_datasheet.tcl` (run of 2026-12-24), which runs the tc, line and idd benches on plain ngspice at 3.3 V. `signoff run signoff/vref.toml` ran the same decks on the schematic the same day and reported the same worst figures: tc 2880 ppm/°C at fs, tc150 3334 ppm/°C at fs, line 0.00489 %/V at ff, idd 0.726 nA at sf and idd at 125 °C 118.3 nA at sf.
+`signoff run signoff/vref.toml` on the compensated schematic (2026-12-24):
 
-| corner | VREF -20 °C (V) | VREF 27 °C (V) | VREF 125 °C (V) | VREF 150 °C (V) | tc_ppm | tc150_ppm | line_pct_v | idd_na 27 °C | idd_na 125 °C |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.7116 | 0.7314 | 0.8194 | 0.8929 | 1017 | 1458 | 0.0040 | 0.113 | 53.1 |
-| ss | 0.6815 | 0.7116 | 0.8642 | 0.9610 | 1770 | 2310 | 0.0032 | 0.048 | 42.9 |
-| ff | 0.7399 | 0.7534 | 0.7998 | 0.8477 | 548 | 842 | 0.0049 | 0.274 | 73.5 |
-| sf | 0.7659 | 0.7747 | 0.7958 | 0.8228 | 266 | 432 | 0.0043 | 0.726 | 118.3 |
-| fs | 0.6498 | 0.6994 | 0.9419 | 1.0461 | 2880 | 3334 | 0.0039 | 0.020 | 37.4 |
-
-![VREF against temperature at the five corners, 3.3 V, schematic with the pw2nd overlay](vref_tc.svg)
+| corner | line_pct_v | idd_na 27 °C | idd_na 125 °C | psrr100_db |
+|---|---|---|---|---|
+| tt | 0.00443 | 0.122 | 73.8 | 27.98 |
+| ss | 0.00389 | 0.054 | 63.1 | 23.77 |
+| ff | 0.00533 | 0.290 | 95.2 | 40.79 |
+| sf | 0.00480 | 0.765 | 142.2 | 52.84 |
+| fs | 0.00502 | 0.024 | 57.4 | 23.71 |
 
 Against the specification:
 
 | row | limit | schematic | state |
 |---|---|---|---|
-| tc | 150 ppm/°C, -20 °C to 125 °C | 266 to 2880 ppm/°C | unmet at every corner |
-| line | 1 %/V, 1.5 V to 5.0 V | 0.0049 %/V at most | met |
-| idd | 1 nA at 27 °C | 0.726 nA at sf | met |
-| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | 432 to 3334 ppm/°C | unmet |
-| idd125 (stretch) | 20 nA at 125 °C | 37.4 to 118.3 nA | unmet |
-| startup | 300 ms at ss, 1.5 V | 11.684 ms | met |
-| spread | sigma/mean 0.0166666 at tt | 0.00312 | met |
-| psrr (stretch) | 40 dB at 100 Hz | 16.05 dB at fs to 54.65 dB at sf | unmet at tt, ss and fs |
+| tc | 150 ppm/°C, -20 °C to 125 °C | no figure | a cold point fails its guards at every corner |
+| line | 1 %/V, 1.5 V to 5.0 V | 0.0053 %/V at ff | met |
+| idd | 1 nA at 27 °C | 0.765 nA at sf | met |
+| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | no figure | as tc |
+| idd125 (stretch) | 20 nA at 125 °C | 57.4 to 142.2 nA | unmet |
+| startup | 300 ms at ss, 1.5 V | 76.81 ms | met |
+| spread | sigma/mean 0.0166666 at tt | 0.00257 | met |
+| psrr (stretch) | 40 dB at 100 Hz | 23.71 dB at fs to 52.84 dB at sf | unmet at tt, ss and fs |
 
-The steep rise of VREF at high temperature comes mostly from the well overlay's current into VREF and the stack. With the devices alone the sizing run gives 80 to 362 ppm/°C. The leakage study records three attempts and the analysis that show the TC row out of reach in this topology, so it stays in `signoff/pending` with the figure above.
+The tc bench prints no figure at any corner, because at each corner at least one cold point fails: at tt only the second operating point at -5 °C, at the smaller gmin, does not converge. Over the points that pass their guards the same runs span 142 ppm/°C at tt, 171 at ss, 56 at ff, 74 at sf and 361 at fs, which are not figures of the row. The leakage study, section Replica compensation (attempt 5), lists every failed point, the sizing run's figures and what limits each corner. The row stays in `signoff/pending`.
 
-The start-up, spread and psrr figures come from `signoff run signoff/vref.toml` (2026-12-24), whose 40 samples at tt the spec runner drew again with the same result (section Spread), and the psrr figures at each corner from `signoff sim signoff/vref.toml psrr --schematic` the same day. The start-up study (Start-up of the reference) ran start-up at every corner from 1.5 V to 5.0 V and from -20 °C to 125 °C. After a 1 ms ramp VREF settles within 54 ms at 27 °C and within 1 ms at 125 °C, but at -20 °C no start at ss or fs settles within 300 ms (551.5 ms at ss and 1.5 V, and fs never within 601 ms), which stands in `signoff/pending` with three recorded mends.
+`tools/vref_datasheet.tcl` stops at the first tc point that fails, so it was not rerun, and `doc/vref_tc.svg` still shows the uncompensated design of attempts 1 to 4 (tc 266 ppm/°C at sf to 2880 ppm/°C at fs).
 
-| corner | psrr100_db |
-|---|---|
-| tt | 26.59 |
-| ss | 16.53 |
-| ff | 41.23 |
-| sf | 54.65 |
-| fs | 16.05 |
+The start-up study, section Start-up with the replica compensation, ran start-up at every corner at 27 °C and at 125 °C and 1.5 V. Every run settles on its guarded operating point, the slowest at fs, 27 °C and 5.0 V in 223.1 ms, and start-up at ss, 27 °C and 1.5 V is 76.8 ms, against 11.7 ms before the compensation. At -20 °C the run at ss and 1.5 V ends 7.3% under its point and fs has no operating point.
 
 ## Spread
 
-The spec runner drew 40 mismatch samples at each corner (run of 2026-12-24). sigma/mean is 0.00289 to 0.00326 at the five corners, 0.00312 at tt, against 0.0166666. Taking each corner's shift as 3σ of process, process and mismatch together reach 5.99% of the mean at sf, over the row's 5%. The spread study (Spread of the reference over mismatch and process) holds the table.
+`signoff run signoff/vref.toml` drew 40 mismatch samples at tt on the compensated schematic, sigma/mean 0.00257 against 0.0166666. The spread study (Spread of the reference over mismatch and process) drew 40 samples at each corner of the design of attempts 1 to 4 and was not run again. It found sigma/mean of 0.00289 to 0.00326 over the corners and, with each corner's shift taken as 3σ of process, 5.99% of the mean at sf, over the row's 5%.
 
 ## Supply rejection
 
-The supply reaches VREF through the tub junctions. The stack's tubs sit on nc1 (M1's source) and M3's tub on nc2 (M2's source), and both nets follow the supply by about 6% at 100 Hz through the natives (0.0639 V and 0.0567 V for 1 V at tt). VREF's resistance to ground is the stack's, 1/(gm+gds) for M4, M5 and M6 and 1/(gm+gpi+go) for D1, 1536 MΩ at tt and 27 °C, and M3's tub junction is 1.05 pF at its 0.156 V reverse bias, so 2πfCR at 100 Hz is 1.01 and VREF sees nc2's ripple through a divider near its corner. `tests/test_psrr_hand.tcl` builds the estimate from the kit's pw2nd junction card with the overlay's areas and perimeters, the stack's small-signal values and the tub nets' phasors. It gives 0.0484 (26.30 dB) against the bench's 0.0468 (26.59 dB) at tt, within the test's 15%, and halving or doubling either the capacitance or the resistance moves the estimate by 25% to 31%, outside it. Rejection is worst at ss and fs, where the bias is lowest (0.048 nA and 0.020 nA at 27 °C), so the stack's resistance is highest.
+The supply reaches VREF through the tub junctions. M3 and the stack share one tub on `nc1` (M1's source), which follows the supply through the natives. VREF's resistance to ground is the stack's, 1/(gm+gds) for M4, M5 and M6 and 1/(gm+gpi+go) for D1, 1479 MΩ at tt and 27 °C, and with M3's pwell junction on `nc1` 2πfCR at 100 Hz is 0.96, so VREF sees the tub's ripple through a divider near its corner. `tests/test_psrr_hand.tcl` builds the estimate from the kit's pw2nd junction card with the overlay's areas and perimeters, the stack's small-signal values and the tub nets' phasors. It gives 0.0422 (27.49 dB) against the bench's 0.0399 (27.98 dB) at tt, within the test's 15%, and halving or doubling either the capacitance or the resistance moves the estimate by 29% to 30%, outside it. The estimate leaves out the replica pwells, whose ripple reaches VREF only through the sinks' gates. Rejection is worst at ss and fs, where the bias is lowest.
 
 ## Benches
 
@@ -89,14 +84,14 @@ Seeded at the jump state of the design review (VREF 2.79 V, 0.70 V on each stack
 
 `benches/mc.spice` solves one point at 27 °C and prints `vref`, and sign-off draws its mismatch samples. `benches/psrr.spice` solves the walk's point, runs an ac sweep about it with 1 V on the supply and prints `psrr100_db`, the rejection at 100 Hz. `benches/startup.spice` ramps the supply from 0 V to {vdd} in 1 ms (the parameter `ramp`) with no initial condition on the DUT. Its final value is an unseeded operating point at the same supply, guarded as every point of the walk, and the transient runs 600 ms past the ramp at abstol 1e-15 A, because transients with the held overlay stopped at 1e-16. `settle_ms` is the time after which VREF stays within 1% of the final value, whether it arrives from below or from above. When VREF never settles the bench prints the stop time, and a transient that stops early prints no figure.
 
-`tests/test_benches.tcl` holds these guards: each window, the balance and both gmin limits just past and just inside, a point held at 0 V and the planted jump state, a missing and a garbled netlist, and gaps in the walk. It also compares each figure at tt with a second calculation: tc_ppm with a box TC sorted from the swept values and with the sizing run (1016.7 against 1017 ppm/°C), line_pct_v with a `.dc` sweep of the supply (0.00402 against 0.00399 %/V), and idd_na with the sum of D1's, the natives' body and the tubs' currents into VSS (0.112856 against 0.11286 nA at 27 °C, 53.117 nA at 125 °C). For start-up it holds a still-rising VREF (601 ms printed), a late overshoot (450.95 ms), a stopped transient, the 1% band just past and just inside on both sides, excursions in either order and garbled records, and it compares settle_ms at ss and 1.5 V with ngspice's own last crossings of the band (11.684 against 11.6840 ms). psrr100_db is held to the ac line it comes from, and `tests/test_psrr_hand.tcl` compares it with a hand estimate (section Supply rejection).
+`tests/test_benches.tcl` holds these guards: each window, the balance and both gmin limits just past and just inside, a point held at 0 V, a missing and a garbled netlist. It also compares figures at tt with a second calculation: line_pct_v with a `.dc` sweep of the supply (0.00443 against 0.00452 %/V), and idd_na with the sum of D1's, the natives' body, the sinks' and the tub's currents into VSS (0.122075 against 0.12208 nA at 27 °C, 73.7954 against 73.795 nA at 125 °C). The checks that read a tc run (gaps in the walk, the planted jump state, tc_ppm against a box TC sorted by hand and against the sizing run) moved to `tests/test_benches_tc.tcl`, which fails because the tc bench prints no figure at tt and is listed in `tests/misses`. For start-up it holds a still-rising VREF (601 ms printed), a late overshoot (450.95 ms), a stopped transient, the 1% band just past and just inside on both sides, excursions in either order and garbled records, and it compares settle_ms at ss and 1.5 V with ngspice's own last crossings of the band (76.8107 against 76.8136 ms). psrr100_db is held to the ac line it comes from, and `tests/test_psrr_hand.tcl` compares it with a hand estimate (section Supply rejection).
 
 ## Datasheet and spec runner
 
-The rows and limits of the locked table also stand in the CACE datasheet `cace/vref.yaml`, whose testbenches include the same decks and whose post script runs `benches/vref_figures.tcl` on each run's log. The spec runner `tools/specrun.tcl` reads that datasheet and runs the decks on plain ngspice. Its run of 2026-12-24 on the schematic printed every figure of the table above at the five corners, and CACE's idd row of the same day (`tests/test_cace.tcl`) agreed with it within 0.2% at every corner (0.726 nA at sf).
+The rows and limits of the locked table also stand in the CACE datasheet `cace/vref.yaml`, whose testbenches include the same decks and whose post script runs `benches/vref_figures.tcl` on each run's log. The spec runner `tools/specrun.tcl` reads that datasheet and runs the decks on plain ngspice. `tests/test_specrun.tcl` compares its idd at tt with signoff's for the same bench, and `tests/test_specrun_tc.tcl`, which compares tc at tt, has no figure to compare and is listed in `tests/misses`.
 
-On the schematic the runner also checks the current through D1. D1's emitter current must equal the current that M3 drives into VREF plus the wells' currents into VREF, n1, n2 and n3, within 1%. M3's current counts its drain junction, which leaks 1.0 nA into VREF at 125 °C at every corner and would otherwise leave 1% to 5% unbalanced. In that run the largest imbalance of the 20 runs was 0.295%, for tc at fs, whose last point is at -20 °C.
+On the schematic the runner also checks the current through D1. D1's emitter current must equal the current that M3 drives into VREF plus the wells' currents into VREF, n1, n2 and n3, less the sinks' drain currents out of them, within 1%. M3's current counts its drain junction, which leaks 1.0 nA into VREF at 125 °C at every corner, and each sink's current counts its drain junction. In the idd runs of `tests/test_specrun.tcl` (2026-12-24) the largest imbalance at the five corners was 0.0015%.
 
 ## Not measured yet
 
-The layout and its extracted netlist, the crossings, and tc with the pw2dn overlay. CACE does not judge the spread row, because it has no sigma/mean calculation. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.
+The layout and its extracted netlist, the crossings, and a tc figure at any corner (a cold point fails at each). The leakage study gives the tc bench's runs with the pw2dn overlay. CACE does not judge the spread row, because it has no sigma/mean calculation. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.

@@ -1,20 +1,187 @@
 # Reference leakage study
 
-The reference is sized with M3's tub on its own drain `nc2` and the three stack devices in one tub on `nc1`, the source of M1. This structure ran at every corner with both overlay models without a failed guard, and it draws the stack tub's substrate current through the cascode instead of from the stack. It meets the bias ceiling and the headroom floor. It does not meet the leakage budget or the TC row, and no structure of the study comes close to either. Both stay in `signoff/pending` with the figures below.
+The reference now takes the well current back out where it enters. Each real pwell (M3's on VREF, and M4 to M6's on `n1`, `n2` and `n3`) has a replica pwell of the same drawn area and perimeter in the same tub, with no device in it and its tap on the replica net `r3` to `r6`. Each replica net feeds a diode-connected nfet_g5v0d10v5 on the substrate, and an equal device sinks the same current from the real pwell's node. M3 and the stack sit in one tub on `nc1`. This is attempt 5 on the TC row, in the section Replica compensation (attempt 5). It meets the TC row on the schematic's sizing deck at tt, ff and sf with the pw2nd overlay, and it leaves ss and fs out of reach, where the cold points fail their guards. The block's estimated area is more than twice the area row.
 
 | device | size | notes |
 |---|---|---|
 | unit | W 4 µm, L 0.5 µm, nfet_g5v0d10v5 | every M3 to M6 finger |
-| M3 | 31 fingers in each of 4 rows (124 units) | body and pwell on VREF, tub on `nc2` |
-| M4 to M6 | 26 fingers each | body and pwell on the source, one tub on `nc1` |
-| M1, M2 | W 560 µm, L 1 µm, nf 56, nfet_05v0_nvt | on the substrate |
+| M3 | 33 fingers in each of 4 rows (132 units) | body and pwell on VREF, tub on `nc1` |
+| M4 to M6 | 30 fingers each | body and pwell on the source, tub on `nc1` |
+| M1, M2 | W 400 µm, L 1 µm, nf 20, nfet_05v0_nvt | on the substrate |
 | D1 | pnp_05v5_W3p40L3p40 | |
+| replica pwells | one beside each real pwell, equal area and perimeter | no device; taps on `r3` to `r6` |
+| VREF sink pair (MS3A, MS3B) | 12 units each of W 20 µm, L 6 µm, four dummies | input on `r3`, output on VREF |
+| stack sink pairs (MS4 to MS6) | 14 units each of W 10 µm, L 4 µm, four dummies | inputs on `r4` to `r6`, outputs on `n1` to `n3` |
 
-The sizes are in `sizing/vref.params`, and the schematic is generated from them. The planned well overlay `cells/vref/wells_planned.spice` gives M3's pwell 842 µm² and 116 µm of edge, each stack pwell 207 µm² and 65 µm, and the tubs 1064 µm² (M3) and 973 µm² (stack) to the substrate.
+The sizes are in `sizing/vref.params`, and the schematic is generated from them. The planned well overlay `cells/vref/wells_planned.spice` gives M3's pwell and its replica 890 µm² and 119 µm of edge each, each stack pwell and replica 235 µm² and 71 µm, and the shared tub 4246 µm² and 261 µm to the substrate.
 
-## Sizing
+Attempts 1 to 4 sized the same circuit without the compensation, with M3's tub on `nc2` and the stack's on `nc1`. Their figures stay below as the record (sections Figures without the compensation, Structures and Attempts).
 
-`sizing/vref_size.tcl` sizes the structure in five steps, each searched over all five corners. Its console output of the run that made these sizes is `sizing/vref_size.out` (the sizing run below).
+## Replica compensation (attempt 5)
+
+`tclsh sizing/vref_size.tcl` (the sizing run of 2026-12-24, console output `sizing/vref_size.out`) sizes the compensated structure in the steps of attempts 1 to 4 and two more. Every step is searched over the five corners.
+
+1. M3 is sized for 85% to 100% of 0.8 nA at sf, 27 °C and 3.3 V with the pw2nd overlay, sinks included. It ends at 132 units and 0.765 nA at sf (0.122 nA at tt, 0.024 nA at fs).
+2. Equation 2 of the hybrid reference paper gives a size ratio of 5.89 (m = 1.655, D1's slope -0.759 mV/K), and the devices alone keep 30 fingers per stack device (314 ppm/°C at fs, the fewest corners over the limit).
+3. The natives are widened until M3 keeps 100 mV of Vds at 1.5 V at every corner at 27 °C and 125 °C, and 160 mV at 125 °C. W 400 µm (nf 20) gives 137.1 mV and 161.9 mV, both least at sf.
+4. The sink pairs are sized (section Sink mirrors).
+5. The stack is stepped again with both overlay models. A walk that fails its guards counts with the corners over the limit. 30 fingers has 5 such pairs (pw2nd fs failed), the fewest of the sizes from 23 to 90 fingers, and is kept.
+6. The natives are checked again with the final stack and the larger tub (161.9 mV at sf and 125 °C).
+
+M3's tub moved from `nc2` to `nc1`, so M3's pwell is reverse-biased by the Vds of M3 and M2 together and passes over 99.4% of the current of its replica at 125 °C (finding 15 of the design review). With the tub on `nc2` and the committed sizes of attempts 1 to 4, the trial of this attempt gave 95.2% at fs, 125 °C and 3.3 V, and M3 had 133 mV at fs, 125 °C and 1.5 V, where W 560 µm natives reach 160 mV only at about W 1300 µm. With the tub on `nc1` M2 no longer carries the pwell and tub currents, and M3's Vds at 1.5 V and 125 °C rises to 160 mV or more with W 400 µm. M3 and the stack then share one tub, which has 261 µm of edge against 364 µm for two tubs.
+
+### Figures
+
+Sizing run, 3.3 V, devices with junctions. The effect is VREF at 125 °C less the value with the devices alone, which leave the sinks out because they have no current to copy.
+
+| model | corner | VREF -20 °C | VREF 27 °C | VREF 125 °C | box TC (ppm/°C) | idd 27 °C (nA) | idd 125 °C (nA) | effect (mV) |
+|---|---|---|---|---|---|---|---|---|
+| devices alone | tt | 0.7013 | 0.7159 | 0.7093 | 147 | 0.115 | 21.47 | |
+| devices alone | ss | 0.6708 | 0.6915 | 0.6861 | 220 | 0.047 | 10.74 | |
+| devices alone | ff | 0.7297 | 0.7398 | 0.7324 | 96 | 0.283 | 42.92 | |
+| devices alone | sf | 0.7557 | 0.7618 | 0.7535 | 75 | 0.758 | 89.87 | |
+| devices alone | fs | 0.6377 | 0.6664 | 0.6637 | 328 | 0.017 | 5.12 | |
+| pw2nd | tt | 0.7014 | 0.7156 | 0.7133 | 141 | 0.122 | 73.80 | +3.96 |
+| pw2nd | ss | failed | | | | | | |
+| pw2nd | ff | 0.7297 | 0.7395 | 0.7337 | 93 | 0.290 | 95.24 | +1.29 |
+| pw2nd | sf | 0.7557 | 0.7617 | 0.7535 | 74 | 0.765 | 142.20 | -0.02 |
+| pw2nd | fs | failed | | | | | | |
+| pw2dn | tt | 0.7013 | 0.7157 | 0.6998 | 157 | 0.116 | 44.03 | -9.50 |
+| pw2dn | ss | 0.6708 | 0.6912 | 0.6690 | 230 | 0.047 | 33.30 | -17.06 |
+| pw2dn | ff | 0.7297 | 0.7396 | 0.7268 | 120 | 0.284 | 65.48 | -5.62 |
+| pw2dn | sf | timed out | | | | | | |
+| pw2dn | fs | failed | | | | | | |
+
+"Failed" means that the walk's guards failed at some cold point: with pw2nd at ss at -20 °C and -15 °C, at fs at -20 °C to -5 °C, and with pw2dn at fs at -20 °C and -5 °C. Neither the seeded operating point converged nor did the settled transient stop drifting (10.8 mV in 20 s at fs with pw2nd). "Timed out" means that the walk ran past its 300 s limit. The walks with device junctions and no overlay timed out at every corner, so that row is missing. We have not found why.
+
+Against the uncompensated sizing (section Figures without the compensation), the worst pw2nd figure falls from 2875 ppm/°C to 141 ppm/°C at tt, 93 ppm/°C at ff and 74 ppm/°C at sf, and the effect at 125 °C from +93.3 mV to +4.0 mV at tt. With pw2dn, whose well currents are about 14 times smaller, the sinks' own over-copy (below) outweighs them and the effect turns negative, -9.5 mV at tt and -17.1 mV at ss against +13.2 mV and +27.1 mV before. No corner that both runs measured is worse in TC than before, with either overlay (ss with pw2dn falls from 481 ppm/°C to 230 ppm/°C). The 5 mV budget is met with pw2nd at tt, ff and sf, but not with pw2dn at tt, ss and ff, and ss and fs with pw2nd have no figure.
+
+### Sink mirrors
+
+The copy error's sigma was measured on a pair of 4 units of W 10 µm L 4 µm, at tt and 125 °C, at the copied current and drain voltage of the walk, over the kit's mismatch section with seeds 1 to 100. It gave 1.61% for the VREF pair and 1.75% for the stack pairs. The gate area for 2% (VREF pair) and 3% (stack pairs) at 3σ follows from one over the square root of the area. Each W of 10 µm and 20 µm and each L of 2 µm to 12 µm was then checked at every corner:
+
+- zero-Vgs current of one sink device at 27 °C, against 1% of that corner's bias. L 2 µm fails at ss (12.1% for the VREF pair), the others pass, the worst 0.67% at ss with L 3 µm.
+- the sink's gate at 125 °C, at least 40 mV under the node it drains. The stack pairs fail at L 8 µm and 12 µm (33.9 mV and -14.6 mV at fs with W 10 µm).
+
+Of the sizes that pass, the least footprint is kept. The chosen pair is drawn again over the same seeds and grows by two units until its own 3σ meets the limit, because the area law came from L 4 µm. The VREF pair went from 8 to 12 units of W 20 µm L 6 µm (3σ 2.28%, 2.03%, then 1.83%), and the stack pairs keep 14 units of W 10 µm L 4 µm (3σ 2.61%). Per device that is 1440 µm² and 560 µm² of gate, against about 700 µm² and 300 µm² by hand in the plan. Some 0.1 nA of copy error on the VREF pair at fs and 125 °C moves VREF by about 4 mV, which is why the error budget is this tight.
+
+The compensation at 125 °C and 3.3 V with the pw2nd overlay (same run):
+
+| corner | M3 Vds (mV) | M3 pwell / replica | VREF sink over-draw (nA) | stack sinks against their pwells |
+|---|---|---|---|---|
+| tt | 173.1 | 99.58% | +0.220 | +5.4%, +5.0%, +4.6% |
+| ss | 175.3 | 99.51% | +0.194 | +3.9%, +3.5%, +3.0% |
+| ff | 169.6 | 99.61% | +0.259 | +7.8%, +7.5%, +7.0% |
+| sf | 162.2 | 99.59% | +0.334 | +13.0%, +12.6%, +12.2% |
+| fs | 177.6 | 99.44% | +0.172 | +2.9%, +2.4%, +1.8% |
+
+The over-draw is each sink's drain current, junction included, less the real pwell's current. The VREF sink's 0.17 nA to 0.33 nA is 2.3% to 3.4% of the bias of the devices alone at fs and sf. The stack sinks copy 1.8% to 13% more than their pwells, a systematic error of the L 4 µm mirror between its input at about 0.2 V and its output at the node. `tests/test_replica_copy.tcl` holds every sink within 5% of its replica at tt and 125 °C, and the M4 sink at 5.3% fails it. That test is listed in `tests/misses`.
+
+### Area
+
+The sizing estimates the block from the mirror primitive's footprint rules (held to the drawn `prim_mirror` and `prim_natpair` within 1% by `tests/test_replica.tcl`), the tub, the drawn pnp array and a packing factor of 1.2. The natives take 3455 µm², the shared tub 4784 µm², the pnp array 545 µm², the VREF sink pair 5662 µm² and the three stack sink pairs 8718 µm², for 27797 µm² in all. That is 2.3 times the 12000 µm² area row, and the sinks alone are over the row. The plan expected about 10000 µm² with about 3000 µm² of sink gate. The mismatch measured here needs about 6200 µm² of sink gate, and the single-finger units, their buses and the four dummies of each pair double it again.
+
+### Benches on the compensated schematic
+
+`signoff run signoff/vref.toml` on the compensated schematic (2026-12-24) measured these rows:
+
+| row | figure | worst corner | state |
+|---|---|---|---|
+| tc | no figure at any corner | | a point failed at every corner |
+| line | 0.00533 %/V | ff | met |
+| idd | 0.765 nA | sf | met |
+| startup | 76.81 ms | ss, 1.5 V | met |
+| spread | 0.00257 | tt | met |
+| idd125 (stretch) | 142.2 nA | sf | unmet |
+| psrr (stretch) | 23.71 dB | fs | unmet at tt, ss and fs |
+
+The benches' walk and guards were not changed. The tc walk failed at these points:
+
+| corner | failed points | box TC over the other points (ppm/°C) |
+|---|---|---|
+| tt | -5 °C: the second operating point at the smaller gmin did not converge | 142 |
+| ss | -15 °C: the smaller-gmin point failed. -20 °C: no operating point | 171 |
+| ff | -5 °C: the smaller-gmin point failed. -10 °C to -20 °C: no operating point | 56 |
+| sf | -5 °C and -10 °C: the smaller-gmin point failed. -15 °C and -20 °C: no operating point | 74 |
+| fs | -10 °C: the smaller gmin moved VREF by 0.111 mV. -15 °C and -20 °C: no operating point | 361 |
+
+The last column reads the same run's log with the failed points left out, with the benches' own guards on the others. It is not a figure of the row, and it shows where the row would lie. At tt it would meet 150 ppm/°C, at fs it would not. The guard windows of ss and fs at the failed temperatures were carried on from the nearest guarded points of the sizing's walk (printed in `sizing/vref_size.out`), because that walk has no guarded point there.
+
+A trial on the committed sizes of attempts 1 to 4 showed that the failing cold points do not come from the unseeded replica nets. Seeding `r3` to `r6` in a copy of the walk did not make the points at sf converge, and a reltol of 1e-3 in place of 1e-4 did. The benches state their own reltol, so this stays a failed point. A dummy device with every terminal on its replica net, tried first in each replica pwell, stopped the cold operating points from converging in the sizing deck, so the replica pwells hold no device.
+
+### Robustness of the compensation
+
+The compensated reference was run through the tc row of the datasheet with three changes of its well overlay. The pwells were modelled with pw2dn in place of pw2nd, the replica pwells were drawn 10% smaller and 10% larger than the real ones, and the kit's mismatch was applied. Every run used the schematic's netlist (`build/vref.spice`), the benches' own walk and guards, and the project's spec runner in a copy of the tree that differs only in the overlay and, for pw2dn, in the guard windows. The planned pw2nd overlay was run the same way as a reference.
+
+The figures come from `tclsh sizing/vref_overlays.tcl`, run on 2026-12-24, whose console output is kept in `sizing/vref_overlays.out`. The run made 54 runs of the tc bench and the five pw2dn window walks of the sizing script, at most 4 ngspice runs at a time, in about 8 minutes. Every case of the study was run.
+
+Only 2 of the 54 runs printed a figure, pw2dn at ff and at sf. Every other run lost at least one operating point, either at the bench's gmin or at the second, smaller gmin, and the runner then gives no figure. We therefore have no tracking error and no mismatch spread for the compensation. The planned overlay loses points at every corner as well, so this study cannot separate the effect of an overlay change from the cold points of the walk.
+
+#### pw2dn overlay
+
+The pwell rows use `held_pw2dn` and the shared tub keeps the kit's ps2dn. The guard windows are those of `tclsh sizing/vref_size.tcl --windows --model pw2dn`, written into the copy of the tree by the same run. That walk of the sizing script had no guarded point below 5 °C at ff and sf, so the windows from -20 °C to 0 °C at those corners are carried on linearly from 5 °C. Both pw2dn figures rest on these carried windows.
+
+| corner | pw2nd (planned), tc_ppm | pw2nd, points lost | pw2dn, tc_ppm | pw2dn, points lost |
+|---|---|---|---|---|
+| tt | no figure | smaller gmin at -5 °C | no figure | smaller gmin at 5 °C and -10 °C |
+| ss | no figure | operating point at -20 °C, smaller gmin at -15 °C | no figure | operating point at 25 °C and -20 °C, smaller gmin at 0 °C |
+| ff | no figure | operating point at -10, -15 and -20 °C, smaller gmin at -5 °C | 120.5 | none |
+| sf | no figure | operating point at -15 and -20 °C, smaller gmin at -5 and -10 °C | 106.4 | none |
+| fs | no figure | operating point at -15 and -20 °C | no figure | operating point at 15 °C, smaller gmin at 25, 5 and -5 °C |
+
+The two pw2dn figures meet the 150 ppm/°C row. The same runs give 195.9 ppm/°C (ff) and 157.3 ppm/°C (sf) to 150 °C. With pw2dn, ss and fs lose points at 25 °C and 15 °C, well above the cold end where lost points are expected.
+
+#### Tracking of the replica pwells
+
+Each replica row (`xwell_r3` to `xwell_r6`) had its area and perimeter scaled by 0.9 and by 1.1 in a copy of the overlay. The real pwells and the committed guard windows were left unchanged.
+
+| corner | replicas × 0.9 | replicas × 1.0 (planned) | replicas × 1.1 |
+|---|---|---|---|
+| tt | no figure, operating point lost at -20 °C, smaller gmin at -10 and -15 °C | no figure, smaller gmin lost at -5 °C | no figure, operating point lost at -20 °C |
+| fs | no figure, operating point lost at -15 and -20 °C | no figure, operating point lost at -15 and -20 °C | no figure, operating point lost at -15 and -20 °C |
+
+#### Mismatch
+
+Twenty samples were drawn at tt and at fs with the planned overlay, sample N with seed N and the corner's mismatch section, as the spec runner draws them. A copy of the datasheet gave the tc row 20 samples.
+
+| corner | samples | printed a figure | mean and sigma of tc_ppm | warmest lost point |
+|---|---|---|---|---|
+| tt | 20 | 0 | none | -5 °C in 1 sample, -10 °C in 14, -15 °C in 5 |
+| fs | 20 | 0 | none | -5 °C in 1 sample, -10 °C in 8, -15 °C in 11 |
+
+Every sample lost its operating point at -20 °C. The lost points of each sample are listed below.
+
+| corner | samples | points lost |
+|---|---|---|
+| tt | 1, 4, 8, 11, 13, 19 | operating point at -10, -15 and -20 °C |
+| tt | 2, 3, 5, 7, 12, 18, 20 | operating point at -15 and -20 °C, smaller gmin at -10 °C |
+| tt | 6 | operating point at -5 and -20 °C, smaller gmin at -15 °C |
+| tt | 9, 10, 17 | operating point at -15 and -20 °C |
+| tt | 14 | operating point at -10 and -20 °C, smaller gmin at -15 °C |
+| tt | 15, 16 | operating point at -20 °C, smaller gmin at -15 °C |
+| fs | 1, 2, 5, 9, 13, 19, 20 | operating point at -10, -15 and -20 °C |
+| fs | 3, 4, 6, 8, 10, 11, 14, 15, 16, 17, 18 | operating point at -15 and -20 °C |
+| fs | 7 | operating point at -5, -15 and -20 °C |
+| fs | 12 | operating point at -15 and -20 °C, smaller gmin at -10 °C |
+
+#### Notes on the runs
+
+- A point whose operating point is lost prints 1e3 for every value, and the walk then seeds the next colder point with those values. The lost points below the warmest one in a run may therefore follow from it rather than from the circuit. The sizing decks do not seed from a failed point.
+- The spec runner takes a netlist given with `--netlist` for an extracted one, so none of these runs checked the D1 balance.
+- The replica nets `r3` to `r6` carry femtoamperes when cold and are not among the nets that the walk seeds.
+
+Every tracking run kept its points at 125 °C, so VREF there gives the tracking error without a TC figure. Read from the same runs' logs with the benches' own guards (not figures of the row):
+
+| corner | VREF at 125 °C, replicas × 0.9 / × 1.0 / × 1.1 | box TC over the guarded points, × 0.9 / × 1.0 / × 1.1 (ppm/°C) |
+|---|---|---|
+| tt | 0.7246 / 0.7133 / 0.7015 V | 147 / 142 / 135 |
+| fs | 0.7271 / 0.6861 / 0.6369 V | 817 / 361 / 276 |
+
+A 10% tracking error of the replicas moves VREF at 125 °C by about 11.5 mV at tt and 45 mV at fs, where the well current is about three times the bias. The TC columns leave out each run's own failed points, so they cover 33 to 35 temperatures and are only a guide. The mismatch samples lost more cold points than the nominal run, so their guarded-point TCs (tt mean 72 ppm/°C) are not comparable with it and are not given as a spread.
+
+## Sizing without the compensation
+
+`sizing/vref_size.tcl` sized the structure of attempts 1 to 4 in five steps, each searched over all five corners. The figures of this section are from that sizing run, whose console output `sizing/vref_size.out` held before attempt 5.
 
 1. M3 is sized so that the worst corner draws 85% to 100% of 0.8 nA at 27 °C and 3.3 V with the pw2nd overlay. sf is always the worst. The sizing run ends at 124 units and 0.730 nA at sf (0.113 nA at tt, 0.020 nA at fs).
 2. The unit's zero-Vgs current and slope factor come from a unit deck, and D1's Vbe from a deck at the bias M3 gives at tt. The run measured m = 1.655 at tt and 27 °C (1.653 to 1.658 over the corners), Vbe = 437.0 mV at 27 °C, and a slope of -0.760 mV/K from -20 °C to 125 °C, against -1.24 mV/°C in the hybrid reference paper (another process). Equation 2 of that paper (section Proposed Circuit) then gives a size ratio of 5.91 for N = 3.
@@ -24,9 +191,9 @@ The sizes are in `sizing/vref.params`, and the schematic is generated from them.
 
 The guards of every point are those of the plan: V(n3) between 0.05 V and 0.80 V, each stack drop between 0 V and 0.4 V, supply and ground currents within 1%, and a second operating point at gmin 1e-22 moving VREF by under 0.5 mV and the supply current by under 1%. The VREF step is wider than the benches' 0.1 mV, because in a trial at -20 °C a second solve at the same gmin already moved VREF by 0.34 mV. Every device carries ad, as, pd and ps by the kit's rule for shared strips (neighbouring fingers share each source and drain strip), and the "devices alone" decks give each junction 1e-6 µm² instead, because BSIM4 gives a junction of zero size a saturation current of 1e-14 A.
 
-## Figures of the chosen structure
+## Figures without the compensation
 
-Sizing run, 3.3 V. The effect is VREF at 125 °C less the value with the devices alone. "Junctions" is the same deck with device junctions and no overlay.
+The sizing run of attempts 1 to 4 (its console output was `sizing/vref_size.out` before attempt 5 replaced it), 3.3 V. The effect is VREF at 125 °C less the value with the devices alone. "Junctions" is the same deck with device junctions and no overlay.
 
 | model | corner | VREF -20 °C | VREF 27 °C | VREF 125 °C | box TC (ppm/°C) | idd 27 °C (nA) | idd 125 °C (nA) | least M3 Vds (mV) | effect (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -83,9 +250,21 @@ Current that joins the stack at or above VREF passes every stack device and D1, 
 
 M3's pwell must hold M3's channel, so at L 0.5 µm it is at least (0.5 + 0.29)/0.5 = 1.6 times the gate area, about 400 µm² for 124 units, plus the ring and margins (842 µm² as drawn). At 7.0 pA/µm² (pw2nd, 125 °C) that is 2.8 nA to 5.9 nA before any edge term, 58% to 121% of the bias. pw2dn leaks about 14 times less, which still gives 4% to 9% of the bias from M3's pwell alone. The device junctions, which every structure keeps, moved VREF by 33.5 mV at fs by themselves. Wider units or fewer rows only approach the 1.6 ratio, and a longer unit raises the ratio of pwell to current, as the L 1 µm attempt below shows. No placement of the tubs in the plan's list changes where M3's pwell current goes by enough, because M3's pwell must sit on VREF or in parallel with M3.
 
+The replica compensation of attempt 5 does not shrink M3's pwell, it copies its current back out. That takes the pw2nd effect at 125 °C under 5 mV at tt, ff and sf, and what limits each corner now is this:
+
+| corner | best figure | what limits it |
+|---|---|---|
+| tt | 141 ppm/°C (sizing run), no bench figure | the bench's walk fails its smaller-gmin point at -5 °C |
+| ss | 220 ppm/°C with the devices alone, no pw2nd figure | the stack's own slope (devices alone over the limit) and the cold points |
+| ff | 93 ppm/°C (sizing run), no bench figure | the cold points from -5 °C to -20 °C |
+| sf | 74 ppm/°C (sizing run), no bench figure | the cold points from -5 °C to -20 °C |
+| fs | 328 ppm/°C with the devices alone, 361 ppm/°C over the bench's guarded points | the stack's own slope, the bias of 0.25 pA at -20 °C and the cold points |
+
+At ss and fs the devices alone are over the limit whatever the wells do, as finding 19 of the design review expected from the best tilt (at least 164 ppm/°C at ss and 207 ppm/°C at fs). The trace of the cold-side slope (section Cold-side slope) names the term that departs. With pw2dn the sinks now over-copy, and at ss the effect is -17.1 mV.
+
 ## Attempts
 
-Each attempt is a section of the study run, on the chosen structure.
+Each attempt from 1 to 4 is a section of the study run, on the chosen structure, and attempt 5 is the sizing run of the compensated structure.
 
 | attempt | devices alone, worst TC | pw2nd, worst TC | pw2dn, worst TC | effect at fs and 125 °C, pw2nd / pw2dn (mV) |
 |---|---|---|---|---|
@@ -93,6 +272,7 @@ Each attempt is a section of the study run, on the chosen structure.
 | 2. M3 sized for half the ceiling (60 units, stack 13 fingers) | 392 | 3272 | 952 | +294.9 / +60.0 |
 | 3. The stack stepped with both overlay models (sizing with leakage) | 362 | 2875 | 896 | +261.6 / +55.6 |
 | 4. L 1 µm units (384 units, stack 106 fingers), the stack stepped with both models | 174 | 3515 | 944 | +352.5 / +86.1 |
+| 5. Replica compensation, M3 and the stack in one tub on `nc1` (132 units, stack 30 fingers) | 328 | 141 at tt, ss and fs failed | 230 at ss, sf timed out, fs failed | fs failed / fs failed (tt +3.96 / -9.50) |
 
 Attempt 2 fell short because the rings and margins of the pwells do not shrink with M3, so a smaller bias raises the leakage share. Attempt 3 kept the same 26 fingers as attempt 1. Of the sizes from 20 to 78 fingers whose walks passed their guards, none brought the worst pw2nd TC under 2853 ppm/°C (sizing run). The L 1 µm units narrow the corner spread, as the plan expects (sf draws 10.1 times fs at 27 °C, against 36 times with L 0.5 µm), and the devices alone come to 174 ppm/°C. Their larger pwells raise the effect to 352.5 mV, and no native size up to nf 80 keeps M3's Vds over 60.9 mV at fs. We keep L 0.5 µm against the plan's L of 1 µm or more, because that L loses both the leakage and the headroom bounds. M3's gate area is 248 µm², above the 200 µm² that the plan asks for mismatch.
 

@@ -1,6 +1,6 @@
 # Start-up of the reference
 
-The reference has no start-up aid. While the supply ramps, the native cascodes M1 and M2 carry the cascode nets `nc1` and `nc2` up with it, and the well overlay places the stack's tub on `nc1` and M3's tub on `nc2`. The pwell junctions of those tubs couple the ramp into VREF (M3's pwell) and into `n1` to `n3` (the stack's pwells), so VREF leaves 0 V during the ramp, usually overshoots, and then settles with the bias current alone. At 27 °C and above the bias is tens of picoamperes or more, and after a 1 ms ramp VREF settles in 0.2 ms to 54 ms. At -20 °C the bias at ss and fs is under a picoampere and no start settles within 300 ms.
+The reference has no start-up aid. While the supply ramps, the native cascodes M1 and M2 carry the cascode nets `nc1` and `nc2` up with it. Every section but the last (Start-up with the replica compensation) ran the design of attempts 1 to 4 of the leakage study, whose well overlay places the stack's tub on `nc1` and M3's tub on `nc2`. The pwell junctions of those tubs couple the ramp into VREF (M3's pwell) and into `n1` to `n3` (the stack's pwells), so VREF leaves 0 V during the ramp, usually overshoots, and then settles with the bias current alone. At 27 °C and above the bias is tens of picoamperes or more, and after a 1 ms ramp VREF settles in 0.2 ms to 54 ms. At -20 °C the bias at ss and fs is under a picoampere and no start settles within 300 ms.
 
 Every figure below is from the schematic (`build/vref.spice`) with the planned pw2nd overlay of held diodes, run on 2026-12-24. The layout is not drawn, so nothing here has been run after extraction.
 
@@ -184,9 +184,62 @@ None of the three mends brings a cold run under 300 ms, so none is proposed for 
 
 No start-up aid was simulated. In the cold tail VREF is within a few n·VT of its operating point, so a subthreshold device held under 1% of the bias at that point adds only a few percent of the bias there, and it cannot shorten a tail set by the bias and VREF's 0.8 pF. The remaining levers are the capacitance on VREF and `nc2` (M2's gate and M3's pwell) and the cold bias itself. Both are sizing changes and were not tried here.
 
+## Start-up with the replica compensation
+
+With the replica compensation M3 and the stack sit in one shared tub on `nc1`. Each real pwell (M3's on VREF, M4 to M6 on `n1` to `n3`) has a replica pwell of the same area and perimeter in that tub, and the replica's current is mirrored by its sink (XMS3A and XMS3B to XMS6A and XMS6B) out of the real pwell's node. VREF still leaves 0 V during the ramp and overshoots its operating point at 27 °C, as it did without the compensation.
+
+We ran the start-up bench on the compensated schematic (`build/vref.spice` with the planned pw2nd overlay of held diodes and the shared tub) through sign-off on 2026-12-24, four runs at a time:
+
+    tclsh sizing/startup/grid.tcl --set compensated --jobs 4 --out sizing/startup/grid_compensated.out
+
+Each run is the grid's own `signoff sim` command with its folder in `build/startup_study/compensated/C_T_V_R`. The set holds the five corners at 27 °C with 1.5 V, 3.3 V and 5.0 V and at 125 °C with 1.5 V, and ss and fs at -20 °C with 1.5 V for information, all with a 1 ms ramp. `sizing/startup/grid_compensated.out` keeps each run's command, figure, operating point, peak, last sample and row state. A run reached its operating point when VREF at the last sample (601 ms) lies within 1% of the guarded operating point at the run's own supply and settle_ms is under 601 ms.
+
+| corner | temp (°C) | vdd (V) | settle_ms | op VREF (V) | peak VREF (V), at | VREF at 601 ms (V) | settle_ms uncompensated |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.5 | 34.4 | 0.7156 | 0.9459, 1.0 ms | 0.7156 | 5.3 |
+| tt | 27 | 3.3 | 24.7 | 0.7156 | 1.0047, 0.9 ms | 0.7156 | 7.5 |
+| tt | 27 | 5.0 | 18.4 | 0.7157 | 1.0771, 0.7 ms | 0.7157 | 9.8 |
+| ss | 27 | 1.5 | 76.8 | 0.6909 | 0.9351, 1.1 ms | 0.6909 | 11.7 |
+| ss | 27 | 3.3 | 33.9 | 0.6910 | 1.0959, 1.0 ms | 0.6910 | 16.6 |
+| ss | 27 | 5.0 | 46.2 | 0.6910 | 1.1878, 1.0 ms | 0.6910 | 22.4 |
+| ff | 27 | 1.5 | 13.1 | 0.7395 | 0.9341, 0.8 ms | 0.7395 | 2.5 |
+| ff | 27 | 3.3 | 11.9 | 0.7395 | 0.9520, 0.5 ms | 0.7395 | 3.3 |
+| ff | 27 | 5.0 | 8.8 | 0.7396 | 0.9755, 0.4 ms | 0.7396 | 4.1 |
+| sf | 27 | 1.5 | 4.8 | 0.7616 | 0.9087, 0.7 ms | 0.7616 | 1.4 |
+| sf | 27 | 3.3 | 4.6 | 0.7617 | 0.9425, 0.4 ms | 0.7617 | 1.5 |
+| sf | 27 | 5.0 | 4.5 | 0.7617 | 0.9489, 0.3 ms | 0.7617 | 1.6 |
+| fs | 27 | 1.5 | 147.7 | 0.6654 | 0.9067, 1.4 ms | 0.6653 | 28.5 |
+| fs | 27 | 3.3 | 76.5 | 0.6654 | 1.1483, 1.0 ms | 0.6654 | 37.9 |
+| fs | 27 | 5.0 | 223.1 | 0.6655 | 1.3137, 1.0 ms | 0.6657 | 53.6 |
+| tt | 125 | 1.5 | 0.6 | 0.7131 | 0.7133, 1.3 ms | 0.7131 | 0.6 |
+| ss | 125 | 1.5 | 0.7 | 0.6955 | 0.6957, 1.0 ms | 0.6955 | 0.7 |
+| ff | 125 | 1.5 | 0.6 | 0.7336 | 0.7337, 0.7 ms | 0.7336 | 0.6 |
+| sf | 125 | 1.5 | 0.6 | 0.7534 | 0.7534, 1.0 ms | 0.7534 | 0.6 |
+| fs | 125 | 1.5 | 0.8 | 0.6855 | 0.6856, 2.3 ms | 0.6855 | 0.8 |
+| ss | -20 | 1.5 | miss, 601 | 0.6708 | 0.8493, 38.5 ms | 0.6220 | 551.5 |
+| fs | -20 | 1.5 | miss, no figure | no point | | | 601 |
+
+Twenty of the 22 runs reached their operating point and ended on it, with the last sample within 0.03% of the point (fs, 27 °C, 5.0 V) or closer, and `signoff sim` printed their row as met. The locked start-up row (ss, 27 °C, 1.5 V) gives 76.8 ms against 300 ms. The slowest run that settled is fs at 27 °C and 5.0 V with 223.1 ms.
+
+The last column is the grid of the uncompensated design from the section Start-up over corners, supply and temperature, which holds every run of this set. At 27 °C every run settles later than before (4.5 ms to 223.1 ms against 1.4 ms to 53.6 ms), and the operating point lies 13 mV (sf) to 34 mV (fs) lower. The peaks are 4 mV to 64 mV lower. From the samples of the same runs, VREF falls 5.0% (sf, 1.5 V) to 21.5% (fs, 5.0 V) under its operating point after the peak, against 1.7% to 16.7% before, and it enters its band from below in every run but one. At fs and 5.0 V it rises again to 0.6820 V at 123.8 ms and enters the band from above.
+
+At 125 °C the operating point lies 42 mV (sf) to 256 mV (fs) under the uncompensated one (0.7131 V against 0.8193 V at tt). VREF no longer overshoots it, the peak being within 0.2 mV of the point against 0.7 mV to 14.2 mV before, and settle_ms is unchanged at 0.6 ms to 0.8 ms.
+
+### Misses
+
+- ss, -20 °C, 1.5 V: settle_ms 601, row missed. VREF peaked at 0.8493 V at 38.5 ms, came into its band at about 254 ms, crossed its operating point of 0.6708 V at about 271 ms and left the band below at about 289 ms. At 601 ms it was 0.6220 V, 7.3% under the point, and still falling by 45 µV over the last 20 ms. The uncompensated run read 551.5 ms and ended at 0.6766 V against 0.6815 V, inside its band, so this run is worse and ends away from its operating point.
+- fs, -20 °C, 1.5 V: no figure, row not measured. The unseeded operating point did not converge (dynamic gmin, true gmin and source stepping failed, and ngspice reported that the operating point could not be simulated), so the bench printed no point and ran no transient, and sign-off ran no post script. This is the known non-convergence of cold points at sf and fs with the replica nets at femtoamperes, and it was not worked round. The uncompensated run read 601 ms and ended at 0.7062 V against 0.6500 V.
+
+Both cold runs are information only. Neither run gives the compensated design a start-up under 300 ms at -20 °C, and the uncompensated design had none either.
+
+### Not run
+
+The set leaves out the 3.3 V and 5.0 V supplies at -20 °C and 125 °C, the 1 s ramps at 125 °C, and tt, ff and sf at -20 °C. The zero-state decks, the cold probe, the node capacitance, the supply floor and the mends of `sizing/startup/study.tcl` were not run on the compensated design, so the causes of the cold misses and of the deeper undershoot at 27 °C with the compensation were not analysed. No mismatch sample, pw2dn overlay or extracted layout was run. The uncompensated grid was not rerun, and its figures are those of `sizing/startup/grid.out`.
+
 ## Runs
 
     tclsh sizing/startup/grid.tcl                                  # grid, 5 runs at a time, writes sizing/startup/grid.out
+    tclsh sizing/startup/grid.tcl --set compensated --jobs 4 --out sizing/startup/grid_compensated.out
     tclsh sizing/startup/study.tcl all > sizing/startup/study.out  # zero state, probes, node, supply floor and mends
 
 `study.tcl` feeds each deck as sign-off does (the kit's corner, the `[spice]` options of `signoff/vref.toml`, `.temp` and {vdd}) on plain ngspice with one thread, and judges every printed point with `benches/vref_figures.tcl`. Both were run on 2026-12-24 and took about 15 s and 6 min.
