@@ -28,7 +28,7 @@ Attempts 1 to 4 sized the same circuit without the compensation, with M3's tub o
 5. The stack is stepped again with both overlay models. A walk that fails its guards counts with the corners over the limit. 30 fingers has 5 such pairs (pw2nd fs failed), the fewest of the sizes from 23 to 90 fingers, and is kept.
 6. The natives are checked again with the final stack and the larger tub (161.9 mV at sf and 125 °C).
 
-M3's tub moved from `nc2` to `nc1`, so M3's pwell is reverse-biased by the Vds of M3 and M2 together and passes over 99.4% of the current of its replica at 125 °C (finding 15 of the design review). With the tub on `nc2` and the committed sizes of attempts 1 to 4, the trial of this attempt gave 95.2% at fs, 125 °C and 3.3 V, and M3 had 133 mV at fs, 125 °C and 1.5 V, where W 560 µm natives reach 160 mV only at about W 1300 µm. With the tub on `nc1` M2 no longer carries the pwell and tub currents, and M3's Vds at 1.5 V and 125 °C rises to 160 mV or more with W 400 µm. M3 and the stack then share one tub, which has 261 µm of edge against 364 µm for two tubs.
+M3's tub moved from `nc2` to `nc1`, so M3's pwell is reverse-biased by the Vds of M3 and M2 together and passes over 99.4% of the current of its replica at 125 °C (finding 15 of the design review). With the tub on `nc2`, trial decks of the sizing library on the committed sizes of attempts 1 to 4 with the compensation added (2026-12-24, not kept) gave 95.2% at fs, 125 °C and 3.3 V, and M3 had 133 mV at fs, 125 °C and 1.5 V with W 560 µm natives, 155 mV with W 1120 µm and 177 mV with W 2240 µm. With the tub on `nc1` M2 no longer carries the pwell and tub currents, and M3's Vds at 1.5 V and 125 °C rises to 160 mV or more with W 400 µm. M3 and the stack then share one tub, which has 261 µm of edge against 364 µm for two tubs.
 
 ### Figures
 
@@ -75,7 +75,7 @@ The compensation at 125 °C and 3.3 V with the pw2nd overlay (same run):
 | sf | 162.2 | 99.59% | +0.334 | +13.0%, +12.6%, +12.2% |
 | fs | 177.6 | 99.44% | +0.172 | +2.9%, +2.4%, +1.8% |
 
-The over-draw is each sink's drain current, junction included, less the real pwell's current. The VREF sink's 0.17 nA to 0.33 nA is 2.3% to 3.4% of the bias of the devices alone at fs and sf. The stack sinks copy 1.8% to 13% more than their pwells, a systematic error of the L 4 µm mirror between its input at about 0.2 V and its output at the node. `tests/test_replica_copy.tcl` holds every sink within 5% of its replica at tt and 125 °C, and the M4 sink at 5.3% fails it. That test is listed in `tests/misses`.
+The over-draw is each sink's drain current, junction included, less the real pwell's current. The VREF sink's 0.17 nA to 0.33 nA is 0.4% (sf) to 3.4% (fs) of the supply current of the devices alone at 125 °C. The stack sinks copy 1.8% to 13% more than their pwells, a systematic error of the L 4 µm mirror between its input at about 0.2 V and its output at the node. `tests/test_replica_copy.tcl` holds every sink within 5% of its replica at tt and 125 °C, and the M4 sink at 5.3% fails it. That test is listed in `tests/misses`.
 
 ### Area
 
@@ -107,7 +107,24 @@ The benches' walk and guards were not changed. The tc walk failed at these point
 
 The last column reads the same run's log with the failed points left out, with the benches' own guards on the others. It is not a figure of the row, and it shows where the row would lie. At tt it would meet 150 ppm/°C, at fs it would not. The guard windows of ss and fs at the failed temperatures were carried on from the nearest guarded points of the sizing's walk (printed in `sizing/vref_size.out`), because that walk has no guarded point there.
 
-A trial on the committed sizes of attempts 1 to 4 showed that the failing cold points do not come from the unseeded replica nets. Seeding `r3` to `r6` in a copy of the walk did not make the points at sf converge, and a reltol of 1e-3 in place of 1e-4 did. The benches state their own reltol, so this stays a failed point. A dummy device with every terminal on its replica net, tried first in each replica pwell, stopped the cold operating points from converging in the sizing deck, so the replica pwells hold no device.
+A trial on the committed sizes of attempts 1 to 4 with the compensation added (2026-12-24, not kept) showed that the failing cold points do not come from the unseeded replica nets. Seeding `r3` to `r6` in a copy of the walk did not make the points at sf converge, and a reltol of 1e-3 in place of 1e-4 did. The benches state their own reltol, so this stays a failed point. A dummy device with every terminal on its replica net, tried first in each replica pwell, stopped the cold operating points from converging in the sizing deck, so the replica pwells hold no device.
+
+### Cold-side slope
+
+`tclsh sizing/vref_trace.tcl` (the trace run of 2026-12-24, console output `sizing/vref_trace.out`) walks the sizes of attempts 1 to 4 with the compensation added (`sizing/trace/before.params`) from 27 °C down to -20 °C at tt and fs, 3.3 V, with the devices alone and with the pw2nd overlay. It sets each stack drop beside its hand term m·VT·ln((I_k/S_k)/(I3/S3)), from the device currents and the unit's m at that temperature, and D1's Vbe beside its own slope at the 27 °C current plus VT·ln of the current's change. The walks with device junctions and no overlay ran for over 18 minutes at each corner and were stopped, so they give nothing.
+
+| corner, model | VREF | each stack drop | its hand term | D1 Vbe | its hand term | D1's base current share |
+|---|---|---|---|---|---|---|
+| tt, devices alone, -20 °C to 27 °C | +17.0 | +13.5 | +10.4 | -23.6 | -39.7 | 20.8% at 27 °C, 64.0% at -20 °C |
+| tt, pw2nd, -20 °C to 27 °C | +16.3 | +13.3 to +13.4 | +10.2 | -23.7 | -39.8 | 20.8%, 64.0% |
+| fs, devices alone, -15 °C to 27 °C | +25.6 | +11.9 | +9.3 | -10.2 | -35.5 | 32.3% at 27 °C, 80.1% at -15 °C |
+| fs, pw2nd, -15 °C to 27 °C | +20.9 | +10.7 to +11.1 | +8.1 to +8.5 | -11.3 | -36.3 | 32.4%, 79.8% |
+
+(changes in mV from the cold end to 27 °C; at fs the point at -20 °C failed its guards, with the devices alone and with pw2nd.)
+
+D1 departs most, by +16.1 mV at tt and +25.1 mV to +25.4 mV at fs. At these picoampere currents the pnp's base current is a fifth to a third of its emitter current at 27 °C and two thirds to four fifths when cold, so its Vbe follows an effective ideality of 1.19 (tt) to 1.30 (fs) instead of the slope that equation 2 assumes. Each stack drop departs by about +3 mV, which is the change of the unit's own diode-connected offset over the same span (+3.06 mV at tt, +2.74 mV at fs). At tt the overlay changes none of these terms by more than 0.7 mV, so the cold-side rise is the devices' and not leakage. At fs the pw2nd walk lost its points at -5 °C and -10 °C and its -15 °C point is a settled transient, and there the terms differ by up to 1.2 mV and the VREF rise by 4.7 mV.
+
+The curvature is small: VREF bows 2.4 mV to 4.2 mV from the chord of the end points, almost all of it in D1. The piecewise-linear curvature correction of the floating millivolt reference paper (section Curvature-Correction Techniques) would act on that bow, not on the 16 mV to 25 mV tilt, so it is not the lever and stays in the next release. The lever is D1's bias point, whose ideality differs by corner (1.19 against 1.30), which is why the best tilt differs by corner as finding 19 of the design review expected. Running D1 at a higher current density or counting its measured slope in the sizing was not tried here.
 
 ### Robustness of the compensation
 
