@@ -128,12 +128,12 @@ The third review covered the replica compensation of the well leakage.
      - At fs and 125 °C M3's pwell is reverse-biased only by M3's Vds and passes 94.6% to 98.2% of its replica's current, so the VREF sink over-draws.
      - serious
      - M3's Vds at fs, 125 °C and 1.5 V raised to 160 mV or more, or M3's replica biased within 20 mV of M3's own reverse bias, with tracking runs at 0.9 and 1.1 of the replica diodes.
-     - M3's tub moved to ``nc1``, so M2 no longer carries the pwell and tub currents, and the native search of ``sizing/vref_size.tcl`` holds M3's Vds at 160 mV or more at 125 °C and 1.5 V at every corner (161.9 mV at sf, 177.6 mV at fs and 3.3 V). M3's pwell then passes 99.44% to 99.61% of its replica's current, and the VREF sink over-draws by 0.17 nA to 0.33 nA (sizing run, section Replica compensation of the reference leakage study). The hot floor has cases just past and just inside in ``tests/test_replica.tcl``. The tracking runs are in the leakage study's section Robustness of the compensation.
+     - M3's tub moved to ``nc1``, so M2 no longer carries the pwell and tub currents, and the native search of ``sizing/vref_size.tcl`` holds M3's Vds at 160 mV or more at 125 °C and 1.5 V at every corner (161.9 mV at sf, 177.6 mV at fs and 3.3 V). M3's pwell then passes 99.44% to 99.61% of its replica's current, and the VREF sink over-draws by 0.17 nA to 0.33 nA (sizing run, section Replica compensation (attempt 5) of the reference leakage study). The hot floor has cases just past and just inside in ``tests/test_replica.tcl``. The tracking runs (leakage study, section Robustness of the compensation) print no TC figure, because a cold point fails in each, and VREF at 125 °C moves by about 11.5 mV at tt and 45 mV at fs for a 10% replica error.
    * - 16
      - A 10% sink error moved the TC at fs from 315 to 516 and 713 ppm/°C, and the spread row at 27 °C cannot see it.
      - serious
      - The VREF pair sized for 2% and the stack pairs for 3% at 3σ from the kit's mismatch, the area row rechecked, and tc on 20 mismatch samples at tt and fs.
-     - The sink search of ``sizing/vref_size.tcl`` measures the copy error over 100 seeds of the kit's mismatch section and keeps 12 units of W 20 µm L 6 µm (1.83% at 3σ) and 14 units of W 10 µm L 4 µm (2.61%). The estimated area is 27797 µm² against 12000 µm² (``vref:spec:area``). The mismatch runs of tc are in the leakage study's section Robustness of the compensation. The stack sinks also copy 1.8% to 13% more than their pwells, systematically (``plan:case:sink_copy``).
+     - The sink search of ``sizing/vref_size.tcl`` measures the copy error over 100 seeds of the kit's mismatch section and keeps 12 units of W 20 µm L 6 µm (1.83% at 3σ) and 14 units of W 10 µm L 4 µm (2.61%). The estimated area is 27797 µm² against 12000 µm² (``vref:spec:area``). The mismatch runs of tc (leakage study, section Robustness of the compensation) print no figure in any of their 40 samples, because a cold point fails in each. The stack sinks also copy 1.8% to 13% more than their pwells, systematically (``plan:case:sink_copy``).
    * - 17
      - ``nstack`` cannot draw a replica pwell, so the block cannot be built only from primitives.
      - serious
