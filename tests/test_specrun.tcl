@@ -8,16 +8,7 @@ source [file join $root tools specrun.tcl]
 file delete -force $run_root
 file mkdir $run_root
 
-# The runner's exit status and output.
-proc specrun_cli {arguments} {
-    global root
-    set status 0
-    if {[catch {exec tclsh [file join $root tools specrun.tcl] {*}$arguments 2>@1} output details]} {
-        set code [dict get $details -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    list $status $output
-}
+source [file join $root tests cases specrun_cli.tcl]
 
 # The real datasheet with one line replaced.
 proc datasheet_with {name old new} {
