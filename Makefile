@@ -3,14 +3,14 @@ PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := prim_nstack prim_pnparray prim_mirror prim_natpair
-SCHEMATICS := $(CELLS) vref
+CELLS := prim_nstack prim_pnparray prim_mirror prim_natpair prim_replica vref
+SCHEMATICS := $(CELLS)
 LIBRARY := $(wildcard magic/errwell/*.tcl)
 
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/$(cell).spice)
 
-.PHONY: all setup layout netlist figures cace test clean
+.PHONY: all setup layout netlist figures cace picture test clean
 
 # Set-up runs in a make of its own ahead of the build to keep make -j from
 # starting a cell before the tools are installed. Plain make layout skips it,
@@ -33,6 +33,9 @@ build/gds/%.gds: cells/%/*.tcl $(LIBRARY)
 	    $(CURDIR)/cells/$*/$*.tcl < /dev/null > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "no GDS for $*"; tail -20 build/magic/$*/magic.log; exit 1; }
+
+# The reference's layout follows its sizing.
+build/gds/vref.gds: sizing/vref.params sizing/vref_size.tcl
 
 # SCHEMATICS
 build/%.spice: cells/%/*.sch cells/%/*.sym
@@ -60,6 +63,12 @@ figures: netlist
 CACE_ROWS ?= idd
 cace: netlist
 	ROOT=$(CURDIR) build/venv/bin/cace cace/vref.yaml -s schematic -p $(CACE_ROWS) --no-plot --no-progress-bar
+
+# PICTURE
+# The datasheet's picture of the layout, committed beside its generator.
+PYTHON_EXE ?= /opt/eda/bin/python
+picture: build/gds/vref.gds
+	$(PYTHON_EXE) tools/layout_png.py build/gds/vref.gds doc/vref_layout.png
 
 # TESTS AND SIGN-OFF
 test: all

@@ -66,6 +66,46 @@ set cases {
     tubs_net_is_stack_net
     ring_net_is_stack_net
     ring_net_is_tub_net
+    nstack_replica_not_dictionary
+    nstack_replica_missing_device
+    nstack_replica_missing_net
+    nstack_replica_net_garbled
+    nstack_replica_dummy_garbled
+    nstack_rows_zero
+    nstack_rows_word
+    nstack_columns_zero
+    replicas_unknown_device_past_end
+    replicas_unknown_device_word
+    replicas_device_twice
+    replicas_device_twice_spelled
+    replicas_net_is_stack_net
+    replicas_net_is_tub_net
+    replicas_net_is_ring_net
+    replicas_net_repeated
+    replicas_dummy_two_series
+    columns_two_tubs
+    columns_neither_right_nor_under
+    nstack_rows_three
+    nstack_replica_grid
+    nstack_replica_dummy
+    nstack_replica_grid_second_column
+    nstack_replica_series_rows
+    pwell_measure_finds_first_larger
+    pwell_measure_finds_second_larger
+    pwell_check_finds_bump
+    netlist_check_finds_missing_dummy
+    route_missing_taps
+    route_channel_garbled
+    route_tap_without_column
+    route_tap_with_both
+    route_span_falling
+    route_layer_garbled
+    route_tap_in_channel
+    route_columns_too_close
+    route_columns_at_pitch
+    route_span_full
+    route_narrow_span_first
+    route_drawn_drc
 }
 
 # CASE SELECTION

@@ -142,7 +142,7 @@ proc errwell::new_cell {caller name} {
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {
         error "$caller: cell '$name' exists already"
     }
-    set parent [cellname list self]
+    set parent [cellname list window]
     load $name -silent
     box values 0 0 0 0
     return $parent
@@ -154,7 +154,25 @@ proc errwell::back_to {parent} {
     }
 }
 
-proc errwell::place {cell} {
+# The child's origin lands on x y of the parent, in microns.
+proc errwell::place {cell {x 0} {y 0}} {
+    snap internal
     box values 0 0 0 0
-    getcell $cell child 0 0 parent 0 0
+    getcell $cell child 0 0 parent [magic::u2i [on_grid $x]] [magic::u2i [on_grid $y]]
+}
+
+# Bounding box of a drawn cell, in microns
+proc errwell::cell_box {cell} {
+    set parent [cellname list window]
+    load $cell -silent
+    select top cell
+    set found [instance_box]
+    select clear
+    back_to $parent
+    return $found
+}
+
+proc errwell::shift {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }

@@ -9,7 +9,7 @@ namespace eval errwell {
     variable mirror_rules {
         strip_inset 0.145 contact_pitch_add 0.29 unit_gap 1.0 strap_width 0.14
         bus_clear 0.5 bus_width 0.4 bus_pitch 0.8 bus_reach 0.5 row_gap 1.0 landing_reach 0.6
-        joiner_clear 1.0 joiner_width 0.3 ring_margin 1.0 ring_width 0.5
+        joiner_clear 1.0 joiner_width 0.3 ring_margin 1.0 ring_width 0.5 tapped_row_gap 2.0
         nwell_enclosure 0.4
     }
 }
@@ -294,9 +294,14 @@ proc errwell::mirror {params} {
         }
         lappend units {*}$drawn
         lappend row_buses $buses
-        set bottom [expr {$top + $bus_clear + ([llength $nets] - 1) * $bus_pitch + $bus_width + $row_gap}]
+        set bus_top [expr {$top + $bus_clear + ([llength $nets] - 1) * $bus_pitch + $bus_width}]
+        set gap [expr {[llength $rows] == 2 ? $tapped_row_gap : $row_gap}]
+        if {$row_index == 0} {
+            set strip_y [expr {$bus_top + $gap / 2.0}]
+        }
+        set bottom [expr {$bus_top + $gap}]
     }
-    set top [expr {$bottom - $row_gap}]
+    set top [expr {$bottom - $gap}]
 
     # Joiners of nets that both rows hold, right of the units
     set bus_left [expr {-$bus_reach}]
@@ -336,6 +341,21 @@ proc errwell::mirror {params} {
                 pin $net metal3 {*}$bus
             }
         }
+    }
+    # Two rows of units are too tall for the ring alone to keep every
+    # diffusion within the latch-up distance of a tap, so a tap strip of the
+    # ring's kind runs between them.
+    if {[llength $rows] == 2} {
+        variable ring_layers
+        lassign $inner ix1 iy1 ix2 iy2
+        set half [expr {$ring_width / 2.0}]
+        set strip [list $ix1 [expr {$strip_y - $half}] $ix2 [expr {$strip_y + $half}]]
+        foreach layer [list [dict get $ring_layers $kind diff] locali metal1] {
+            rect $layer {*}$strip
+        }
+        set cuts [list [expr {$ix1 + 0.1}] [expr {$strip_y - 0.085}] [expr {$ix2 - 0.1}] [expr {$strip_y + 0.085}]]
+        rect [dict get $ring_layers $kind contact] {*}$cuts
+        rect mcon {*}$cuts
     }
     if {$kind eq "ntap"} {
         lassign [dict get $ring outer] x1 y1 x2 y2

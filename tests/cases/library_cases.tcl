@@ -91,18 +91,39 @@ proc librarycase::flat_netlist {cell} {
     return [dict create ports $ports devices $devices]
 }
 
+proc librarycase::transistors_of {entry} {
+    set rows [expr {[dict exists $entry rows] ? [dict get $entry rows] : 1}]
+    return [expr {[dict get $entry parallel] * [dict get $entry series] * $rows}]
+}
+
+proc librarycase::replicas_of {params} {
+    set replicas {}
+    if {[dict exists $params replicas]} {
+        foreach replica [dict get $params replicas] {
+            if {![dict exists $replica dummy]} {dict set replica dummy 0}
+            lappend replicas $replica
+        }
+    }
+    return $replicas
+}
+
 # Each stack device k sits in its own pwell tied to its source, so its
-# transistors are the ones whose body is net k+1.
+# transistors are the ones whose body is net k+1. A replica's only
+# transistors are its dummy's, with every terminal on the replica net.
 proc librarycase::netlist_misses {netlist params} {
     variable device
     set misses {}
     set nets [dict get $params nets]
+    set replicas [replicas_of $params]
     set expected_ports $nets
     foreach tub [dict get $params tubs] {
         lappend expected_ports [dict get $tub net]
     }
     if {[dict exists $params ring]} {
         lappend expected_ports [dict get $params ring]
+    }
+    foreach replica $replicas {
+        lappend expected_ports [dict get $replica net]
     }
     set ports [dict get $netlist ports]
     if {[lsort $ports] ne [lsort -unique $expected_ports]} {
@@ -112,7 +133,12 @@ proc librarycase::netlist_misses {netlist params} {
     set devices [dict get $netlist devices]
     set total 0
     foreach entry [dict get $params devices] {
-        incr total [expr {[dict get $entry parallel] * [dict get $entry series]}]
+        incr total [transistors_of $entry]
+    }
+    foreach replica $replicas {
+        if {[dict get $replica dummy]} {
+            incr total [transistors_of [lindex [dict get $params devices] [dict get $replica device]]]
+        }
     }
     if {[llength $devices] != $total} {
         lappend misses "[llength $devices] transistors extracted, expected $total"
@@ -137,7 +163,7 @@ proc librarycase::netlist_misses {netlist params} {
         set members [lmap transistor $devices {
             expr {[dict get $transistor body] eq $bottom ? $transistor : [continue]}
         }]
-        set want [expr {[dict get $entry parallel] * [dict get $entry series]}]
+        set want [transistors_of $entry]
         if {[llength $members] != $want} {
             lappend misses "device $index has [llength $members] transistors with body $bottom, expected $want"
         }
@@ -159,11 +185,31 @@ proc librarycase::netlist_misses {netlist params} {
             }
         }
         set inside [lmap net $channel_nets {expr {$net in $nets ? [continue] : $net}}]
-        set want_inside [expr {[dict get $entry series] - 1}]
+        set rows [expr {[dict exists $entry rows] ? [dict get $entry rows] : 1}]
+        set want_inside [expr {$rows * ([dict get $entry series] - 1)}]
         if {[llength $inside] != $want_inside || [llength $channel_nets] != $want_inside + 2} {
             lappend misses "device $index channel nets {$channel_nets}, expected $top, $bottom and $want_inside inner nodes"
         }
         incr index
+    }
+
+    foreach replica $replicas {
+        set net [dict get $replica net]
+        set index [dict get $replica device]
+        set members [lmap transistor $devices {
+            expr {[dict get $transistor body] eq $net ? $transistor : [continue]}
+        }]
+        set want [expr {[dict get $replica dummy] ? [transistors_of [lindex [dict get $params devices] $index]] : 0}]
+        if {[llength $members] != $want} {
+            lappend misses "replica of device $index has [llength $members] transistors with body $net, expected $want"
+        }
+        foreach transistor $members {
+            foreach terminal {drain gate source} {
+                if {[dict get $transistor $terminal] ne $net} {
+                    lappend misses "dummy transistor [dict get $transistor name] has its $terminal on [dict get $transistor $terminal], expected $net"
+                }
+            }
+        }
     }
     return $misses
 }
@@ -295,13 +341,159 @@ proc librarycase::expect_marker {cell kind net} {
     return $value
 }
 
-# A stack drawn, its netlist taken, its tubs, ports and DRC checked
+# PWELL MEASUREMENT
+# The pwell under a box 0.5 um wider than the given one, saved as a
+# selection and read back: bounding box, area and perimeter in microns.
+# Magic writes the saved rectangles on its own reduced grid, so the scale
+# is taken from the selection's bounding box.
+proc librarycase::measure_pwell {flat box} {
+    load $flat
+    snap internal
+    set margin [internal 0.5]
+    lassign [lmap value $box {internal $value}] x1 y1 x2 y2
+    box values [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+    select clear
+    select area pwell
+    if {[llength [lindex [what -list] 0]] == 0} {
+        return ""
+    }
+    set bbox [select bbox]
+    set saved [file join [pwd] pwell_measure]
+    file delete $saved.mag
+    select save $saved
+    select clear
+    set channel [open $saved.mag]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set rects {}
+    set layer ""
+    foreach line $lines {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {$layer eq "pwell"} {
+            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+                error "unparsed line in the saved pwell: $line"
+            }
+            lappend rects [list $a $b $c $d]
+        }
+    }
+    if {[llength $rects] == 0} {
+        error "the saved selection of $flat holds no pwell rectangle"
+    }
+
+    lassign [lindex $rects 0] fx1 fy1 fx2 fy2
+    set area 0
+    set perimeter 0
+    foreach rect $rects {
+        lassign $rect a b c d
+        set fx1 [expr {min($fx1, $a)}]
+        set fy1 [expr {min($fy1, $b)}]
+        set fx2 [expr {max($fx2, $c)}]
+        set fy2 [expr {max($fy2, $d)}]
+        incr area [expr {($c - $a) * ($d - $b)}]
+        incr perimeter [expr {2 * ($c - $a + $d - $b)}]
+    }
+    # Edges shared by two rectangles are inside the pwell
+    foreach here $rects {
+        lassign $here a b c d
+        foreach there $rects {
+            lassign $there e f g h
+            if {$c == $e} {
+                incr perimeter [expr {-max(0, min($d, $h) - max($b, $f))}]
+            }
+            if {$d == $f} {
+                incr perimeter [expr {-max(0, min($c, $g) - max($a, $e))}]
+            }
+            if {$a == $g} {
+                incr perimeter [expr {-max(0, min($d, $h) - max($b, $f))}]
+            }
+            if {$b == $h} {
+                incr perimeter [expr {-max(0, min($c, $g) - max($a, $e))}]
+            }
+        }
+    }
+
+    set step [expr {double([lindex $bbox 2] - [lindex $bbox 0]) / ($fx2 - $fx1)}]
+    if {[lmap value [list $fx1 $fy1 $fx2 $fy2] {expr {round($value * $step)}}] ne $bbox} {
+        error "saved pwell spans {$fx1 $fy1 $fx2 $fy2}, the selection {$bbox}"
+    }
+    set length [expr {$step / [internal 1.0]}]
+    return [dict create box [lmap value $bbox {microns $value}] \
+        area [expr {$area * $length * $length}] perimeter [expr {$perimeter * $length}]]
+}
+
+proc librarycase::pwell_pair_misses {first second label} {
+    set misses {}
+    foreach key {area perimeter} {
+        set a [dict get $first $key]
+        set b [dict get $second $key]
+        if {abs($a - $b) > 1e-6} {
+            lappend misses "$label: $key [format %.4f $a] against [format %.4f $b]"
+        }
+    }
+    return $misses
+}
+
+# Each pwell of the result is measured in the flattened cell and must be
+# its box exactly, and each replica must match its device.
+proc librarycase::pwell_misses {flat result params} {
+    set misses {}
+    set nets [dict get $params nets]
+    set expected {}
+    for {set index 0} {$index < [llength [dict get $params devices]]} {incr index} {
+        lappend expected [list device $index [lindex $nets [expr {$index + 1}]]]
+    }
+    foreach replica [replicas_of $params] {
+        lappend expected [list replica [dict get $replica device] [dict get $replica net]]
+    }
+    set listed [lmap pwell [dict get $result pwells] {
+        list [dict get $pwell kind] [dict get $pwell device] [dict get $pwell net]
+    }]
+    if {[lsort $listed] ne [lsort $expected]} {
+        lappend misses "result pwells {$listed}, expected {$expected}"
+    }
+
+    set measured [dict create]
+    foreach pwell [dict get $result pwells] {
+        set key [list [dict get $pwell kind] [dict get $pwell device]]
+        set box [dict get $pwell box]
+        set found [measure_pwell $flat $box]
+        if {$found eq ""} {
+            lappend misses "no pwell drawn at {$key} {$box}"
+            continue
+        }
+        dict set measured $key $found
+        lassign $box x1 y1 x2 y2
+        set drawn [dict get $found box]
+        foreach got $drawn want $box {
+            if {abs($got - $want) > 0.0005} {
+                lappend misses "pwell of {$key} spans {$drawn}, the result says {$box}"
+                break
+            }
+        }
+        set own [dict create area [expr {($x2 - $x1) * ($y2 - $y1)}] perimeter [expr {2 * ($x2 - $x1 + $y2 - $y1)}]]
+        lappend misses {*}[pwell_pair_misses $found $own "pwell of {$key} against its box"]
+    }
+    dict for {key found} $measured {
+        lassign $key kind index
+        if {$kind eq "replica" && [dict exists $measured [list device $index]]} {
+            lappend misses {*}[pwell_pair_misses $found [dict get $measured [list device $index]] \
+                "replica of device $index against the device"]
+        }
+    }
+    return $misses
+}
+
+# A stack drawn, its netlist taken, its tubs, pwells, ports and DRC checked
 proc librarycase::stack_misses {params} {
     fresh_top
     set result [errwell::nstack $params]
     set cell [dict get $params cell]
     set misses [netlist_misses [flat_netlist $cell] $params]
     lappend misses {*}[tub_misses ${cell}_flat $result]
+    lappend misses {*}[pwell_misses ${cell}_flat $result $params]
     lappend misses {*}[port_misses $cell $result]
     set total [drc_total $cell]
     if {$total != 0} {
@@ -716,6 +908,323 @@ proc librarycase::case_ring_net_is_stack_net {} {
 
 proc librarycase::case_ring_net_is_tub_net {} {
     refused errwell::nstack [nstack_params ring TUB] {ring net 'TUB' is a tub net}
+}
+
+# CASES: ROWS, COLUMNS AND REPLICAS, PARAMETERS
+proc librarycase::replica_params {replicas args} {
+    return [nstack_params replicas $replicas {*}$args]
+}
+
+proc librarycase::case_nstack_replica_not_dictionary {} {
+    refused errwell::nstack [replica_params {{device 0 net}}] {a replica is not a dictionary}
+}
+
+proc librarycase::case_nstack_replica_missing_device {} {
+    refused errwell::nstack [replica_params {{net REP}}] {a replica names no device}
+}
+
+proc librarycase::case_nstack_replica_missing_net {} {
+    refused errwell::nstack [replica_params {{device 1}}] {parameter 'net' is missing}
+}
+
+proc librarycase::case_nstack_replica_net_garbled {} {
+    refused errwell::nstack [replica_params {{device 1 net 2REP}}] {parameter 'net' is not a net name: '2REP'}
+}
+
+proc librarycase::case_nstack_replica_dummy_garbled {} {
+    refused errwell::nstack [replica_params {{device 1 net REP dummy yes}}] {'dummy' must be 0 or 1: 'yes'}
+}
+
+proc librarycase::case_nstack_rows_zero {} {
+    refused errwell::nstack [nstack_params devices {{parallel 2 series 1 connect diode rows 0} {parallel 1 series 1 connect source}}] \
+        {parameter 'rows' must be a whole number of at least 1: '0'}
+}
+
+proc librarycase::case_nstack_rows_word {} {
+    refused errwell::nstack [nstack_params devices {{parallel 2 series 1 connect diode} {parallel 1 series 1 connect source rows two}}] \
+        {parameter 'rows' must be a whole number of at least 1: 'two'}
+}
+
+proc librarycase::case_nstack_columns_zero {} {
+    refused errwell::nstack [nstack_params tubs {{net TUB devices {0 1} columns 0}}] \
+        {parameter 'columns' must be a whole number of at least 1: '0'}
+}
+
+# CASES: REPLICAS AND GRIDS REFUSED
+proc librarycase::case_replicas_unknown_device_past_end {} {
+    refused errwell::nstack [replica_params {{device 2 net REP}}] {replica of unknown device '2'}
+}
+
+proc librarycase::case_replicas_unknown_device_word {} {
+    refused errwell::nstack [replica_params {{device M9 net REP}}] {replica of unknown device 'M9'}
+}
+
+proc librarycase::case_replicas_device_twice {} {
+    refused errwell::nstack [replica_params {{device 1 net REPA} {device 1 net REPB}} \
+        tubs {{net TUB devices {0 1} columns 1}}] {device 1 has two replicas}
+}
+
+# The same index written another way must still count as the same device.
+proc librarycase::case_replicas_device_twice_spelled {} {
+    refused errwell::nstack [replica_params {{device 1 net REPA} {device 01 net REPB}} \
+        tubs {{net TUB devices {0 1} columns 1}}] {two replicas}
+}
+
+proc librarycase::case_replicas_net_is_stack_net {} {
+    refused errwell::nstack [replica_params {{device 1 net MID}}] \
+        {replica net 'MID' is already a stack, tub, ring or replica net}
+}
+
+proc librarycase::case_replicas_net_is_tub_net {} {
+    refused errwell::nstack [replica_params {{device 1 net TUB}}] {replica net 'TUB' is already a stack}
+}
+
+proc librarycase::case_replicas_net_is_ring_net {} {
+    refused errwell::nstack [replica_params {{device 1 net VSS}} ring VSS] {replica net 'VSS' is already a stack}
+}
+
+proc librarycase::case_replicas_net_repeated {} {
+    refused errwell::nstack [replica_params {{device 0 net REP} {device 1 net REP}} \
+        tubs {{net TUB devices {0 1} columns 2}}] {replica net 'REP' is already a stack}
+}
+
+proc librarycase::case_replicas_dummy_two_series {} {
+    refused errwell::nstack [replica_params {{device 0 net REP dummy 1}} \
+        devices {{parallel 2 series 2 connect diode} {parallel 1 series 1 connect source}} \
+        tubs {{net TUB devices {0 1} columns 2}}] \
+        {replica of device 0: a dummy is drawn only for a device of one series unit}
+}
+
+proc librarycase::case_columns_two_tubs {} {
+    refused errwell::nstack [nstack_params tubs {{net TUBA devices {0} columns 1} {net TUBB devices {1}}}] \
+        {tub 'TUBA' sets columns, which a stack of one tub only takes}
+}
+
+# Items d0 r0 d1 in the first row and r1 under d0, so d1 is two columns right of d0
+proc librarycase::case_columns_neither_right_nor_under {} {
+    refused errwell::nstack [replica_params {{device 0 net REPA} {device 1 net REPB}} \
+        tubs {{net TUB devices {0 1} columns 3}}] {device 1 is neither right of nor under device 0}
+}
+
+# CASES: ROWS, COLUMNS AND REPLICAS, DRAWN
+proc librarycase::case_nstack_rows_three {} {
+    expect_stack [nstack_params devices {{parallel 2 series 1 connect diode rows 3} {parallel 1 series 2 connect source rows 3}}]
+}
+
+# Three devices of different widths, each with its replica on its right
+proc librarycase::case_nstack_replica_grid {} {
+    expect_stack [nstack_params \
+        devices {{parallel 2 series 1 connect diode} {parallel 1 series 1 connect source} {parallel 3 series 1 connect source}} \
+        nets {TOP MIDA MIDB BOT} \
+        tubs {{net TUB devices {0 1 2} columns 2}} \
+        replicas {{device 0 net REPA} {device 1 net REPB} {device 2 net REPC}} \
+        ring VSS]
+}
+
+proc librarycase::case_nstack_replica_dummy {} {
+    expect_stack [replica_params {{device 0 net REPA dummy 1} {device 1 net REPB dummy 1}} \
+        devices {{parallel 2 series 1 connect diode rows 2} {parallel 1 series 1 connect source}} \
+        tubs {{net TUB devices {0 1} columns 2}} ring VSS]
+}
+
+# Items d0 d1 in the first row and r1 d2 in the second, so d2 is under d1
+# in the second column although d0 is wider than r1.
+proc librarycase::case_nstack_replica_grid_second_column {} {
+    expect_stack [nstack_params \
+        devices {{parallel 2 series 1 connect diode} {parallel 1 series 1 connect source} {parallel 1 series 1 connect source}} \
+        nets {TOP MIDA MIDB BOT} \
+        tubs {{net TUB devices {0 1 2} columns 2}} \
+        replicas {{device 1 net REP}}]
+}
+
+# A replica of a device of two series units and two rows, the device under it
+proc librarycase::case_nstack_replica_series_rows {} {
+    expect_stack [replica_params {{device 0 net REP}} \
+        devices {{parallel 1 series 2 connect diode rows 2} {parallel 3 series 1 connect source}} \
+        tubs {{net TUB devices {0 1} columns 2}}]
+}
+
+# The pwell measurement must tell two devices of different widths apart,
+# whichever is the larger.
+proc librarycase::unequal_pwells {devices} {
+    fresh_top
+    set params [nstack_params devices $devices]
+    set result [errwell::nstack $params]
+    flat_netlist stack
+    set measured [lmap pwell [dict get $result pwells] {measure_pwell stack_flat [dict get $pwell box]}]
+    if {"" in $measured} {
+        error "a device pwell was not found"
+    }
+    set misses [pwell_pair_misses {*}$measured "device 0 against device 1"]
+    foreach key {area perimeter} {
+        if {![regexp "$key " [join $misses "\n"]]} {
+            error "the measurement finds no difference of $key between {[lindex $measured 0]} and {[lindex $measured 1]}"
+        }
+    }
+}
+
+proc librarycase::case_pwell_measure_finds_first_larger {} {
+    unequal_pwells {{parallel 3 series 1 connect diode} {parallel 1 series 1 connect source}}
+}
+
+proc librarycase::case_pwell_measure_finds_second_larger {} {
+    unequal_pwells {{parallel 1 series 1 connect diode} {parallel 3 series 1 connect source}}
+}
+
+# A pwell square painted across the replica's right edge must change its
+# measured extent, area and perimeter.
+proc librarycase::case_pwell_check_finds_bump {} {
+    fresh_top
+    set params [replica_params {{device 1 net REP}}]
+    set result [errwell::nstack $params]
+    flat_netlist stack
+    if {[llength [pwell_misses stack_flat $result $params]] > 0} {
+        error "the drawn stack already fails the pwell check"
+    }
+    lassign [dict get [lindex [dict get $result pwells] end] box] x1 y1 x2 y2
+    load stack_flat
+    snap internal
+    set y [expr {($y1 + $y2) / 2.0}]
+    box values [internal [expr {$x2 - 0.5}]] [internal $y] [internal [expr {$x2 + 0.3}]] [internal [expr {$y + 1}]]
+    paint pwell
+    set misses [join [pwell_misses stack_flat $result $params] "\n"]
+    foreach pattern {{spans \{\S+ \S+ [\d.]+ } {area \S+ against} {perimeter \S+ against}} {
+        if {![regexp -- $pattern $misses]} {
+            error "the pwell check misses a 0.3 um bump on the replica ('$pattern'): $misses"
+        }
+    }
+}
+
+proc librarycase::case_netlist_check_finds_missing_dummy {} {
+    fresh_top
+    set params [replica_params {{device 1 net REP}}]
+    errwell::nstack $params
+    set netlist [flat_netlist stack]
+    if {[llength [netlist_misses $netlist $params]] > 0} {
+        error "the drawn stack already fails the netlist check"
+    }
+    set misses [netlist_misses $netlist [dict replace $params replicas {{device 1 net REP dummy 1}}]]
+    if {![regexp {replica of device 1 has 0 transistors with body REP, expected 1} [join $misses "\n"]]} {
+        error "the netlist check misses a dummy that was not drawn: '[summary $misses]'"
+    }
+}
+
+# CASES: ROUTE
+proc librarycase::route_params {args} {
+    return [dict merge [dict create channel 10 taps {
+        {net A layer metal1 y 2 x 1}
+        {net B layer metal2 y 3 x 2}
+    }] $args]
+}
+
+proc librarycase::routed {params} {
+    fresh_top
+    load route_case -silent
+    set result [errwell::route $params]
+    return $result
+}
+
+proc librarycase::column_of {result net} {
+    foreach tap [dict get $result taps] {
+        if {[dict get $tap net] eq $net} {
+            return [dict get $tap x]
+        }
+    }
+    error "no column for $net"
+}
+
+proc librarycase::case_route_missing_taps {} {
+    refused errwell::route [dict create channel 10] {parameter 'taps' is missing}
+}
+
+proc librarycase::case_route_channel_garbled {} {
+    refused errwell::route [route_params channel 10um] {parameter 'channel' is not a number}
+}
+
+proc librarycase::case_route_tap_without_column {} {
+    refused errwell::route [route_params taps {{net A layer metal1 y 2}}] {must give either x or span}
+}
+
+proc librarycase::case_route_tap_with_both {} {
+    refused errwell::route [route_params taps {{net A layer metal1 y 2 x 1 span {0 3}}}] {must give either x or span}
+}
+
+proc librarycase::case_route_span_falling {} {
+    refused errwell::route [route_params taps {{net A layer metal1 y 2 span {3 0}}}] {must be two rising numbers}
+}
+
+proc librarycase::case_route_layer_garbled {} {
+    refused errwell::route [route_params taps {{net A layer metal4 y 2 x 1}}] {parameter 'layer' must be one of}
+}
+
+proc librarycase::case_route_tap_in_channel {} {
+    refused errwell::route [route_params taps {{net A layer metal1 y 10.5 x 1}}] {lies in the channel}
+}
+
+proc librarycase::case_route_columns_too_close {} {
+    set params [route_params taps {{net A layer metal1 y 2 x 1} {net B layer metal1 y 4 x 1.995}}]
+    fresh_top
+    load route_case -silent
+    if {![catch {errwell::route $params} message]} {
+        error "accepted columns 0.995 um apart"
+    }
+    if {![regexp {is within 1.0 um of the column} $message]} {
+        error "message does not name the columns: $message"
+    }
+}
+
+proc librarycase::case_route_columns_at_pitch {} {
+    set result [routed [route_params taps {{net A layer metal1 y 2 x 1} {net B layer metal2 y 4 x 2}}]]
+    drc_clean route_case
+    if {[dict size [dict get $result tracks]] != 2} {
+        error "expected two tracks: [dict get $result tracks]"
+    }
+}
+
+proc librarycase::case_route_span_full {} {
+    set params [route_params taps {{net A layer metal1 y 2 x 1.5} {net B layer metal1 y 4 span {0.8 2.2}}}]
+    fresh_top
+    load route_case -silent
+    if {![catch {errwell::route $params} message]} {
+        error "accepted a span with no free column"
+    }
+    if {![regexp {no free column for 'B'} $message]} {
+        error "message does not name the span: $message"
+    }
+}
+
+# The narrower span is placed first, whichever order the taps come in.
+proc librarycase::case_route_narrow_span_first {} {
+    foreach order {{wide narrow} {narrow wide}} {
+        set taps {}
+        foreach kind $order {
+            if {$kind eq "wide"} {
+                lappend taps {net W layer metal1 y 2 span {0 6}}
+            } else {
+                lappend taps {net N layer metal1 y 4 span {0 1.2}}
+            }
+        }
+        set result [routed [route_params taps $taps]]
+        if {[column_of $result N] != 0.25 || [column_of $result W] != 1.25} {
+            error "order $order: N at [column_of $result N], W at [column_of $result W], expected 0.25 and 1.25"
+        }
+    }
+}
+
+proc librarycase::case_route_drawn_drc {} {
+    fresh_top
+    load route_case -silent
+    errwell::rect metal3 0 5.8 6 6.2
+    set result [errwell::route [dict create channel 10 taps {
+        {net A layer metal1 y 2 x 1}
+        {net B layer metal2 y 3 x 2.5}
+        {net C layer metal3 y 6 span {3 6}}
+        {net A layer metal1 y 14 x 4}
+    }]]
+    drc_clean route_case
+    if {[column_of $result C] != 5.0} {
+        error "C's column is at [column_of $result C], expected 5.0, the first place 1 um from the columns at 2.5 and 4"
+    }
 }
 
 # RUN ONE CASE

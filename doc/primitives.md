@@ -16,23 +16,28 @@ A closed tap ring is drawn outward from an inner box. Diffusion, li1 and metal1 
 
 ## nstack
 
-A stack of sky130_fd_pr__nfet_g5v0d10v5 devices, every one drawn from one unit device by the kit's generator. A device is `parallel` fingers of the unit (one generator call with nf set) repeated `series` times in a row. A device is either diode-connected (gate on its drain) or a zero-Vgs source (gate on its source).
+A stack of sky130_fd_pr__nfet_g5v0d10v5 devices, every one drawn from one unit device by the kit's generator. A device is `parallel` fingers of the unit (one generator call with nf set) repeated `series` times in a row, and `rows` such rows stacked upward in parallel, so that a wide device keeps a square pwell. Neighbouring fingers share their strips, so a device has as little drain diffusion as its fingers allow. A device is either diode-connected (gate on its drain) or a zero-Vgs source (gate on its source).
 
 - Every device sits in its own pwell, inside a ptap ring that is wired to its source, so its body is on its source.
 - The pwells of a tub are separated by nwell walls 2 µm wide that reach the tub's edge. Each tub is a deep nwell with an ntap ring at its edge, on the net that the caller names.
 - Sources and drains are strapped on metal2, and the gates of a device on metal3.
 - An optional ptap ring on the substrate surrounds every tub.
+- A replica pwell of a device has that device's pwell size, sits right after it in the same tub and has its own ptap ring on the replica net. With `dummy 1` it holds a copy of the device whose gate, source, drain and body all sit on the replica net.
+- The devices of a tub, each followed by its replica, fill the tub row by row downward in `columns` columns (one row by default). A device must sit right of or directly under the device above it in the stack, so that their link crosses no other pwell. A stack with `columns` has one tub.
 
 | parameter | meaning |
 |---|---|
 | `cell` | name of the new cell |
 | `w`, `l` | unit width and length in µm, at least the kit's `wmin` and `lmin` (0.42 µm and 0.5 µm) |
-| `devices` | list of `{parallel P series S connect diode\|source}`, top to bottom |
+| `devices` | list of `{parallel P series S connect diode\|source ?rows R?}`, top to bottom, with one row by default |
 | `nets` | the stack nets, top to bottom, one more than the devices |
-| `tubs` | list of `{net NET devices {i j ...}}`, each a run of neighbouring devices in order |
+| `tubs` | list of `{net NET devices {i j ...} ?columns C?}`, each a run of neighbouring devices in order |
 | `ring` | net of the substrate ring, or empty for none |
+| `replicas` | optional list of `{device I net NET ?dummy 0\|1?}`, at most one for each device |
 
-The returned `ports` hold a metal box for every stack net, tub net and the ring net. The caller labels them in its top cell.
+A replica of an unknown device, a second replica of one device, a replica net that is already a stack, tub, ring or replica net, a dummy of a device with more than one series unit, `columns` in a stack of several tubs and a grid that puts a device neither right of nor under the one above it are refused before anything is drawn.
+
+The returned `ports` hold a metal box for every stack net, tub net, replica net and the ring net. The caller labels them in its top cell. The returned `pwells` give the box of every device's and replica's pwell, and `outer` the outer edge of the substrate ring.
 
 ## Sample cell prim_nstack
 
@@ -62,6 +67,20 @@ The cell is 391 µm² with 64.6 fF of extracted wiring. At tt, `tests/test_nstac
 
 The spread is microvolts because the three devices are equal and carry one current with their bodies on their sources. The row therefore guards the structure rather than matching. The planted fault `tests/faults/body_to_vss.patch` puts the top device's body on VSS in the layout and the schematic alike. LVS still passes and the spread rises to 267 mV to 365 mV over the corners, so `spec:nstack_match` catches it. The bench holds no well diodes, because Magic extracts none for the pwell to deep-nwell junction. The reference adds them with its well overlay.
 
+## Sample cell prim_replica
+
+One diode-connected device of two rows of four W 4 µm L 0.5 µm fingers, and its replica with a dummy copy, in one tub. LVS drops the dummy, whose terminals are all on REP, on both sides.
+
+| port | description |
+|---|---|
+| TOP | drain and gate of the device |
+| BOT | its source and body |
+| TUB | the tub's ntap ring |
+| REP | the replica's ptap ring, and every terminal of its dummy |
+| VSS | the substrate ring |
+
+`signoff run signoff/prims.toml` holds the cell to DRC, LVS and extraction. The library tests draw the replica pwell and its device and measure both pwells on the drawn geometry, which must be equal in area and perimeter.
+
 ## pnparray
 
 A rows by columns array of sky130_fd_pr__pnp_05v5 devices. Each device is the kit's own fixed cell, placed by the kit's generator at the kit's pitch, so that the collector rings of neighbours abut and share their edge. The kit draws base and collector on li1 only, so each base ring gets mcon and metal1. The bases are strapped together on metal1 and reach the B port, a metal2 strip inside the ring. The collectors are tied by metal1 lines down each column edge into a ptap ring, which carries the collector net. Every device that is not active is a dummy with its emitter on the base. The emitters of each active group run on metal3 tracks to their own metal2 bus below the ring, and that bus is the group's port. At most four groups can be routed.
@@ -79,7 +98,7 @@ A position outside the array, a position in two groups, a group without position
 
 ## mirror
 
-A row, or two rows of equal length, of unit devices of sky130_fd_pr__nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_05v0_nvt, each unit one finger from the kit's generator. The pattern names the group of each unit by a letter, and every row begins and ends with a dummy `D`. Every unit, dummies included, sits on its own diffusion, so a native dummy never shares a diffusion with a live native. A dummy has gate, source, drain and body on the body net. Terminals on one net share one metal3 bus. An nfet row sits inside a ptap ring and a pfet row in an nwell with an ntap ring, both on the body net.
+A row, or two rows of equal length, of unit devices of sky130_fd_pr__nfet_g5v0d10v5, pfet_g5v0d10v5 or nfet_05v0_nvt, each unit one finger from the kit's generator. The pattern names the group of each unit by a letter, and every row begins and ends with a dummy `D`. Every unit, dummies included, sits on its own diffusion, so a native dummy never shares a diffusion with a live native. A dummy has gate, source, drain and body on the body net. Terminals on one net share one metal3 bus. An nfet row sits inside a ptap ring and a pfet row in an nwell with an ntap ring, both on the body net. Two rows have a tap strip of the ring's kind between them, because units of W 20 µm in two rows would leave diffusion more than the kit's 15 µm latch-up distance from the ring.
 
 In `mirror` mode the groups share gate and source and each group has its own drain. In `pair` mode there are exactly two groups with as many units each, and each group has its own gate, source and drain. A pattern whose groups do not fit the mode, a letter without a group, a group without units, a unit under the kit's minimum W or L for its device (0.42 µm and 0.5 µm, and L of 0.9 µm for nfet_05v0_nvt) and an unknown device are refused before anything is drawn. Common-centroid symmetry of the pattern is the caller's, and it is not checked.
 
@@ -127,3 +146,14 @@ Each figure is compared once with a second calculation at tt.
 - `tests/test_mirror.tcl` runs the same mirror as a netlist of kit devices written by hand and agrees within 0.2 points. Eight or two output units, a factor of 2, fall outside. On the schematic netlist extra_pa is 0.0302 pA against 0.0292 pA for the saturation currents of the four source and drain junctions of the two live natives, taken from the model card, a ratio of 1.035 within the test's 25%. Twice or half the hand figure falls outside.
 
 Two planted faults guard the structures. `tests/faults/pnp_dummy_emitters.patch` puts every dummy emitter on E in the layout and the schematic alike, so LVS still passes, and `spec:pnp_vbe` catches it at 436.2 mV to 438.5 mV. `tests/faults/natpair_dummy_on_drain.patch` draws the left native dummy on the outer device's drain diffusion, and `spec:natpair_leak` catches it at 30.9 nA (fs) to 507.5 nA (sf). This is more than the 27.7 nA of the design review, because the dummy here is a W 10 µm L 1 µm native.
+
+## route
+
+The block's nets are joined over its primitives by one channel. Each tap on a port climbs to metal4 where it lies (metal1, metal2 or metal3), a metal4 column runs from it to its net's metal3 track, and the tracks lie side by side in a channel that holds no other metal3. The primitives use metal1 to metal3 only, so a column crosses them freely. Any two columns keep 1 µm apart, so no column runs over another net's via. A tap gives either a fixed `x` or a `span` of its port, and spans take the leftmost free column in them, narrowest span first.
+
+| parameter | meaning |
+|---|---|
+| `channel` | lower edge of the channel in µm; tracks of 0.4 µm run at a 1 µm pitch upward from it, one for each net in the order of the taps |
+| `taps` | list of `{net NET layer metal1\|metal2\|metal3 y Y x X}` or the same with `span {X1 X2}` in place of `x` |
+
+A tap without x or span, or with both, a garbled span, a tap inside the channel, a fixed column within 1 µm of another net's column and a span with no free column are refused before anything is drawn. The result gives each net's track box, where the caller labels the net.
