@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet and the spec runner exist so far, so many covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet, the spec runner, the replica option of ``nstack`` with its sample cell and the reference's layout exist so far, so some covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - At 125 °C a pwell no larger than M3's gate, on a tub at VDD, leaks 9% of the bias at tt and 28% at fs, which moves VREF by 19 mV and 52 mV against a box budget of 16 mV.
      - serious
      - The leakage budget is the summed effect of every well on VREF at fs and 125 °C, under 5 mV. The sizing solve includes the overlay, and the study runs with the pw2nd and the pw2dn overlay.
-     - The tc bench at tt and fs with the overlay, printing the leakage share at 125 °C, and a sizing case that fails past 5 mV at fs. The sizing case is built (``tests/test_sizing.tcl``). The leakage study finds the budget unmet in every structure, 261.6 mV with pw2nd and 55.6 mV with pw2dn at fs for the chosen one (``plan:budget:leakage``). The tc bench is built and measures the schematic at every corner with the pw2nd overlay (2880 ppm/°C at fs, ``vref:spec:tc/schematic``). It prints no leakage share; the share comes from the sizing run. The overlay from the layout is not built yet (``plan:check:wells``).
+     - The tc bench at tt and fs with the overlay, printing the leakage share at 125 °C, and a sizing case that fails past 5 mV at fs. The sizing case is built (``tests/test_sizing.tcl``). The leakage study finds the budget unmet in every structure, 261.6 mV with pw2nd and 55.6 mV with pw2dn at fs for the chosen one (``plan:budget:leakage``). The tc bench is built and measures the schematic at every corner with the pw2nd overlay (2880 ppm/°C at fs before the compensation) and now the extracted netlist too, where it prints no figure (``vref:spec:tc``). It prints no leakage share; the share comes from the sizing run. The overlay from the layout is not built yet (``plan:check:wells``).
    * - 2
      - The 5 V NMOS extremes are sf and fs (vth0 shifted by -45 mV and +45 mV), so a bias of 100 pA at tt draws 0.85 nA at sf, not the 0.5 nA taken from ff.
      - serious
@@ -34,12 +34,12 @@ First review
      - As first planned, no planted fault could be caught: the copy kept its old GDS, a rebuilt overlay stopped the build, and the block ring hid a missing native ring.
      - serious
      - ``make layout`` rebuilds GDS, netlists and the overlay in the copy. A ``[[rebuilt]]`` entry compares the overlay. The ring check reads each device's expected innermost ring from its own table, and the ring faults are command faults. A fourth fault drops the natives' own ring.
-     - ``signoff run`` on a clean tree, with each fault caught by its named item. Not built yet (``plan:fault:ring_pnparray``, ``plan:fault:ring_natives``, ``plan:fault:wide_stack``, ``plan:fault:pwell_tub``, ``plan:check:ringcheck``).
+     - ``signoff run`` on a clean tree, with each fault caught by its named item. Built for the layout: the planted fault ``pwell_tub`` (``tests/faults/pwell_tub.patch``, a metal1 bar from M5's ptap ring to the tub's ntap ring) is built by ``make layout`` in the copy, which draws the GDS again, and ``signoff run signoff/vref.toml`` shows it caught by lvs. The ring check, its table, the ``[[rebuilt]]`` overlay and the other three faults are not built yet (``plan:check:ringcheck``, ``plan:check:wells``, ``plan:fault:ring_pnparray``, ``plan:fault:ring_natives``, ``plan:fault:wide_stack``).
    * - 5
      - Extraction renumbers devices, so a guard on D1's current cannot run, and an operating point stuck near VREF = 0 passes the 1 nA row with an idd in femtoamperes.
      - serious
      - VREF, n1, n2 and n3 are labelled in the top cell. The guards check V(n3) against a Vbe floor, a positive drop on each stack device, equal VDD and VSS currents and a second operating point at a gmin ten thousand times smaller. The D1 balance stays in the spec runner on the schematic.
-     - A test-only patch that holds VREF at 0 must make idd fail rather than print. Built: ``tests/faults/vref_held_at_zero.patch`` in ``tests/test_benches.tcl``, where the V(n3) and drop windows and the balance all refuse the point. The windows come from the sizing at each corner and temperature, within 30 mV, which is tighter than the floor and positive drop of the fix. The D1 balance is built in the spec runner: on the schematic, D1's emitter current must equal the current that M3 drives into VREF (its channel current with its drain junction's leakage, 1.0 nA at 125 °C) plus the overlay's well currents into VREF, n1, n2 and n3, within 1%. Every run of the schematic at the five corners holds it within 0.3% (``tests/test_specrun.tcl`` holds 0.99% and refuses 1.01%). gmin of 1e-18 is set in ``signoff/vref.toml``, and the decks state reltol, vntol and abstol.
+     - A test-only patch that holds VREF at 0 must make idd fail rather than print. Built: ``tests/faults/vref_held_at_zero.patch`` in ``tests/test_benches.tcl``, where the V(n3) and drop windows and the balance all refuse the point. The windows come from the sizing at each corner and temperature, within 30 mV, which is tighter than the floor and positive drop of the fix. The D1 balance is built in the spec runner: on the schematic, D1's emitter current must equal the current that M3 drives into VREF (its channel current with its drain junction's leakage, 1.0 nA at 125 °C) plus the overlay's well currents into VREF, n1, n2 and n3, within 1%. Every run of the schematic at the five corners holds it within 0.3% (``tests/test_specrun.tcl`` holds 0.99% and refuses 1.01%). gmin of 1e-18 is set in ``signoff/vref.toml``, and the decks state reltol, vntol and abstol. The layout labels VREF, ``n1``, ``n2``, ``n3``, ``nc1``, ``nc2`` and ``r3`` to ``r6`` in its top cell, so the benches run on the extracted netlist with the same probes. There the guards refuse the points that the walk cannot settle (line at fs: the smaller gmin moves VREF by 0.150 mV at 3 V), and no row prints a figure from a refused point (``signoff run`` of 2026-12-25, ``doc/vref.md``).
    * - 6
      - A deck netlisted from a CACE template still holds its ``CACE{...}`` placeholders and voids the run.
      - serious
@@ -98,7 +98,7 @@ Review of the overlay and start-up change
      - M3's own drain junction lifted VREF by 91 mV at fs and 125 °C, and the trial decks gave no junction areas.
      - serious
      - Every device in the sizing and study decks carries ad, as, pd and ps from the kit's rule for shared strips, M3 included, and the study reports the summed effect of wells and junctions against a deck whose junctions vanish.
-     - The leakage study at all five corners with both overlay models, and ``tests/test_leakage_hand.tcl``, which holds one simulated well effect to a hand calculation within 15%. Run on the schematic. The extracted netlist waits for the layout (``vref:spec:tc``).
+     - The leakage study at all five corners with both overlay models, and ``tests/test_leakage_hand.tcl``, which holds one simulated well effect to a hand calculation within 15%. Run on the schematic. M3 is drawn by ``nstack`` as four rows of 33 fingers whose neighbours share their strips, 17 drain strips a row, the kit's rule that the sizing decks use. The budget on the extracted netlist waits for the well overlay from the layout (``plan:check:wells``); the benches on the extracted netlist still use the planned overlay, and the tc bench prints no figure there (``vref:spec:tc``).
    * - 13
      - At fs and -20 °C an operating point landed at VREF = 2.790 V with 0.70 V on each stack device and passed the balance and gmin guards.
      - moderate
@@ -138,12 +138,12 @@ The third review covered the replica compensation of the well leakage.
      - ``nstack`` cannot draw a replica pwell, so the block cannot be built only from primitives.
      - serious
      - ``nstack`` gains a replica option with a sample cell in ``signoff/prims.toml``, and the ring table lists the replica pwells and the mirrors.
-     - Not built yet; it comes with the reference's layout (``plan:cell:vref``).
+     - Built: ``nstack`` takes ``replicas`` (with or without a dummy), ``rows`` and a tub's ``columns``, and the sample cell ``prim_replica`` (a device of two rows and its replica with a dummy) passes DRC, LVS and extraction in ``signoff run signoff/prims.toml`` (SIGNOFF PASS, 2026-12-25). The library tests measure each replica and its device's pwell on the drawn geometry and hold them equal in area and perimeter. The reference's layout draws M3, the stack and their four replicas with ``nstack`` in one tub on ``nc1`` and passes DRC and LVS. The ring table and the ring check are not built yet (``plan:check:ringcheck``).
    * - 18
      - With the replica the feasibility run's cold points needed reltol up to 1e-3, and with pw2dn at fs none held below 0 °C.
      - serious
      - The benches' own walk runs with the replica at all five corners and both overlays before any layout, and each failed point is reported. The guards stay as they are.
-     - ``signoff run signoff/vref.toml`` on the compensated schematic: the tc bench fails a cold point at every corner and prints no figure (``vref:spec:tc/schematic``). A copy of the walk converged at sf with reltol 1e-3 and not with the replica nets seeded. The pw2dn runs are in the leakage study's section Robustness of the compensation.
+     - ``signoff run signoff/vref.toml`` on the compensated schematic: the tc bench fails a cold point at every corner and prints no figure, and so does the extracted netlist (``vref:spec:tc``). A copy of the walk converged at sf with reltol 1e-3 and not with the replica nets seeded. The pw2dn runs are in the leakage study's section Robustness of the compensation.
    * - 19
      - From the feasibility run's points the best tilt leaves at least 164 ppm/°C at ss and 207 ppm/°C at fs, and the cold-side rise was not traced.
      - moderate

@@ -2,7 +2,7 @@
 
 The reference gives about 0.67 V to 0.76 V from a supply of 1.5 V to 5.0 V and draws 0.024 nA to 0.765 nA at 27 °C over the five corners. A zero-Vgs nfet_g5v0d10v5 (M3) sets the bias current, which flows through three diode-connected stack devices (M4 to M6) of the same unit and the pnp D1. Each stack device adds a PTAT drop against D1's CTAT Vbe. Two native cascodes (M1, M2) hold M3's drain above its source, so that the bias does not follow the supply. A replica pwell beside each of M3's and the stack's pwells copies that pwell's leakage, and a sink mirror for each takes the copy back out of VREF, `n1`, `n2` and `n3`, where the real pwell injects it.
 
-All figures below are from the schematic with the planned well overlay (pw2nd). The layout is not drawn yet, so no figure after extraction exists.
+The figures below are from the schematic and from the extracted layout, both with the planned well overlay (pw2nd). The overlay from the drawn layout is not built yet, so every extracted figure still uses the planned overlay's pwell and tub diodes.
 
 ## Ports
 
@@ -26,6 +26,51 @@ All figures below are from the schematic with the planned well overlay (pw2nd). 
 | MS3D to MS6D | nfet_g5v0d10v5 | 4 units of each pair's size | dummies, every terminal on VSS |
 
 The replica pwells hold no device. Each sits in the shared tub on `nc1` with the area and perimeter of its real pwell, and its tap is `r3` (M3's) or `r4` to `r6` (M4 to M6's). They are part of the well overlay, not of the schematic. The sizes come from `sizing/vref.params`, and the leakage study explains the choice of tubs, the sink sizes and the block's estimated area (27797 µm², over the 12000 µm² row).
+
+## Layout
+
+![Layout of the reference](vref_layout.png)
+
+`cells/vref/vref.tcl` draws the block with the `errwell` primitives only, from `sizing/vref.params`, and `make layout` writes `build/gds/vref.gds`. The picture is generated from that GDS by `tools/layout_png.py` (`make picture`).
+
+- M3 and the stack are one `nstack` in one tub on `nc1`, each device in its own pwell with its body on its source. M3 is four rows of 33 fingers (W 4 µm, L 0.5 µm) whose neighbours share their strips, and M4 to M6 are one row of 30 fingers each.
+- The replica pwells (`r3` to `r6`) stand right of their real pwells in the same tub, in a grid of two columns, so that the tub is about square (63.5 µm by 65.2 µm). Each replica pwell has its real pwell's size, 889.9 µm² and 119.3 µm for M3's and 234.9 µm² and 71.4 µm for each stack device's, as in the planned overlay. The drawn tub is 4142.8 µm² with a perimeter of 257.5 µm, against 4246 µm² and 260.7 µm in the planned overlay.
+- M1 and M2 are a `mirror` in `pair` mode, two rows of 20 units of W 20 µm L 1 µm, with a native dummy at each row's end fully on VSS.
+- D1 is the centre of a 3 by 3 `pnparray`, its eight dummies with every terminal on VSS.
+- The four sink pairs are `mirror`s on the substrate, each a common-centroid pair in two rows with dummies at the ends, in its own ptap ring with a tap strip between the rows.
+- `errwell::route` joins the nets over the primitives on metal4 columns and metal3 tracks in a channel at the top. VDD, VREF and VSS are ports, and `n1`, `n2`, `n3`, `nc1`, `nc2` and `r3` to `r6` are labelled on their tracks, so the benches probe the extracted netlist by the same names.
+- A ptap ring on VSS surrounds the block.
+
+`signoff run signoff/vref.toml` (2026-12-25) finds the layout clean in the kit's DRC decks, LVS matches the schematic, and the extraction holds 2443 fF of wiring capacitance. The extraction is C only, because signoff refuses Magic's RC extraction of this layout: it leaves the emitters of two dummy pnps on a node of their own (`plan:tool:vref_rc` in `signoff/pending`). The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
+
+The block is 193.4 µm by 173.9 µm, 33643 µm², against the 12000 µm² area row. The sink mirrors take most of it, as the sizing's estimate of 27797 µm² foretold.
+
+## Figures on the extracted layout
+
+`signoff run signoff/vref.toml` on the extracted netlist (2026-12-25), with the schematic's figures of the run of 2026-12-24 beside them:
+
+| corner | line_pct_v | | idd_na 27 °C | | idd_na 125 °C | | psrr100_db | |
+|---|---|---|---|---|---|---|---|---|
+| | extracted | schematic | extracted | schematic | extracted | schematic | extracted | schematic |
+| tt | no figure | 0.00443 | 0.123 | 0.122 | 75.2 | 73.8 | 24.30 | 27.98 |
+| ss | no figure | 0.00389 | 0.053 | 0.054 | 64.1 | 63.1 | 22.69 | 23.77 |
+| ff | 0.00629 | 0.00533 | 0.305 | 0.290 | 98.2 | 95.2 | 36.06 | 40.79 |
+| sf | 0.00486 | 0.00480 | 0.851 | 0.765 | 151.2 | 142.2 | 48.15 | 52.84 |
+| fs | no figure | 0.00502 | 0.024 | 0.024 | 58.5 | 57.4 | 23.35 | 23.71 |
+
+| row | limit | extracted | schematic | state |
+|---|---|---|---|---|
+| tc | 150 ppm/°C, -20 °C to 125 °C | no figure | no figure | unmet |
+| line | 1 %/V, 1.5 V to 5.0 V | 0.00629 %/V at ff, no figure at tt, ss and fs | 0.0053 %/V at ff | unmet |
+| idd | 1 nA at 27 °C | 0.851 nA at sf | 0.765 nA at sf | met |
+| startup | 300 ms at ss, 1.5 V | 90.09 ms | 76.81 ms | met |
+| spread | sigma/mean 0.0166666 at tt | 0.00266 | 0.00257 | met |
+| area | 12000 µm² | 33643 µm² | | unmet |
+| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | no figure | no figure | unmet |
+| idd125 (stretch) | 20 nA at 125 °C | 58.5 to 151.2 nA | 57.4 to 142.2 nA | unmet |
+| psrr (stretch) | 40 dB at 100 Hz | 22.69 dB at ss to 48.15 dB at sf | 23.71 dB to 52.84 dB | unmet at tt, ss, ff and fs |
+
+On the extracted netlist the walk loses more points than on the schematic. The tc bench loses cold points at every corner (at tt 10 °C, 5 °C and -5 °C down), and the line bench has no operating point at 3.8 V at tt and fails the smaller-gmin guard at 3.0 V (tt), 3.2 V (ss) and 2.9 V (fs, 0.329 mV). The extracted netlist holds each finger as a device of its own, 132 for M3 alone, where the schematic holds one instance with m, and its junction areas are Magic's, so the solver meets a different matrix at the same picoamperes. Where points pass, the figures stay close to the schematic's. At tt and 27 °C VREF is 0.71556 V extracted against 0.71561 V on the schematic (the idd runs above and `signoff sim signoff/vref.toml idd --schematic --corner tt` of 2026-12-25), and from 27 °C to 125 °C the extracted VREF stays within 0.7121 V to 0.7160 V. The supply current at sf and 27 °C is 11% higher than on the schematic and stays under the 1 nA row. The extracted junction areas of the sinks equal the schematic's (5.8 µm² a unit), and the cause of the rise was not traced.
 
 ## Figures on the schematic
 
@@ -60,7 +105,7 @@ The start-up study, section Start-up with the replica compensation, ran start-up
 
 ## Spread
 
-`signoff run signoff/vref.toml` drew 40 mismatch samples at tt on the compensated schematic, sigma/mean 0.00257 against 0.0166666. The spread study (Spread of the reference over mismatch and process) drew 40 samples at each corner of the design of attempts 1 to 4 and was not run again. It found sigma/mean of 0.00289 to 0.00326 over the corners and, with each corner's shift taken as 3σ of process, 5.99% of the mean at sf, over the row's 5%.
+`signoff run signoff/vref.toml` drew 40 mismatch samples at tt on the compensated schematic, sigma/mean 0.00257 against 0.0166666, and 40 on the extracted netlist (2026-12-25), sigma/mean 0.00266. The spread study (Spread of the reference over mismatch and process) drew 40 samples at each corner of the design of attempts 1 to 4 and was not run again. It found sigma/mean of 0.00289 to 0.00326 over the corners and, with each corner's shift taken as 3σ of process, 5.99% of the mean at sf, over the row's 5%.
 
 ## Supply rejection
 
@@ -94,4 +139,4 @@ On the schematic the runner also checks the current through D1. D1's emitter cur
 
 ## Not measured yet
 
-The layout and its extracted netlist, the crossings, and a tc figure at any corner (a cold point fails at each). The leakage study gives the tc bench's runs with the pw2dn overlay. CACE does not judge the spread row, because it has no sigma/mean calculation. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.
+The well overlay from the drawn layout, the extraction with wire resistance (C only, `plan:tool:vref_rc`), the crossings, a tc figure at any corner (cold points fail at each, on the schematic and on the extracted netlist) and line at tt, ss and fs on the extracted netlist. The leakage study gives the tc bench's runs with the pw2dn overlay. CACE does not judge the spread row, because it has no sigma/mean calculation. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.
