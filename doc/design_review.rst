@@ -19,7 +19,7 @@ First review
      - At 125 °C a pwell no larger than M3's gate, on a tub at VDD, leaks 9% of the bias at tt and 28% at fs, which moves VREF by 19 mV and 52 mV against a box budget of 16 mV.
      - serious
      - The leakage budget is the summed effect of every well on VREF at fs and 125 °C, under 5 mV. The sizing solve includes the overlay, and the study runs with the pw2nd and the pw2dn overlay.
-     - The tc bench at tt and fs with the overlay, printing the leakage share at 125 °C, and a sizing case that fails past 5 mV at fs. The sizing case is built (``tests/test_sizing.tcl``). The leakage study finds the budget unmet in every structure, 261.6 mV with pw2nd and 55.6 mV with pw2dn at fs for the chosen one (``plan:budget:leakage``). The tc bench is built and measures the schematic at every corner with the pw2nd overlay (2880 ppm/°C at fs before the compensation) and now the extracted netlist too, where it prints no figure (``vref:spec:tc``). It prints no leakage share; the share comes from the sizing run. The overlay from the layout is not built yet (``plan:check:wells``).
+     - The tc bench at tt and fs with the overlay, printing the leakage share at 125 °C, and a sizing case that fails past 5 mV at fs. The sizing case is built (``tests/test_sizing.tcl``). The leakage study finds the budget unmet in every structure, 261.6 mV with pw2nd and 55.6 mV with pw2dn at fs for the chosen one (``plan:budget:leakage``). The tc bench is built and measures the schematic at every corner with the pw2nd overlay (2880 ppm/°C at fs before the compensation) and on the extracted netlist, where it prints no figure at any corner (``vref:spec:tc``). It prints no leakage share; the share comes from the sizing run. The overlay from the layout is not built yet (``plan:check:wells``).
    * - 2
      - The 5 V NMOS extremes are sf and fs (vth0 shifted by -45 mV and +45 mV), so a bias of 100 pA at tt draws 0.85 nA at sf, not the 0.5 nA taken from ff.
      - serious

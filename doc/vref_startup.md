@@ -2,7 +2,7 @@
 
 The reference has no start-up aid. While the supply ramps, the native cascodes M1 and M2 carry the cascode nets `nc1` and `nc2` up with it. Every section but the last (Start-up with the replica compensation) ran the design of attempts 1 to 4 of the leakage study, whose well overlay places the stack's tub on `nc1` and M3's tub on `nc2`. The pwell junctions of those tubs couple the ramp into VREF (M3's pwell) and into `n1` to `n3` (the stack's pwells), so VREF leaves 0 V during the ramp, usually overshoots, and then settles with the bias current alone. At 27 °C and above the bias is tens of picoamperes or more, and after a 1 ms ramp VREF settles in 0.2 ms to 54 ms. At -20 °C the bias at ss and fs is under a picoampere and no start settles within 300 ms.
 
-Every figure below is from the schematic (`build/vref.spice`) with the planned pw2nd overlay of held diodes, run on 2026-12-24. The layout is not drawn, so nothing here has been run after extraction.
+Every figure below is from the schematic (`build/vref.spice`) with the planned pw2nd overlay of held diodes, run on 2026-12-24. The study was not run on the extracted layout. Only the locked start-up row at ss and 1.5 V was run there (90.09 ms, `doc/vref.md`).
 
 ## Zero state
 
