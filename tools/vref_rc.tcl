@@ -1,0 +1,630 @@
+#!/usr/bin/env tclsh
+set vref_rc_root [file normalize [file join [file dirname [info script]] ..]]
+
+namespace eval vrefrc {
+    variable root $::vref_rc_root
+    variable ports {VDD VREF VSS}
+    variable nets {VDD VREF VSS n1 n2 n3 nc1 nc2 r3 r4 r5 r6}
+    variable known_emitters 2                        ;# dummy pnps of the array
+    variable rows {idd line}
+    variable figures {idd {idd_na current} line {line_pct_v line}}
+    variable voltage_limit 1e-4                      ;# V
+    variable current_limit 0.01                      ;# of the C-only figure
+    variable line_limit 0.001                        ;# %/V
+}
+
+# NETLIST
+# A flat netlist of one subcircuit as Magic writes it, as a dictionary with
+# name, ports, resistors (name a b ohms), devices (name model nodes) and
+# nodes. Every line must be read, so an unknown or garbled line is an error.
+proc vrefrc::parse {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                error "continuation without a line: '$line'"
+            }
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set name ""
+    set ports {}
+    set ended 0
+    set resistors {}
+    set devices {}
+    set nodes [dict create]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index $line 0] eq "*"} continue
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        set keyword [string tolower [lindex $words 0]]
+        if {$keyword eq ".subckt"} {
+            if {$name ne ""} {
+                error "a second subcircuit: '$line'"
+            }
+            if {[llength $words] < 2} {
+                error "unread line '$line'"
+            }
+            set name [lindex $words 1]
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {$keyword eq ".ends"} {
+            set ended 1
+            continue
+        }
+        if {$keyword eq ".end"} continue
+        if {$name eq "" || $ended} {
+            error "a line outside the subcircuit: '$line'"
+        }
+        switch -- $kind {
+            r {
+                lassign $words element a b value
+                if {[llength $words] != 4 || ![is_number $value] || $value < 0} {
+                    error "unread line '$line'"
+                }
+                lappend resistors [list $element $a $b $value]
+                dict set nodes $a 1
+                dict set nodes $b 1
+            }
+            c {
+                if {[llength $words] != 4 || ![regexp {^-?[0-9.]+([eE][+-]?[0-9]+)?[a-zA-Z]*$} [lindex $words 3]]} {
+                    error "unread line '$line'"
+                }
+                dict set nodes [lindex $words 1] 1
+                dict set nodes [lindex $words 2] 1
+            }
+            x {
+                set pins {}
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0} break
+                    lappend pins $word
+                }
+                if {[llength $pins] < 3 || [llength $words] != [llength $pins] + 1 + [llength [lsearch -all $words *=*]]} {
+                    error "unread line '$line'"
+                }
+                set model [lindex $pins end]
+                set pins [lrange $pins 0 end-1]
+                lappend devices [list [lindex $words 0] $model $pins]
+                foreach pin $pins {
+                    dict set nodes $pin 1
+                }
+            }
+            default {
+                error "unread line '$line'"
+            }
+        }
+    }
+    if {$name eq ""} {
+        error "no subcircuit"
+    }
+    if {!$ended} {
+        error "subcircuit $name has no .ends"
+    }
+    dict create name $name ports $ports resistors $resistors devices $devices nodes [dict keys $nodes]
+}
+
+proc vrefrc::is_number {text} {
+    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
+}
+
+# Magic names the nodes of a net with resistance NET.tN and NET.nN.
+proc vrefrc::net_of {node} {
+    lindex [split $node .] 0
+}
+
+proc vrefrc::pin_names {model count} {
+    if {[string match -nocase *pnp* $model]} {
+        set names {collector base emitter}
+    } elseif {[string match -nocase *fet* $model]} {
+        set names {drain gate source body}
+    } else {
+        set names {}
+    }
+    for {set index [llength $names]} {$index < $count} {incr index} {
+        lappend names "pin [expr {$index + 1}]"
+    }
+    lrange $names 0 $count-1
+}
+
+# RESISTORS
+proc vrefrc::resistance {netlist} {
+    set values [lmap resistor [dict get $netlist resistors] {lindex $resistor 3}]
+    if {![llength $values]} {
+        return [dict create count 0 total 0.0 largest 0.0 name ""]
+    }
+    set largest [tcl::mathfunc::max {*}$values]
+    set index [lsearch -exact -real $values $largest]
+    dict create count [llength $values] total [tcl::mathop::+ 0.0 {*}$values] largest $largest \
+        name [lindex [dict get $netlist resistors] $index 0]
+}
+
+# ISOLATED NODES
+# The nodes of each net that no chain of resistors joins to the net's own
+# node (NET), or to its largest group when Magic wrote no node NET. Returns
+# one dictionary a group: net, nodes and touches (device, model, pin).
+proc vrefrc::isolated {netlist} {
+    set parent [dict create]
+    foreach node [dict get $netlist nodes] {
+        dict set parent $node $node
+    }
+    foreach resistor [dict get $netlist resistors] {
+        lassign $resistor - a b
+        set top_a [find parent $a]
+        set top_b [find parent $b]
+        if {$top_a ne $top_b} {
+            dict set parent $top_a $top_b
+        }
+    }
+
+    set groups [dict create]
+    foreach node [lsort -dictionary [dict get $netlist nodes]] {
+        dict lappend groups [net_of $node] $node
+    }
+    set touches [dict create]
+    foreach device [dict get $netlist devices] {
+        lassign $device name model pins
+        foreach pin $pins label [pin_names $model [llength $pins]] {
+            dict lappend touches $pin [list $name $model $label]
+        }
+    }
+
+    set result {}
+    dict for {net members} $groups {
+        set parts [dict create]
+        foreach node $members {
+            dict lappend parts [find parent $node] $node
+        }
+        if {[dict size $parts] < 2} continue
+        if {[dict exists $parent $net]} {
+            set main [find parent $net]
+        } else {
+            set main ""
+            dict for {top part} $parts {
+                if {$main eq "" || [llength $part] > [llength [dict get $parts $main]]} {
+                    set main $top
+                }
+            }
+        }
+        dict for {top part} $parts {
+            if {$top eq $main} continue
+            set touched {}
+            foreach node $part {
+                if {[dict exists $touches $node]} {
+                    lappend touched {*}[dict get $touches $node]
+                }
+            }
+            lappend result [dict create net $net nodes $part touches $touched]
+        }
+    }
+    return $result
+}
+
+proc vrefrc::find {parentName node} {
+    upvar 1 $parentName parent
+    set top $node
+    while {[dict get $parent $top] ne $top} {
+        set top [dict get $parent $top]
+    }
+    while {[dict get $parent $node] ne $top} {
+        set next [dict get $parent $node]
+        dict set parent $node $top
+        set node $next
+    }
+    return $top
+}
+
+# A group is the known case when it lies on VSS and only emitters of pnps
+# whose every pin is on VSS touch it. Returns the dummies' names, or an
+# error that describes the group.
+proc vrefrc::dummy_emitters {group netlist} {
+    set models [dict create]
+    foreach device [dict get $netlist devices] {
+        lassign $device name model pins
+        dict set models $name [lsort -unique [lmap pin $pins {net_of $pin}]]
+    }
+    set dummies {}
+    set other {}
+    foreach touch [dict get $group touches] {
+        lassign $touch name model label
+        if {[string match -nocase *pnp* $model] && $label eq "emitter" && [dict get $models $name] eq "VSS"} {
+            lappend dummies $name
+        } else {
+            lappend other "$name $label"
+        }
+    }
+    if {[dict get $group net] ne "VSS" || [llength $other] || ![llength $dummies]} {
+        error [describe $group]
+    }
+    lsort -unique -dictionary $dummies
+}
+
+proc vrefrc::describe {group} {
+    set touched [lmap touch [dict get $group touches] {
+        lassign $touch name model label
+        format "%s %s (%s)" $name $label $model
+    }]
+    if {![llength $touched]} {
+        set touched {no device}
+    }
+    format "%s on %s, touched by %s" [join [dict get $group nodes] ", "] [dict get $group net] [join $touched ", "]
+}
+
+# Checks the RC netlist, and returns its report lines and its problems: every
+# isolated node beyond the known dummy emitters. An unread netlist is an
+# error.
+proc vrefrc::check_netlist {text} {
+    variable ports
+    variable nets
+    variable known_emitters
+    set netlist [parse $text]
+    if {[dict get $netlist ports] ne $ports} {
+        error "subcircuit [dict get $netlist name] has ports [dict get $netlist ports], not $ports"
+    }
+    set missing [lmap net $nets {expr {$net in [dict get $netlist nodes] ? [continue] : $net}}]
+    if {[llength $missing]} {
+        error "no node [join $missing {, }]"
+    }
+
+    set lines {}
+    set problems {}
+    set resistance [resistance $netlist]
+    if {![dict get $resistance count]} {
+        lappend problems "the netlist has no resistor"
+    }
+    lappend lines [format "resistors: %d, total %.6g ohm, largest %.6g ohm (%s)" [dict get $resistance count] \
+        [dict get $resistance total] [dict get $resistance largest] [dict get $resistance name]]
+
+    set dummies {}
+    set groups [isolated $netlist]
+    foreach group $groups {
+        if {[catch {dummy_emitters $group $netlist} names]} {
+            lappend lines "isolated: $names"
+            lappend problems "isolated $names"
+        } else {
+            lappend lines "isolated: [describe $group] (dummy emitters, known)"
+            lappend dummies {*}$names
+        }
+    }
+    if {![llength $groups]} {
+        lappend lines "isolated: none"
+    }
+    if {[llength $dummies] > $known_emitters} {
+        lappend problems "[llength $dummies] dummy emitters isolated ([join $dummies {, }]), more than the known $known_emitters"
+    }
+    list $lines $problems
+}
+
+# COMPARISON
+# Each figure as name, kind (voltage, current or line), the C-only value and
+# the RC value. Returns one line a figure and the count of figures that
+# disagree or that either side lacks.
+proc vrefrc::compare {figures} {
+    variable voltage_limit
+    variable current_limit
+    variable line_limit
+    set lines {}
+    set failed 0
+    foreach figure $figures {
+        lassign $figure name kind c_only rc
+        if {![is_number $c_only] || ![is_number $rc]} {
+            lappend lines [format "%-24s %14s %14s  missing" $name $c_only $rc]
+            incr failed
+            continue
+        }
+        set difference [expr {$rc - $c_only}]
+        switch -- $kind {
+            voltage {
+                set pass [expr {abs($difference) <= $voltage_limit}]
+                set shown [format "%+.4f mV" [expr {1e3 * $difference}]]
+            }
+            current {
+                set pass [expr {$c_only != 0 && abs($difference) <= $current_limit * abs($c_only)}]
+                set shown [expr {$c_only == 0 ? "no reference" : [format "%+.3f %%" [expr {100 * $difference / abs($c_only)}]]}]
+            }
+            line {
+                set pass [expr {abs($difference) <= $line_limit}]
+                set shown [format "%+.5f %%/V" $difference]
+            }
+            default {
+                error "figure $name has kind '$kind'"
+            }
+        }
+        if {!$pass} {
+            incr failed
+        }
+        lappend lines [format "%-24s %14s %14s  %-14s %s" $name $c_only $rc $shown [expr {$pass ? "agree" : "DIFFER"}]]
+    }
+    list $lines $failed
+}
+
+# EXTRACTION
+# Magic flattens the layout into vref_flat, which keeps the top cell's
+# labels and ports, so the RC netlist is renamed vref afterwards.
+proc vrefrc::extract {dir gds} {
+    set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set pdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    set rcfile [file join $pdk_root $pdk libs.tech magic $pdk.magicrc]
+    foreach path [list $gds $rcfile] {
+        if {![file exists $path]} {
+            error "no $path"
+        }
+    }
+    file delete -force $dir
+    file mkdir $dir
+    set lines [list "crashbackups stop" "drc off" "gds read $gds" "load vref" "select top cell" \
+        "flatten vref_flat" "load vref_flat" "select top cell" "expand" \
+        "extract do local" "extract do aliases" "extract all" "ext2sim labels on" "ext2sim" \
+        "extresist tolerance 10" "extresist all" \
+        "ext2spice lvs" "ext2spice cthresh 0" "ext2spice extresist on" "ext2spice -o vref_flat.spice" \
+        "quit -noprompt"]
+    set handle [open [file join $dir extract.tcl] w]
+    puts $handle [join $lines \n]
+    close $handle
+
+    set command "cd [shell_word $dir] && magic -dnull -noconsole -rcfile [shell_word $rcfile] extract.tcl < /dev/null > magic.log 2>&1"
+    if {[catch {exec sh -c $command} message]} {
+        error "magic failed: $message (see [file join $dir magic.log])"
+    }
+    set handle [open [file join $dir magic.log]]
+    set log [read $handle]
+    close $handle
+    if {![regexp -line {^exttospice finished\.$} $log] || ![file exists [file join $dir vref_flat.spice]]} {
+        error "magic wrote no RC netlist (see [file join $dir magic.log])"
+    }
+
+    set handle [open [file join $dir vref_flat.spice]]
+    set text [read $handle]
+    close $handle
+    if {![regsub -line {^\.subckt vref_flat } $text {.subckt vref } text]} {
+        error "vref_flat.spice has no subcircuit vref_flat"
+    }
+    write_netlist [file join $dir vref_rc.spice] $text
+    return $text
+}
+
+# Both netlists are simulated with KLU. With the default Sparse 1.3 a single
+# operating point of the RC netlist (85000 resistors) did not finish in four
+# minutes, and the C-only netlist takes the same solver to keep the two
+# comparable.
+proc vrefrc::write_netlist {path text} {
+    set handle [open $path w]
+    puts $handle [string trimright $text]
+    puts $handle "\n* SOLVER\n.option klu"
+    close $handle
+}
+
+proc vrefrc::shell_word {text} {
+    return "'[string map {' '\\''} $text]'"
+}
+
+# SIMULATION
+# Runs the rows at tt through the spec runner on one netlist, one run at a
+# time, and returns its output. Exit 1 only means an unmet or unmeasured row,
+# which the comparison reports figure by figure.
+proc vrefrc::simulate {netlist out rows} {
+    variable root
+    set command [list env OMP_NUM_THREADS=1 tclsh [file join $root tools specrun.tcl] --netlist $netlist \
+        --corners tt --rows [join $rows ,] --jobs 1 --out $out]
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output details]} {
+        set code [dict get $details -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    if {$status ni {0 1}} {
+        error "specrun exit $status: [string trim $output]"
+    }
+    return $output
+}
+
+# The runner's entry for each run, as bench -> dictionary with figures or
+# error. An entry runs from its counter to its seconds, over several lines
+# when a figures script printed more than one, and every entry must be read.
+proc vrefrc::runs {output} {
+    set entries {}
+    set open 0
+    foreach line [split $output \n] {
+        if {$open} {
+            lset entries end "[lindex $entries end] [string trim $line]"
+        } elseif {[string index $line 0] eq "\["} {
+            lappend entries $line
+        } else {
+            continue
+        }
+        set open [expr {![regexp {\([0-9]+ s\)$} [lindex $entries end]]}]
+    }
+    if {$open} {
+        error "unended run line '[lindex $entries end]'"
+    }
+    set result [dict create]
+    foreach line $entries {
+        if {![regexp {^\[\s*[0-9]+/[0-9]+\] ([a-z0-9_]+) at tt, \S+ C, \S+ V: (.*) \([0-9]+ s\)$} $line -> bench body]} {
+            error "unread run line '$line'"
+        }
+        if {[dict exists $result $bench]} {
+            error "two runs of $bench"
+        }
+        if {[regexp {^no figure: (.*)$} $body -> reason]} {
+            dict set result $bench [dict create error $reason]
+            continue
+        }
+        set figures [dict create]
+        foreach pair [split $body ,] {
+            if {![regexp {^\s*([A-Za-z0-9_]+) = (\S+)$} $pair -> name value] || ![is_number $value]} {
+                error "unread run line '$line'"
+            }
+            dict set figures $name $value
+        }
+        dict set result $bench [dict create figures $figures]
+    }
+    return $result
+}
+
+# VREF of each point of a walk's log, in the walk's order. The walk prints
+# 1000 for a point whose operating point failed, which counts as missing.
+proc vrefrc::points {text} {
+    set values {}
+    foreach line [split $text \n] {
+        if {![regexp {^point\s} $line]} continue
+        set words [lrange [regexp -all -inline {\S+} $line] 1 end]
+        if {[llength $words] != 12} {
+            error "garbled point line '$line'"
+        }
+        foreach word $words {
+            if {![is_number $word]} {
+                error "garbled point line '$line'"
+            }
+        }
+        set vref [lindex $words 2]
+        lappend values [expr {$vref == 1000 ? "-" : $vref}]
+    }
+    return $values
+}
+
+# The walk's points as labels, from its compose line, or one point.
+proc vrefrc::walk_labels {bench} {
+    variable root
+    set handle [open [file join $root benches $bench.spice]]
+    set deck [read $handle]
+    close $handle
+    if {![regexp -line {^compose (supplies|temps) values (.*)$} $deck -> quantity values]} {
+        return [list "vref_v"]
+    }
+    set unit [expr {$quantity eq "supplies" ? "V" : "C"}]
+    lmap value [regexp -all -inline {\S+} [string map {( "" ) ""} $values]] {format "vref_v at %s %s" $value $unit}
+}
+
+# Pairs the figures of both sides of every bench, as compare takes them.
+# sides holds c and rc, each with runs (as runs returns them) and points
+# (bench -> VREF of each point).
+proc vrefrc::pair {rows sides} {
+    variable figures
+    set result {}
+    foreach bench $rows {
+        foreach {name kind} [dict get $figures $bench] {
+            set values {}
+            foreach side {c rc} {
+                set runs [dict get $sides $side runs]
+                lappend values [expr {[dict exists $runs $bench figures $name] ? [dict get $runs $bench figures $name] : "-"}]
+            }
+            lappend result [list $name $kind {*}$values]
+        }
+        set labels [walk_labels $bench]
+        foreach side {c rc} {
+            set count [llength [dict get $sides $side points $bench]]
+            if {$count > [llength $labels]} {
+                error "$count points of $bench, more than the walk's [llength $labels]"
+            }
+        }
+        set index 0
+        foreach label $labels {
+            set values {}
+            foreach side {c rc} {
+                set points [dict get $sides $side points $bench]
+                lappend values [expr {$index < [llength $points] ? [lindex $points $index] : "-"}]
+            }
+            lappend result [list $label voltage {*}$values]
+            incr index
+        }
+    }
+    return $result
+}
+
+# MAIN
+proc vrefrc::main {} {
+    variable root
+    variable rows
+    set started [clock seconds]
+    set dir [file join $root build vref_rc]
+    set gds [file join $root build gds vref.gds]
+    set c_only [file join $root build extracted vref.spice]
+    foreach path [list $gds $c_only] {
+        if {![file exists $path]} {
+            error "no $path"
+        }
+    }
+    if {[file mtime $c_only] < [file mtime $gds]} {
+        error "build/extracted/vref.spice is older than build/gds/vref.gds; run signoff extract signoff/vref.toml vref"
+    }
+    set problems {}
+
+    # RC EXTRACTION
+    set text [extract $dir $gds]
+    lassign [check_netlist $text] lines found
+    lappend problems {*}$found
+    puts "vref_rc: build/gds/vref.gds extracted with R and C into build/vref_rc/vref_rc.spice ([expr {[clock seconds] - $started}] s)"
+    foreach line $lines {
+        puts "  $line"
+    }
+
+    # BENCHES
+    set handle [open $c_only]
+    write_netlist [file join $dir vref_c.spice] [read $handle]
+    close $handle
+    set sides [dict create]
+    foreach side {c rc} netlist [list [file join $dir vref_c.spice] [file join $dir vref_rc.spice]] title {C-only RC} {
+        set begun [clock seconds]
+        set out [file join $dir specrun_$side]
+        set runs [runs [simulate $netlist $out $rows]]
+        set points [dict create]
+        foreach bench $rows {
+            set log [file join $out $bench tt_27C_3.3V run.log]
+            if {[file exists $log]} {
+                set handle [open $log]
+                dict set points $bench [points [read $handle]]
+                close $handle
+            } else {
+                dict set points $bench {}
+            }
+            if {![dict exists $runs $bench]} {
+                dict set runs $bench [dict create error "no run"]
+            }
+            if {[dict exists $runs $bench error]} {
+                lappend problems "$bench on the $title netlist: [dict get $runs $bench error]"
+            }
+        }
+        dict set sides $side [dict create runs $runs points $points]
+        puts "vref_rc: [join $rows {, }] at tt, 27 C, 3.3 V on the $title netlist [file tail $netlist] ([expr {[clock seconds] - $begun}] s)"
+    }
+
+    # COMPARISON
+    lassign [compare [pair $rows $sides]] lines failed
+    puts ""
+    puts [format "%-24s %14s %14s  %s" figure C-only RC difference]
+    foreach line $lines {
+        puts $line
+    }
+    if {$failed} {
+        lappend problems "$failed figures missing or differing"
+    }
+
+    puts ""
+    set seconds [expr {[clock seconds] - $started}]
+    if {[llength $problems]} {
+        puts "vref_rc: FAIL ($seconds s)"
+        foreach problem $problems {
+            if {[string length $problem] > 400} {
+                set problem "[string range $problem 0 399] ..."
+            }
+            puts "  $problem"
+        }
+        return 1
+    }
+    puts "vref_rc: PASS, the wiring resistance moves no figure beyond its tolerance ($seconds s)"
+    return 0
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv]} {
+        puts stderr "usage: tclsh tools/vref_rc.tcl"
+        exit 2
+    }
+    if {[catch {vrefrc::main} status]} {
+        puts "vref_rc: FAIL, $status"
+        exit 2
+    }
+    exit $status
+}
