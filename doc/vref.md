@@ -41,7 +41,7 @@ The replica pwells hold no device. Each sits in the shared tub on `nc1` with the
 - `errwell::route` joins the nets over the primitives on metal4 columns and metal3 tracks in a channel at the top. VDD, VREF and VSS are ports, and `n1`, `n2`, `n3`, `nc1`, `nc2` and `r3` to `r6` are labelled on their tracks, so the benches probe the extracted netlist by the same names.
 - A ptap ring on VSS surrounds the block.
 
-`signoff run signoff/vref.toml` (2026-12-25) finds the layout clean in the kit's DRC decks, LVS matches the schematic, and the extraction holds 2443 fF of wiring capacitance. The extraction is C only, because signoff refuses Magic's RC extraction of this layout: it leaves the emitters of two dummy pnps on a node of their own (`plan:tool:vref_rc` in `signoff/pending`). The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
+`signoff run signoff/vref.toml` (2026-12-25) finds the layout clean in the kit's DRC decks, LVS matches the schematic, and the extraction holds 2443 fF of wiring capacitance. The extraction is C only, because signoff refuses Magic's RC extraction of this layout: it leaves the emitters of two dummy pnps on a node of their own (`plan:tool:vref_rc` in `signoff/pending`). Our own RC extraction, `tools/vref_rc.tcl`, finds 85048 resistors of at most 15.0 kΩ, which drop about 2 µV at the bias, but ngspice does not balance the supply and ground currents of that netlist within 1% at tt, so its figures are not used (`sizing/vref_rc.out`). The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
 
 The block is 193.4 µm by 173.9 µm, 33643 µm², against the 12000 µm² area row. The sink mirrors take most of it, as the sizing's estimate of 27797 µm² foretold.
 
