@@ -14,7 +14,9 @@ proc param {key} {
 if {[param replica] != 1 || [param m3_tub] ne [param stack_tub] || [param stack_count] != 3} {
     error "vref.tcl: draws M3 and three stack devices with replicas in one tub, not replica [param replica], tubs [param m3_tub] and [param stack_tub], [param stack_count] stack devices"
 }
-regexp {pnp_05v5_(W[0-9p]+L[0-9p]+)$} [param d1_model] -> pnp_device
+if {![regexp {pnp_05v5_(W[0-9p]+L[0-9p]+)$} [param d1_model] -> pnp_device]} {
+    error "vref.tcl: d1_model '[param d1_model]' is no pnp_05v5 of the kit"
+}
 set gap 3.0
 set exits 6.0
 load vref -silent
