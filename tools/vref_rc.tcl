@@ -12,6 +12,7 @@ namespace eval vrefrc {
     variable current_limit 0.01                      ;# of the C-only figure
     variable line_limit 0.001                        ;# %/V
 }
+source [file join $vref_rc_root benches vref_figures.tcl]
 
 # NETLIST
 # A flat netlist of one subcircuit as Magic writes it, as a dictionary with
@@ -63,7 +64,7 @@ proc vrefrc::parse {text} {
         switch -- $kind {
             r {
                 lassign $words element a b value
-                if {[llength $words] != 4 || ![is_number $value] || $value < 0} {
+                if {[llength $words] != 4 || ![vrefsize::is_number $value] || $value < 0} {
                     error "unread line '$line'"
                 }
                 lappend resistors [list $element $a $b $value]
@@ -105,10 +106,6 @@ proc vrefrc::parse {text} {
         error "subcircuit $name has no .ends"
     }
     dict create name $name ports $ports resistors $resistors devices $devices nodes [dict keys $nodes]
-}
-
-proc vrefrc::is_number {text} {
-    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
 }
 
 # Magic names the nodes of a net with resistance NET.tN and NET.nN.
@@ -310,7 +307,7 @@ proc vrefrc::compare {figures} {
     set failed 0
     foreach figure $figures {
         lassign $figure name kind c_only rc
-        if {![is_number $c_only] || ![is_number $rc]} {
+        if {![vrefsize::is_number $c_only] || ![vrefsize::is_number $rc]} {
             lappend lines [format "%-24s %14s %14s  missing" $name $c_only $rc]
             incr failed
             continue
@@ -453,7 +450,7 @@ proc vrefrc::runs {output} {
         }
         set figures [dict create]
         foreach pair [split $body ,] {
-            if {![regexp {^\s*([A-Za-z0-9_]+) = (\S+)$} $pair -> name value] || ![is_number $value]} {
+            if {![regexp {^\s*([A-Za-z0-9_]+) = (\S+)$} $pair -> name value] || ![vrefsize::is_number $value]} {
                 error "unread run line '$line'"
             }
             dict set figures $name $value
@@ -466,19 +463,21 @@ proc vrefrc::runs {output} {
 # VREF of each point of a walk's log, in the walk's order. The walk prints
 # 1000 for a point whose operating point failed, which counts as missing.
 proc vrefrc::points {text} {
+    set fields $vrefbench::fields
+    set column [lsearch -exact $fields vref]
     set values {}
     foreach line [split $text \n] {
         if {![regexp {^point\s} $line]} continue
         set words [lrange [regexp -all -inline {\S+} $line] 1 end]
-        if {[llength $words] != 12} {
+        if {[llength $words] != [llength $fields]} {
             error "garbled point line '$line'"
         }
         foreach word $words {
-            if {![is_number $word]} {
+            if {![vrefsize::is_number $word]} {
                 error "garbled point line '$line'"
             }
         }
-        set vref [lindex $words 2]
+        set vref [lindex $words $column]
         lappend values [expr {$vref == 1000 ? "-" : $vref}]
     }
     return $values
