@@ -23,7 +23,7 @@ all:
 setup:
 	bash tools/setup.sh
 
-layout: $(GDS) $(NETLISTS)
+layout: $(GDS) $(NETLISTS) build/vref/wells.spice
 netlist: $(NETLISTS)
 
 # LAYOUT
@@ -36,6 +36,12 @@ build/gds/%.gds: cells/%/*.tcl $(LIBRARY)
 
 # The reference's layout follows its sizing.
 build/gds/vref.gds: sizing/vref.params sizing/vref_size.tcl
+
+# WELL OVERLAY
+# The reference's well overlay is measured on its GDS and checked against its
+# schematic. signoff compares it with the committed cells/vref/wells.spice.
+build/vref/wells.spice: build/gds/vref.gds build/vref.spice benches/vref_dut.spice tools/wells.tcl tools/overlay.tcl
+	tclsh tools/wells.tcl > /dev/null
 
 # SCHEMATICS
 build/%.spice: cells/%/*.sch cells/%/*.sym

@@ -1,6 +1,6 @@
 * vref with its well overlay, between ammeters on its supply and ground
 .include $ROOT/benches/held.spice
-.include $ROOT/cells/vref/wells_planned.spice
+.include $ROOT/cells/vref/wells.spice
 
 * SOLVER
 * At fs and -20 C the bias is 0.2 pA, and Newton stopped converging with

@@ -413,7 +413,7 @@ check garbled_netlist_prints_no_figure {
 check line_against_dc_sweep {
     set printed [figure [dict get $line_run post] line_pct_v]
     set deck [join [list "* line by dc sweep" \
-        ".include [file join $root benches held.spice]" ".include [file join $root cells vref wells_planned.spice]" \
+        ".include [file join $root benches held.spice]" ".include [file join $root cells vref wells.spice]" \
         ".option reltol=1e-5 vntol=1e-9" "vsupply vdd 0 3.3" "xdut vdd vref vss vref" "vssmeter vss 0 0" \
         ".control" "dc vsupply 1.5 5.0 0.05" "let span = vecmax(v(vref)) - vecmin(v(vref))" \
         "let middle = v(vref)\[36\]" "let value = v(vdd)\[36\]" "echo \"sweep \$&span \$&middle \$&value\"" ".endc" ".end"] \n]
@@ -447,8 +447,10 @@ check idd_against_branch_currents {
     }
     set netlist [file join $run_root branches.spice]
     write_text $netlist $split
-    set overlay [string map {"xtub_m3 vss " "xtub_m3 tubs " "xtub_stack vss " "xtub_stack tubs " "xtub_shared vss " "xtub_shared tubs "} \
-        [read_text [file join $root cells vref wells_planned.spice]]]
+    set overlay [regsub -all -line {^(xtub_\S+) vss } [read_text [file join $root cells vref wells.spice]] {\1 tubs }]
+    if {![regexp -line {^xtub_\S+ tubs } $overlay]} {
+        error "cells/vref/wells.spice has no tub on vss to split"
+    }
     write_text [file join $run_root wells_split.spice] "$overlay\nvtubs tubs vss 0\n"
     set lines {}
     foreach temp {27 125} {

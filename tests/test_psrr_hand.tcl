@@ -67,7 +67,7 @@ proc probe_deck {} {
             "echo \"hand xd1 $quantity \$&value\""
     }
     foreach well {m3 m4 m5 m6} {
-        lappend probes "let value = @d.xwell_$well.xdiode.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]" \
+        lappend probes "let value = @d.[dict get $::wells $well instance].xdiode.dsky130_fd_pr__diode_pw2nd_05v5\[cd\]" \
             "echo \"hand well_$well cd \$&value\""
     }
     lappend probes "let value = v(vref)" "set vref_before = \$&value" "alter iinject dc = 1e-12" "op" \
@@ -227,17 +227,22 @@ proc agree {hand simulated} {
 }
 
 # The kit's card, the overlay and the tub nets of the reference
-set overlay [read_text [file join $root cells vref wells_planned.spice]]
+# The real pwells of the overlay that the benches include, by the device whose
+# body they are; the replica pwells reach VREF only through the sinks' gates.
+set overlay [read_text [file join $root cells vref wells.spice]]
 set wells [dict create]
-foreach {-> well pwell tub area perimeter} [regexp -all -inline -line \
-    {^xwell_(m\d)\s+(\S+)\s+(\S+)\s+held_pw2nd\s+area=(\S+)\s+perim=(\S+)\s*$} $overlay] {
-    dict set wells $well [dict create pwell [string map {xdut. {}} $pwell] tub [string map {xdut. {}} $tub] \
-        area $area perimeter $perimeter]
+foreach {-> instance pwell tub area perimeter} [regexp -all -inline -line \
+    {^(xwell_\S+)\s+(\S+)\s+(\S+)\s+held_pw2nd\s+area=(\S+)\s+perim=(\S+)\s*$} $overlay] {
+    set net [string map {xdut. {}} $pwell]
+    set devices {vref m3 n1 m4 n2 m5 n3 m6}
+    if {![dict exists $devices $net]} continue
+    dict set wells [dict get $devices $net] [dict create instance $instance pwell $net \
+        tub [string map {xdut. {}} $tub] area $area perimeter $perimeter]
 }
 
 check overlay_wells {
     if {[lsort [dict keys $wells]] ne {m3 m4 m5 m6}} {
-        error "held pw2nd wells [dict keys $wells] in cells/vref/wells_planned.spice"
+        error "held pw2nd wells [dict keys $wells] in cells/vref/wells.spice"
     }
     foreach {well pwell tub} {m3 vref nc1 m4 n1 nc1 m5 n2 nc1 m6 n3 nc1} {
         set found [list [dict get $wells $well pwell] [dict get $wells $well tub]]

@@ -9,7 +9,7 @@ namespace eval specrun {
     variable balance_limit 0.01
     variable time_limit 900                            ;# seconds, a hung ngspice only
     variable stack_nets {vref xdut.n1 xdut.n2 xdut.n3} ;# between M3 and D1
-    variable overlay cells/vref/wells_planned.spice
+    variable overlay cells/vref/wells.spice
     variable statistics {sigma/mean}
     variable queue {}
     variable running 0
