@@ -45,6 +45,8 @@ namespace eval vrefsize {
     variable window_temps {-20 -15 -10 -5 0 5 10 15 20 25 27 30 35 40 45 50 55 60 65 70 75 80 85 90 95
                            100 105 110 115 120 125 130 135 140 145 150}
     variable window_halves {window_n3 0.03 window_drop 0.03}
+    variable overlay_cards ""  ;# cards of --overlay, in place of the planned overlay
+    variable window_overlay "pw2nd overlay"  ;# named in the windows' header
 }
 
 # Tcl takes nan and inf for doubles, so numbers are matched by pattern.
@@ -99,8 +101,9 @@ proc vrefsize::write_params {path params} {
         puts $handle "$key [dict get $params $key]"
     }
     if {[dict exists $params expect_temps]} {
+        variable window_overlay
         puts $handle "# Guard windows of the benches: V(n3) and the drops of M4 to M6 at 3.3 V with the"
-        puts $handle "# pw2nd overlay, at each corner and at expect_temps, each within the half-width given."
+        puts $handle "# $window_overlay, at each corner and at expect_temps, each within the half-width given."
         set keys {window_n3 window_drop expect_temps}
         foreach corner $corners {
             foreach quantity {n3 m4 m5 m6} {
@@ -407,6 +410,34 @@ proc vrefsize::overlay {params model {generator ""}} {
     join $lines \n
 }
 
+# An overlay file in the planned overlay's card format, such as the one from
+# the drawn layout. Its cards are held to the kit diodes and the trial
+# subcircuit's nets by the overlay check, and its held diodes take the run's
+# model.
+proc vrefsize::file_overlay {path params model} {
+    variable root
+    if {$model ni {pw2nd pw2dn}} {
+        error "unknown overlay model '$model'"
+    }
+    if {[info commands ::overlay::check] eq ""} {
+        source [file join $root tools overlay.tcl]
+    }
+    set text [overlay::read_file $path]
+    set dut_line "xdut vdd vref vss vref_trial"
+    if {[catch {overlay::check $text "[dut_subckt $params]\n$dut_line" $dut_line} message]} {
+        error "overlay file $path: $message"
+    }
+    set cards {}
+    foreach {number card} [overlay::cards $text] {
+        set tokens [overlay::tokens $card]
+        if {$model eq "pw2dn"} {
+            set tokens [lmap token $tokens {expr {$token eq "held_pw2nd" ? "held_pw2dn" : $token}}]
+        }
+        lappend cards [join $tokens]
+    }
+    join $cards \n
+}
+
 # TRIAL DECK
 # One session walks from 27 C up to 125 C and down to -20 C, seeding each
 # operating point with its neighbour's, because an unseeded cold point can
@@ -455,7 +486,9 @@ proc vrefsize::trial_deck {params options} {
         lappend lines "voffset buffer_out buffer $offset"
     }
     if {$model in {pw2nd pw2dn}} {
-        lappend lines [string map {" buffer " " buffer_out "} [overlay $params $model]]
+        variable overlay_cards
+        set cards [expr {$overlay_cards eq "" ? [overlay $params $model] : $overlay_cards}]
+        lappend lines [string map {" buffer " " buffer_out "} $cards]
     }
     set seeds {}
     foreach node $seeded {
@@ -557,7 +590,11 @@ proc vrefsize::probes {params model} {
     foreach index {3 4 5 6} {
         lappend probes r$index "v(xdut.r$index)"
     }
-    if {$model in {pw2nd pw2dn}} {
+    # The pwell currents are probed by the planned overlay's instance names,
+    # which an overlay file need not use, so they are left out with one. A
+    # probe of a missing instance prints the value before it instead.
+    variable overlay_cards
+    if {$model in {pw2nd pw2dn} && $overlay_cards eq ""} {
         foreach index {3 4 5 6} {
             lappend probes leak_m$index "i(v.xwell_m$index.vsense)" leak_r$index "i(v.xwell_r$index.vsense)"
         }
@@ -1840,6 +1877,23 @@ proc vrefsize::window_point {points temp} {
     return $record
 }
 
+# The walk's point at 125 C as one console line. A point carried from other
+# temperatures has no supply current.
+proc vrefsize::hot_point {corner record} {
+    dict with record {}
+    set line [format "windows %s at 125 C: VREF %.4f V, V(n3) %.4f V, M4 %.4f V, M5 %.4f V, M6 %.4f V" \
+        $corner $vref $n3 [expr {$vref - $n1}] [expr {$n1 - $n2}] [expr {$n2 - $n3}]]
+    if {[info exists idd]} {
+        append line [format ", supply %.4f nA" [expr {1e9 * $idd}]]
+    }
+    if {[info exists extrapolated]} {
+        append line ", carried from $extrapolated C"
+    } elseif {[info exists source] && $source eq "tran"} {
+        append line ", settled transient"
+    }
+    return $line
+}
+
 # GUARD WINDOWS
 # The benches hold V(n3) and each stack drop to these values, so that a false
 # operating point (the cold jump state had 0.70 V on each stack device) prints
@@ -1882,6 +1936,7 @@ proc vrefsize::expectations {base params {model pw2nd}} {
         puts [format "windows %s: V(n3) %.4f V at -20 C, %.4f V at 27 C, %.4f V at 150 C" $corner \
             [lindex [dict get $result expect_n3_$corner] 0] [lindex [dict get $result expect_n3_$corner] 10] \
             [lindex [dict get $result expect_n3_$corner] end]]
+        puts [hot_point $corner [window_point $points 125]]
     }
     return $result
 }
@@ -1980,17 +2035,28 @@ proc vrefsize::main {} {
 # With --windows, only the guard windows of the committed sizing are measured
 # again and written back. --model pw2dn with --out PATH writes the sizing with
 # the windows of the pw2dn overlay to PATH instead, for the benches' runs with
-# that overlay.
+# that overlay. --overlay PATH takes the overlay cards of every walk from that
+# file instead of the planned overlay.
 proc vrefsize::windows_only {arguments} {
     variable root
+    variable overlay_cards
     set model pw2nd
     set path [file join $root sizing vref.params]
     set out $path
+    set overlay_path ""
+    set usage "usage: tclsh sizing/vref_size.tcl --windows ?--model pw2nd|pw2dn? ?--overlay PATH? ?--out PATH?"
     foreach {key value} [lrange $arguments 1 end] {
         switch -- $key {
             --model { set model $value }
+            --overlay {
+                # An empty path would fall back to the planned overlay unseen.
+                if {$value eq ""} {
+                    error $usage
+                }
+                set overlay_path [file normalize $value]
+            }
             --out { set out [file normalize $value] }
-            default { error "usage: tclsh sizing/vref_size.tcl --windows ?--model pw2nd|pw2dn? ?--out PATH?" }
+            default { error $usage }
         }
     }
     if {$model ni {pw2nd pw2dn}} {
@@ -2000,6 +2066,18 @@ proc vrefsize::windows_only {arguments} {
         error "the committed sizing keeps the pw2nd windows; give --out for $model"
     }
     set params [read_params $path]
+    variable window_overlay "$model overlay"
+    if {$overlay_path eq ""} {
+        puts "windows overlay: planned overlay"
+    } else {
+        set overlay_cards [file_overlay $overlay_path $params $model]
+        set shown $overlay_path
+        if {[string first $root/ $overlay_path] == 0} {
+            set shown [string range $overlay_path [string length $root/] end]
+        }
+        puts "windows overlay: $shown"
+        set window_overlay "$model overlay of $shown"
+    }
     set params [dict merge $params [expectations [file join $root build sizing windows-$model] $params $model]]
     write_params $out $params
     puts "wrote the $model guard windows into $out"
@@ -2009,7 +2087,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     if {[lindex $::argv 0] eq "--windows"} {
         vrefsize::windows_only $::argv
     } elseif {[llength $::argv]} {
-        puts stderr "usage: tclsh sizing/vref_size.tcl ?--windows ?--model pw2nd|pw2dn? ?--out PATH??"
+        puts stderr "usage: tclsh sizing/vref_size.tcl ?--windows ?--model pw2nd|pw2dn? ?--overlay PATH? ?--out PATH??"
         exit 1
     } else {
         vrefsize::main

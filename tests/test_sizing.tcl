@@ -693,6 +693,210 @@ check overlay_checker_refuses_port {
     set result "refused: $message"
 }
 
+# OVERLAY FILE
+# A stand-in for the overlay from the layout: the layout's instance names,
+# sizes unlike the planned overlay's, a continued card and a model in capitals.
+set drawn_params [vrefsize::baseline nc1 nc1 1]
+set drawn_text {* Stand-in for the overlay from the layout
+xwell_vref vref xdut.nc1 held_pw2nd area=901.5 perim=121.2
+xwell_r3 xdut.r3 xdut.nc1 held_pw2nd area=899.7 perim=120.8
+xwell_n1 xdut.n1 xdut.nc1 held_pw2nd area=240.1
++ perim=72.6
+xwell_r4 xdut.r4 xdut.nc1 held_pw2nd area=238.3 perim=72.2
+xwell_n2 xdut.n2 xdut.nc1 HELD_PW2ND area=241.6 perim=72.9
+xwell_r5 xdut.r5 xdut.nc1 held_pw2nd area=237.4 perim=71.8
+xwell_n3 xdut.n3 xdut.nc1 held_pw2nd area=242.0 perim=73.1
+xwell_r6 xdut.r6 xdut.nc1 held_pw2nd area=236.9 perim=71.5
+xtub_nc1 vss xdut.nc1 sky130_fd_pr__model__parasitic__diode_ps2dn area=4398 perim=266.4 m=1
+}
+set drawn_cards {
+    {xwell_vref vref xdut.nc1 held_pw2nd area=901.5 perim=121.2}
+    {xwell_r3 xdut.r3 xdut.nc1 held_pw2nd area=899.7 perim=120.8}
+    {xwell_n1 xdut.n1 xdut.nc1 held_pw2nd area=240.1 perim=72.6}
+    {xwell_r4 xdut.r4 xdut.nc1 held_pw2nd area=238.3 perim=72.2}
+    {xwell_n2 xdut.n2 xdut.nc1 held_pw2nd area=241.6 perim=72.9}
+    {xwell_r5 xdut.r5 xdut.nc1 held_pw2nd area=237.4 perim=71.8}
+    {xwell_n3 xdut.n3 xdut.nc1 held_pw2nd area=242.0 perim=73.1}
+    {xwell_r6 xdut.r6 xdut.nc1 held_pw2nd area=236.9 perim=71.5}
+    {xtub_nc1 vss xdut.nc1 sky130_fd_pr__model__parasitic__diode_ps2dn area=4398 perim=266.4 m=1}
+}
+
+proc write_overlay {name text} {
+    global run_root
+    set path [file join $run_root overlay_file $name]
+    write_text $path $text
+    return $path
+}
+
+# The deck's lines that place a held or substrate diode
+proc deck_overlay {deck} {
+    lsearch -all -inline -regexp [split $deck \n] {\s(held_pw2nd|held_pw2dn|sky130_fd_pr__model__parasitic__diode_ps2dn)\s}
+}
+
+# The run must exit non-zero before any walk, with every fragment in its output and no parameters written.
+proc windows_refused {arguments fragments} {
+    global size_script run_root
+    set out [file join $run_root overlay_file windows.params]
+    file delete $out
+    if {![catch {exec timeout 120 [info nameofexecutable] $size_script --windows {*}$arguments --out $out 2>@1} output]} {
+        error "exit status 0: $output"
+    }
+    if {[file exists $out]} {
+        error "wrote $out: $output"
+    }
+    if {[regexp -line {^windows } $output]} {
+        error "walked before refusing: $output"
+    }
+    foreach fragment $fragments {
+        if {[string first $fragment $output] < 0} {
+            error "refused without '$fragment': $output"
+        }
+    }
+    lindex [split $output \n] 0
+}
+
+# Refusals of the run
+set absent_overlay [file join $run_root overlay_file absent.spice]
+file delete $absent_overlay
+foreach {name text fragments} {
+    missing_file {} {{cannot read overlay file} absent.spice}
+    garbled_card "xwell_n1 xdut.n1 xdut.nc1 held_pw2nd area=24o.1 perim=72.6\n" {{area '24o.1' is not a plain number}}
+    other_model "xwell_n1 xdut.n1 xdut.nc1 sky130_fd_pr__diode_pw2nd_05v5 area=240.1 perim=72.6\n"
+        {{subcircuit 'sky130_fd_pr__diode_pw2nd_05v5' is not one of held_pw2nd, held_pw2dn}}
+    no_card "* nothing drawn yet\n" {{overlay holds no instance line}}
+} {
+    check windows_overlay_refuses_$name {
+        set path [expr {$name eq "missing_file" ? $absent_overlay : [write_overlay $name.spice $text]}]
+        set result "refused: [windows_refused [list --overlay $path] $fragments]"
+    }
+}
+
+check windows_overlay_refuses_no_path {
+    set result "refused: [windows_refused --overlay {{usage: tclsh sizing/vref_size.tcl --windows} {--overlay PATH}}]"
+}
+
+# Refusals of the cards
+foreach {name old new fragments} {
+    stray_continuation {xwell_vref } "+ area=1\nxwell_vref " {{continues no card}}
+    garbled_parameter  {perim=71.5} {perim=71.5 wide}         {{garbled parameter 'wide'}}
+    no_perim           {area=241.6 perim=72.9} {area=241.6}   {{no perim}}
+    three_nodes        {xdut.r6 xdut.nc1} {xdut.r6 xdut.r5 xdut.nc1} {{3 nodes, a diode has 2}}
+    not_an_instance    {xwell_r5 } {dwell_r5 }                {{not a subcircuit instance}}
+    kit_diode          {xdut.r4 xdut.nc1 held_pw2nd} {xdut.r4 xdut.nc1 sky130_fd_pr__diode_pw2nd_05v5} {{'sky130_fd_pr__diode_pw2nd_05v5' is not one of}}
+    port_through_dut   {xwell_vref vref} {xwell_vref xdut.vref} {{node 'xdut.vref' names port VREF}}
+    no_such_net        {xdut.r6 xdut.nc1} {xdut.r7 xdut.nc1}  {{node 'xdut.r7' is touched by no device}}
+    held_multiplier    {perim=121.2} {perim=121.2 m=2}        {{m=2 on held_pw2nd}}
+    repeated_name      {xwell_r5 } {xwell_r4 }                {{instance name 'xwell_r4' used twice}}
+} {
+    check overlay_file_refuses_$name {
+        set index [string first $old $drawn_text]
+        if {$index < 0} {
+            error "no '$old' in the stand-in"
+        }
+        set path [write_overlay $name.spice [string replace $drawn_text $index [expr {$index + [string length $old] - 1}] $new]]
+        set message [refused {vrefsize::file_overlay $path $drawn_params pw2nd} [list {*}$fragments $path]]
+        set result "refused: $message"
+    }
+}
+
+check overlay_file_refuses_unknown_model {
+    set path [write_overlay drawn.spice $drawn_text]
+    set message [refused {vrefsize::file_overlay $path $drawn_params pw2ps} {{unknown overlay model 'pw2ps'}}]
+    set result "refused: $message"
+}
+
+# Trial decks with the file
+check overlay_file_deck_pw2nd {
+    set vrefsize::overlay_cards [vrefsize::file_overlay [write_overlay drawn.spice $drawn_text] $drawn_params pw2nd]
+    set deck [vrefsize::trial_deck $drawn_params {corner tt vdd 3.3 model pw2nd}]
+    set placed [deck_overlay $deck]
+    if {$placed ne [lmap card $drawn_cards {string trim $card}]} {
+        error "the deck places:\n[join $placed \n]"
+    }
+    foreach line [split [vrefsize::overlay $drawn_params pw2nd] \n] {
+        if {[string first $line $deck] >= 0} {
+            error "the deck holds the planned card '$line'"
+        }
+    }
+    if {[regexp {xwell_m[3-6]} $deck found]} {
+        error "the deck names the planned instance $found"
+    }
+    format "%d cards of the file in the deck, continuation joined and HELD_PW2ND lowered; no planned card" [llength $placed]
+}
+set vrefsize::overlay_cards ""
+
+check overlay_file_deck_pw2dn {
+    set text [string map {"xdut.r6 xdut.nc1 held_pw2nd" "xdut.r6 xdut.nc1 held_pw2dn"} $drawn_text]
+    set vrefsize::overlay_cards [vrefsize::file_overlay [write_overlay drawn_pw2dn.spice $text] $drawn_params pw2dn]
+    set deck [vrefsize::trial_deck $drawn_params {corner fs vdd 3.3 model pw2dn}]
+    set placed [deck_overlay $deck]
+    set expected [lmap card $drawn_cards {string map {held_pw2nd held_pw2dn} [string trim $card]}]
+    if {$placed ne $expected} {
+        error "the deck places:\n[join $placed \n]"
+    }
+    if {[string first held_pw2nd $vrefsize::overlay_cards] >= 0 || [string first "held_pw2nd " $deck] >= 0} {
+        error "held_pw2nd is left in the deck"
+    }
+    format "%d held_pw2dn cards, the one already held_pw2dn kept" [llength [lsearch -all $placed *held_pw2dn*]]
+}
+set vrefsize::overlay_cards ""
+
+# The pwell probes name the planned overlay's instances, which the file does not have.
+check overlay_file_deck_no_planned_probes {
+    set planned [vrefsize::trial_deck $drawn_params {corner tt vdd 3.3 model pw2nd temps {{125} {}}}]
+    set vrefsize::overlay_cards [vrefsize::file_overlay [write_overlay drawn.spice $drawn_text] $drawn_params pw2nd]
+    set drawn [vrefsize::trial_deck $drawn_params {corner tt vdd 3.3 model pw2nd temps {{125} {}}}]
+    if {[string first v.xwell_m3.vsense $planned] < 0} {
+        error "the planned deck probes no pwell"
+    }
+    if {[regexp {v\.xwell_\S+\.vsense} $drawn found]} {
+        error "the file's deck probes $found"
+    }
+    if {[string first sink_3 $drawn] < 0} {
+        error "the file's deck lost the sink probes"
+    }
+    set result "pwell probes in the planned deck only, sink probes in both"
+}
+set vrefsize::overlay_cards ""
+
+check overlay_file_default_is_planned {
+    set deck [vrefsize::trial_deck $drawn_params {corner tt vdd 3.3 model pw2nd}]
+    set planned [split [vrefsize::overlay $drawn_params pw2nd] \n]
+    if {[deck_overlay $deck] ne $planned} {
+        error "the deck places:\n[join [deck_overlay $deck] \n]"
+    }
+    format "%d planned cards with no file" [llength $planned]
+}
+
+# 125 C LINE
+foreach {name record expected} {
+    operating_point {vref 0.7204 n1 0.5991 n2 0.4785 n3 0.3574 idd 5.12e-10 source op}
+        {windows tt at 125 C: VREF 0.7204 V, V(n3) 0.3574 V, M4 0.1213 V, M5 0.1206 V, M6 0.1211 V, supply 0.5120 nA}
+    transient {vref 0.7204 n1 0.5991 n2 0.4785 n3 0.3574 idd 5.12e-10 source tran}
+        {windows tt at 125 C: VREF 0.7204 V, V(n3) 0.3574 V, M4 0.1213 V, M5 0.1206 V, M6 0.1211 V, supply 0.5120 nA, settled transient}
+} {
+    check hot_point_$name {
+        set line [vrefsize::hot_point tt $record]
+        if {$line ne $expected} {
+            error "got '$line'"
+        }
+        set result $line
+    }
+}
+
+# By hand: 25/15 of the step from 100 C to 115 C past 100 C.
+check hot_point_carried {
+    set points [list \
+        [list 100 {vref 0.7200 n1 0.6100 n2 0.5000 n3 0.3900 idd 5.0e-10 source op}] \
+        [list 115 {vref 0.7170 n1 0.6040 n2 0.4920 n3 0.3800 idd 5.1e-10 source op}]]
+    set line [vrefsize::hot_point fs [vrefsize::window_point $points 125]]
+    set expected "windows fs at 125 C: VREF 0.7150 V, V(n3) 0.3733 V, M4 0.1150 V, M5 0.1133 V, M6 0.1133 V, carried from 115 C"
+    if {$line ne $expected} {
+        error "got '$line'"
+    }
+    set result $line
+}
+
 # KIT DEVICES
 proc device_values {line} {
     set values [dict create]
