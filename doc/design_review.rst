@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet, the spec runner, the replica option of ``nstack`` with its sample cell and the reference's layout exist so far, so some covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet, the spec runner, the replica option of ``nstack`` with its sample cell, the reference's layout and the well overlay measured on it exist so far, so some covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - As first planned, no planted fault could be caught: the copy kept its old GDS, a rebuilt overlay stopped the build, and the block ring hid a missing native ring.
      - serious
      - ``make layout`` rebuilds GDS, netlists and the overlay in the copy. A ``[[rebuilt]]`` entry compares the overlay. The ring check reads each device's expected innermost ring from its own table, and the ring faults are command faults. A fourth fault drops the natives' own ring.
-     - ``signoff run`` on a clean tree, with each fault caught by its named item. Built for the layout: the planted fault ``pwell_tub`` (``tests/faults/pwell_tub.patch``, a metal1 bar from M5's ptap ring to the tub's ntap ring) is built by ``make layout`` in the copy, which draws the GDS again, and ``signoff run signoff/vref.toml`` shows it caught by lvs. The ring check, its table, the ``[[rebuilt]]`` overlay and the other three faults are not built yet (``plan:check:ringcheck``, ``plan:check:wells``, ``plan:fault:ring_pnparray``, ``plan:fault:ring_natives``, ``plan:fault:wide_stack``).
+     - ``signoff run`` on a clean tree, with each fault caught by its named item. Built for the layout: the planted fault ``pwell_tub`` (``tests/faults/pwell_tub.patch``, a metal1 bar from M5's ptap ring to the tub's ntap ring) is built by ``make layout`` in the copy, which draws the GDS again, and ``signoff run signoff/vref.toml`` shows it caught by lvs. Built for the overlay: ``make layout`` writes the well overlay ``build/vref/wells.spice`` with the GDS, in the fault's copy as well, and the ``[[rebuilt]]`` entry of ``signoff/vref.toml`` holds ``cells/vref/wells.spice`` to it instead of stopping the build. In ``signoff run signoff/vref.toml`` with the drawn overlay (2026-12-25) the rebuilt item passed and ``pwell_tub`` was caught by lvs. The ring check, its table and the other three faults are not built yet (``plan:check:ringcheck``, ``plan:fault:ring_pnparray``, ``plan:fault:ring_natives``, ``plan:fault:wide_stack``).
    * - 5
      - Extraction renumbers devices, so a guard on D1's current cannot run, and an operating point stuck near VREF = 0 passes the 1 nA row with an idd in femtoamperes.
      - serious
@@ -88,7 +88,7 @@ Review of the overlay and start-up change
      - An overlay diode named ``xdut.vref`` sits on a new empty node, so at tt and 125 °C VREF read 1.007 V instead of 1.175 V with every guard passing.
      - serious
      - The overlay names port nets by the bench's node names and inner nets through the DUT instance. ``tools/overlay.tcl`` refuses an overlay node that is a port reached through the instance, or that no DUT device touches, and a held line with m other than 1.
-     - ``tests/test_overlay.tcl`` refuses ``xdut.vref`` and an untouched inner node, and ``tests/test_wells_planned.tcl`` holds the planned overlay to the schematic's netlist. Built for the planned overlay. The overlay from the drawn layout waits for the well script (``plan:check:wells``).
+     - ``tests/test_overlay.tcl`` refuses ``xdut.vref`` and an untouched inner node, and ``tests/test_wells_planned.tcl`` holds the planned overlay to the schematic's netlist. Built. The well script ``tools/wells.tcl`` names each pwell and tub by its tap's labelled net, port nets by the bench's node and inner nets through ``xdut``, and refuses an overlay that fails the same check against the schematic. ``tests/test_wells.tcl`` refuses a test layout whose pwell tap sits on a net that no DUT device touches and an overlay that names ``xdut.vref``, and ``tests/test_wells_hand.tcl`` holds the summed held current of the built overlay at 125 °C to js·area + jsw·perimeter of the model cards (32.37 nA against 32.38 nA for the pwells, 18.82 nA for the tub, within 5%). Every overlay net (``nc1``, ``n1`` to ``n3``, ``r3`` to ``r6``) is labelled in the top cell, since the script names nets only by labels.
    * - 11
      - With M3's tub on ``nc2`` at fs and 125 °C, the tub's substrate current starves M3 (Vds 5 mV to 7 mV).
      - serious
@@ -98,7 +98,7 @@ Review of the overlay and start-up change
      - M3's own drain junction lifted VREF by 91 mV at fs and 125 °C, and the trial decks gave no junction areas.
      - serious
      - Every device in the sizing and study decks carries ad, as, pd and ps from the kit's rule for shared strips, M3 included, and the study reports the summed effect of wells and junctions against a deck whose junctions vanish.
-     - The leakage study at all five corners with both overlay models, and ``tests/test_leakage_hand.tcl``, which holds one simulated well effect to a hand calculation within 15%. Run on the schematic. M3 is drawn by ``nstack`` as four rows of 33 fingers whose neighbours share their strips, 17 drain strips a row, the kit's rule that the sizing decks use. The budget on the extracted netlist waits for the well overlay from the layout (``plan:check:wells``); the benches on the extracted netlist still use the planned overlay, and the tc bench prints no figure there (``vref:spec:tc``).
+     - The leakage study at all five corners with both overlay models, and ``tests/test_leakage_hand.tcl``, which holds one simulated well effect to a hand calculation within 15%. Run on the schematic. M3 is drawn by ``nstack`` as four rows of 33 fingers whose neighbours share their strips, 17 drain strips a row, the kit's rule that the sizing decks use. Run on the extracted netlist with the drawn overlay: ``tclsh sizing/vref_budget.tcl`` (2026-12-25) compares VREF at 125 °C and 3.3 V with junctions and overlay against the same netlist with every ad, as, pd and ps removed and no overlay. The effect is +5.54 mV (tt), +11.70 mV (ss), +2.65 mV (ff), +1.27 mV (sf) and +25.54 mV (fs) with pw2nd and -7.94 mV to -36.45 mV with pw2dn, so the 5 mV budget is unmet at tt, ss and fs (``plan:budget:leakage``). The benches on the extracted netlist use the drawn overlay, and the tc bench prints no figure there (``vref:spec:tc``).
    * - 13
      - At fs and -20 °C an operating point landed at VREF = 2.790 V with 0.70 V on each stack device and passed the balance and gmin guards.
      - moderate

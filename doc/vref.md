@@ -2,7 +2,7 @@
 
 The reference gives about 0.67 V to 0.76 V from a supply of 1.5 V to 5.0 V and draws 0.024 nA to 0.765 nA at 27 °C over the five corners. A zero-Vgs nfet_g5v0d10v5 (M3) sets the bias current, which flows through three diode-connected stack devices (M4 to M6) of the same unit and the pnp D1. Each stack device adds a PTAT drop against D1's CTAT Vbe. Two native cascodes (M1, M2) hold M3's drain above its source, so that the bias does not follow the supply. A replica pwell beside each of M3's and the stack's pwells copies that pwell's leakage, and a sink mirror for each takes the copy back out of VREF, `n1`, `n2` and `n3`, where the real pwell injects it.
 
-The figures below are from the schematic and from the extracted layout, both with the planned well overlay (pw2nd). The overlay from the drawn layout is not built yet, so every extracted figure still uses the planned overlay's pwell and tub diodes.
+The figures below are from the extracted layout with the well overlay measured on the drawn layout (pw2nd), and from the schematic with the sizing's planned overlay.
 
 ## Ports
 
@@ -34,43 +34,67 @@ The replica pwells hold no device. Each sits in the shared tub on `nc1` with the
 `cells/vref/vref.tcl` draws the block with the `errwell` primitives only, from `sizing/vref.params`, and `make layout` writes `build/gds/vref.gds`. The picture is generated from that GDS by `tools/layout_png.py` (`make picture`).
 
 - M3 and the stack are one `nstack` in one tub on `nc1`, each device in its own pwell with its body on its source. M3 is four rows of 33 fingers (W 4 µm, L 0.5 µm) whose neighbours share their strips, and M4 to M6 are one row of 30 fingers each.
-- The replica pwells (`r3` to `r6`) stand right of their real pwells in the same tub, in a grid of two columns, so that the tub is about square (63.5 µm by 65.2 µm). Each replica pwell has its real pwell's size, 889.9 µm² and 119.3 µm for M3's and 234.9 µm² and 71.4 µm for each stack device's, as in the planned overlay. The drawn tub is 4142.8 µm² with a perimeter of 257.5 µm, against 4246 µm² and 260.7 µm in the planned overlay.
+- The replica pwells (`r3` to `r6`) stand right of their real pwells in the same tub, in a grid of two columns, so that the tub's deep nwell is about square (63.5 µm by 65.2 µm). Each replica pwell has its real pwell's size (section Well overlay).
 - M1 and M2 are a `mirror` in `pair` mode, two rows of 20 units of W 20 µm L 1 µm, with a native dummy at each row's end fully on VSS.
 - D1 is the centre of a 3 by 3 `pnparray`, its eight dummies with every terminal on VSS.
 - The four sink pairs are `mirror`s on the substrate, each a common-centroid pair in two rows with dummies at the ends, in its own ptap ring with a tap strip between the rows.
 - `errwell::route` joins the nets over the primitives on metal4 columns and metal3 tracks in a channel at the top. VDD, VREF and VSS are ports, and `n1`, `n2`, `n3`, `nc1`, `nc2` and `r3` to `r6` are labelled on their tracks, so the benches probe the extracted netlist by the same names.
 - A ptap ring on VSS surrounds the block.
 
-`signoff run signoff/vref.toml` (2026-12-25) finds the layout clean in the kit's DRC decks, LVS matches the schematic, and the extraction holds 2443 fF of wiring capacitance. The extraction is C only, because signoff refuses Magic's RC extraction of this layout: it leaves the emitters of two dummy pnps on a node of their own (`plan:tool:vref_rc` in `signoff/pending`). Our own RC extraction, `tools/vref_rc.tcl`, finds 85048 resistors of at most 15.0 kΩ, which drop about 2 µV at the bias, but ngspice does not balance the supply and ground currents of that netlist within 1% at tt, so its figures are not used (`sizing/vref_rc.out`). The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
+`signoff run signoff/vref.toml` (2026-12-25, drawn overlay) finds the layout clean in the kit's DRC decks, LVS matches the schematic, the committed well overlay equals the one built from the layout, and the extraction holds 2443 fF of wiring capacitance. The extraction is C only, because signoff refuses Magic's RC extraction of this layout: it leaves the emitters of two dummy pnps on a node of their own (`plan:tool:vref_rc` in `signoff/pending`). Our own RC extraction, `tools/vref_rc.tcl`, finds 85048 resistors of at most 15.0 kΩ, which drop about 2 µV at the bias, but ngspice does not balance the supply and ground currents of that netlist within 1% at tt, so its figures are not used (`sizing/vref_rc.out`). The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
 
 The block is 193.4 µm by 173.9 µm, 33643 µm², against the 12000 µm² area row. The sink mirrors take most of it, as the sizing's estimate of 27797 µm² foretold.
 
+## Well overlay
+
+Magic extracts no device for the junctions of an isolated pwell, so the benches add them from `cells/vref/wells.spice`. `tools/wells.tcl` reads `build/gds/vref.gds` in Magic, flattens it and finds each tub and each isolated pwell in it. A tub is a deep nwell with the nwell that overlaps it, because the tub meets the substrate at that nwell's outer edge. Its isolated pwells are the parts of the deep nwell that no nwell covers, since the kit's GDS has no layer of its own for them. Each pwell and tub must hold a tap, and Magic names its net from the tap (`getnode` on the tap's centre, with only the top cell's labels kept). The script then writes one held pw2nd from each pwell's net to its tub's net and one ps2dn from the substrate to each tub, with area in µm² and perimeter in µm, the kit's extraction units. Port nets take the bench's node names (`vref`, `vss`) and inner nets go through the instance (`xdut.n1`), and the overlay must pass the overlay check against the schematic before it is written.
+
+`make layout` builds `build/vref/wells.spice` with the GDS, and the `[[rebuilt]]` entry of `signoff/vref.toml` holds the committed copy to it, so a layout change that moves a well fails sign-off until the copy is renewed. The copy says in its first line that the script generated it.
+
+| pwell or tub | net | drawn area (µm²) | drawn perimeter (µm) | planned area (µm²) | planned perimeter (µm) |
+|---|---|---|---|---|---|
+| M3's pwell | VREF | 889.911 | 119.340 | 889.9 | 119.3 |
+| M3's replica | `r3` | 889.911 | 119.340 | 889.9 | 119.3 |
+| M4 to M6's pwells | `n1` to `n3` | 234.900 each | 71.400 each | 234.9 | 71.4 |
+| M4 to M6's replicas | `r4` to `r6` | 234.900 each | 71.400 each | 234.9 | 71.4 |
+| shared tub | `nc1` | 4246.440 | 260.680 | 4246 | 260.7 |
+
+The drawn values are those of `tools/wells.tcl` on the layout of 2026-12-25, and the planned ones come from `sizing/vref.params` by the sizing's own rules. Every replica equals its real pwell on the drawn geometry. The tub's deep nwell alone is 4142.8 µm² and 257.5 µm, and the 0.4 µm of nwell beyond it makes up the difference. The planned overlay printed four digits, so the largest difference, 0.44 µm² of the tub, is its rounding.
+
+`tests/test_wells.tcl` runs the script on a test layout with a rectangular pwell of 70 µm² and 34 µm, an L-shaped one of 165 µm² and 70 µm and a tub of 1256.64 µm² and 143.2 µm, and gets exactly these. It refuses a pwell without a tap, a pwell that reaches the deep nwell's edge, a tap on a net that no DUT device touches, an overlay that names `xdut.vref`, and a missing, garbled or truncated GDS. `tests/test_wells_hand.tcl` holds the built overlay's held currents at 125 °C and 1.0 V of reverse bias to js·area + jsw·perimeter of the kit's cards with their temperature law: 32.37 nA against 32.38 nA for the eight pwells and 18.82 nA against 18.82 nA for the tub.
+
+The benches' guard windows were measured again with this overlay (`tclsh sizing/vref_size.tcl --windows --overlay cells/vref/wells.spice`, console `sizing/vref_windows.out`). At 125 °C no voltage moved in its fourth decimal, and the supply current rose by 1.1 pA (57.4427 nA to 57.4438 nA at fs). The sizing's walk at ss lost its points at -20 °C and -5 °C with the drawn overlay, so the ss windows from -20 °C to -5 °C are now carried on from 0 °C. V(n3) at ss and -20 °C moved from 0.4314 V to 0.4365 V that way, within the 30 mV window.
+
 ## Figures on the extracted layout
 
-`signoff run signoff/vref.toml` on the extracted netlist (2026-12-25), with the schematic's figures of the run of 2026-12-24 beside them:
+`signoff run signoff/vref.toml` on the extracted netlist with the drawn overlay and its windows (2026-12-25), beside the same netlist with the planned overlay (the run of 2026-12-25 before the well script) and the schematic (2026-12-24):
 
-| corner | line_pct_v | | idd_na 27 °C | | idd_na 125 °C | | psrr100_db | |
-|---|---|---|---|---|---|---|---|---|
-| | extracted | schematic | extracted | schematic | extracted | schematic | extracted | schematic |
-| tt | no figure | 0.00443 | 0.123 | 0.122 | 75.2 | 73.8 | 24.30 | 27.98 |
-| ss | no figure | 0.00389 | 0.053 | 0.054 | 64.1 | 63.1 | 22.69 | 23.77 |
-| ff | 0.00629 | 0.00533 | 0.305 | 0.290 | 98.2 | 95.2 | 36.06 | 40.79 |
-| sf | 0.00486 | 0.00480 | 0.851 | 0.765 | 151.2 | 142.2 | 48.15 | 52.84 |
-| fs | no figure | 0.00502 | 0.024 | 0.024 | 58.5 | 57.4 | 23.35 | 23.71 |
+| corner | line_pct_v | | | idd_na 27 °C | | idd_na 125 °C | | psrr100_db | |
+|---|---|---|---|---|---|---|---|---|---|
+| | drawn | planned | schematic | extracted | schematic | extracted | schematic | extracted | schematic |
+| tt | no figure | no figure | 0.00443 | 0.123 | 0.122 | 75.2 | 73.8 | 24.30 | 27.98 |
+| ss | no figure | no figure | 0.00389 | 0.053 | 0.054 | 64.1 | 63.1 | 22.69 | 23.77 |
+| ff | 0.00625 | 0.00629 | 0.00533 | 0.305 | 0.290 | 98.2 | 95.2 | 36.06 | 40.79 |
+| sf | 0.00475 | 0.00486 | 0.00480 | 0.851 | 0.765 | 151.2 | 142.2 | 48.15 | 52.84 |
+| fs | 0.0188 | no figure | 0.00502 | 0.024 | 0.024 | 58.5 | 57.4 | 23.35 | 23.71 |
 
-| row | limit | extracted | schematic | state |
-|---|---|---|---|---|
-| tc | 150 ppm/°C, -20 °C to 125 °C | no figure | no figure | unmet |
-| line | 1 %/V, 1.5 V to 5.0 V | 0.00629 %/V at ff, no figure at tt, ss and fs | 0.0053 %/V at ff | unmet |
-| idd | 1 nA at 27 °C | 0.851 nA at sf | 0.765 nA at sf | met |
-| startup | 300 ms at ss, 1.5 V | 90.09 ms | 76.81 ms | met |
-| spread | sigma/mean 0.0166666 at tt | 0.00266 | 0.00257 | met |
-| area | 12000 µm² | 33643 µm² | | unmet |
-| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | no figure | no figure | unmet |
-| idd125 (stretch) | 20 nA at 125 °C | 58.5 to 151.2 nA | 57.4 to 142.2 nA | unmet |
-| psrr (stretch) | 40 dB at 100 Hz | 22.69 dB at ss to 48.15 dB at sf | 23.71 dB to 52.84 dB | unmet at tt, ss, ff and fs |
+The idd, idd125 and psrr figures of the extracted netlist are the same with both overlays to the digits shown.
 
-On the extracted netlist the walk loses more points than on the schematic. The tc bench loses cold points at every corner (at tt 10 °C, 5 °C and -5 °C down), and the line bench has no operating point at 3.8 V at tt and fails the smaller-gmin guard at 3.0 V (tt), 3.2 V (ss) and 2.9 V (fs, 0.329 mV). The extracted netlist holds each finger as a device of its own, 132 for M3 alone, where the schematic holds one instance with m, and its junction areas are Magic's, so the solver meets a different matrix at the same picoamperes. Where points pass, the figures stay close to the schematic's. At tt and 27 °C VREF is 0.71556 V extracted against 0.71561 V on the schematic (the idd runs above and `signoff sim signoff/vref.toml idd --schematic --corner tt` of 2026-12-25), and from 27 °C to 125 °C the extracted VREF stays within 0.7121 V to 0.7160 V. The supply current at sf and 27 °C is 11% higher than on the schematic and stays under the 1 nA row. The extracted junction areas of the sinks equal the schematic's (5.8 µm² a unit), and the cause of the rise was not traced.
+| row | limit | extracted, drawn overlay | extracted, planned overlay | schematic | state |
+|---|---|---|---|---|---|
+| tc | 150 ppm/°C, -20 °C to 125 °C | no figure | no figure | no figure | unmet |
+| line | 1 %/V, 1.5 V to 5.0 V | 0.0188 %/V at fs, no figure at tt and ss | 0.00629 %/V at ff, no figure at tt, ss and fs | 0.0053 %/V at ff | unmet |
+| idd | 1 nA at 27 °C | 0.851 nA at sf | 0.851 nA at sf | 0.765 nA at sf | met |
+| startup | 300 ms at ss, 1.5 V | 89.97 ms | 90.09 ms | 76.81 ms | met |
+| spread | sigma/mean 0.0166666 at tt | 0.00265 | 0.00266 | 0.00257 | met |
+| area | 12000 µm² | 33643 µm² | 33643 µm² | | unmet |
+| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | no figure | no figure | no figure | unmet |
+| idd125 (stretch) | 20 nA at 125 °C | 58.5 to 151.2 nA | 58.5 to 151.2 nA | 57.4 to 142.2 nA | unmet |
+| psrr (stretch) | 40 dB at 100 Hz | 22.69 dB at ss to 48.15 dB at sf | the same | 23.71 dB to 52.84 dB | unmet at tt, ss, ff and fs |
+
+With the drawn overlay the line bench at fs now passes every guard, and at ss it fails at 4.2 V, where the smaller gmin moves VREF by 0.158 mV, instead of at 3.2 V. The fs figure, 0.0188 %/V against 0.00502 %/V on the schematic, comes mostly from a step of 0.34 mV between 3.0 V and 2.9 V on the walk down from 3.2 V. With the planned overlay the smaller gmin moved VREF at 2.9 V by 0.329 mV, so the step looks like the same two solutions of the solver, which this time both passed their guards. The tc bench loses the same cold points as with the planned overlay. The two overlays differ by 0.44 µm² of the tub and 0.011 µm² of each large pwell, which moves no voltage by 0.1 mV at 125 °C, so which points pass turns on the solver's path and not on the overlay. The wells and junctions lift VREF at 125 °C by 25.5 mV at fs with pw2nd on this netlist, against a leakage budget of 5 mV (Reference leakage study, section Budget on the extracted netlist). From 27 °C to 125 °C, where every point passes, VREF spans 3.9 mV at tt (0.7121 V to 0.7160 V), 5.3 mV at ss, 6.3 mV at ff, 8.4 mV at sf and 21.5 mV at fs.
+
+On the extracted netlist the walk loses more points than on the schematic. The tc bench loses cold points at every corner (at tt 10 °C, 5 °C and -5 °C down), and the line bench has no operating point at 3.8 V at tt and fails the smaller-gmin guard at 4.2 V at ss. The extracted netlist holds each finger as a device of its own, 132 for M3 alone, where the schematic holds one instance with m, and its junction areas are Magic's, so the solver meets a different matrix at the same picoamperes. Where points pass, the figures stay close to the schematic's. At tt and 27 °C VREF is 0.71556 V extracted against 0.71561 V on the schematic (the idd runs above and `signoff sim signoff/vref.toml idd --schematic --corner tt` of 2026-12-25), and the supply current at sf and 27 °C is 11% higher than on the schematic and stays under the 1 nA row. The extracted junction areas of the sinks equal the schematic's (5.8 µm² a unit), and the cause of the rise was not traced.
 
 ## Figures on the schematic
 
@@ -105,7 +129,7 @@ The start-up study, section Start-up with the replica compensation, ran start-up
 
 ## Spread
 
-`signoff run signoff/vref.toml` drew 40 mismatch samples at tt on the compensated schematic, sigma/mean 0.00257 against 0.0166666, and 40 on the extracted netlist (2026-12-25), sigma/mean 0.00266. The spread study (Spread of the reference over mismatch and process) drew 40 samples at each corner of the design of attempts 1 to 4 and was not run again. It found sigma/mean of 0.00289 to 0.00326 over the corners and, with each corner's shift taken as 3σ of process, 5.99% of the mean at sf, over the row's 5%.
+`signoff run signoff/vref.toml` drew 40 mismatch samples at tt on the compensated schematic, sigma/mean 0.00257 against 0.0166666, and 40 on the extracted netlist (2026-12-25), sigma/mean 0.00266 with the planned overlay and 0.00265 with the drawn one. The spread study (Spread of the reference over mismatch and process) drew 40 samples at each corner of the design of attempts 1 to 4 and was not run again. It found sigma/mean of 0.00289 to 0.00326 over the corners and, with each corner's shift taken as 3σ of process, 5.99% of the mean at sf, over the row's 5%.
 
 ## Supply rejection
 
@@ -117,7 +141,7 @@ Every deck of the reference includes `benches/vref_dut.spice`, which holds the b
 
 Every printed point is guarded by `benches/vref_figures.tcl`, which runs after the deck as its post script, because only a post script is told the corner. A bench prints no figure when any point fails one of these:
 
-- V(n3) and the drops of M4, M5 and M6 lie within 30 mV of the sizing's values for that corner and temperature (written into `sizing/vref.params` by `tclsh sizing/vref_size.tcl --windows`, console in `sizing/vref_windows.out`).
+- V(n3) and the drops of M4, M5 and M6 lie within 30 mV of the sizing's values for that corner and temperature (written into `sizing/vref.params` by `tclsh sizing/vref_size.tcl --windows --overlay cells/vref/wells.spice`, console in `sizing/vref_windows.out`).
 - The VDD and VSS ammeters agree within 1%.
 - A second operating point at gmin 1e-22, seeded from the first, moves VREF by under 0.1 mV and the supply current by under 1%.
 - ngspice reported no error. The transient fallback after failed gmin and source stepping is switched off (`optran 1 1 1 0 0 0`), so such a point fails.
@@ -139,4 +163,4 @@ On the schematic the runner also checks the current through D1. D1's emitter cur
 
 ## Not measured yet
 
-The well overlay from the drawn layout, the extraction with wire resistance (C only, `plan:tool:vref_rc`), the crossings, a tc figure at any corner (cold points fail at each, on the schematic and on the extracted netlist) and line at tt, ss and fs on the extracted netlist. The leakage study gives the tc bench's runs with the pw2dn overlay. CACE does not judge the spread row, because it has no sigma/mean calculation. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.
+The extraction with wire resistance (C only, `plan:tool:vref_rc`), the crossings, a tc figure at any corner (cold points fail at each, on the schematic and on the extracted netlist) and line at tt and ss on the extracted netlist. The leakage study gives the tc bench's runs with the pw2dn overlay. CACE does not judge the spread row, because it has no sigma/mean calculation. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.

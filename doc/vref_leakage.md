@@ -13,7 +13,7 @@ The reference now takes the well current back out where it enters. Each real pwe
 | VREF sink pair (MS3A, MS3B) | 12 units each of W 20 µm, L 6 µm, four dummies | input on `r3`, output on VREF |
 | stack sink pairs (MS4 to MS6) | 14 units each of W 10 µm, L 4 µm, four dummies | inputs on `r4` to `r6`, outputs on `n1` to `n3` |
 
-The sizes are in `sizing/vref.params`, and the schematic is generated from them. The planned well overlay `cells/vref/wells_planned.spice` gives M3's pwell and its replica 890 µm² and 119 µm of edge each, each stack pwell and replica 235 µm² and 71 µm, and the shared tub 4246 µm² and 261 µm to the substrate.
+The sizes are in `sizing/vref.params`, and the schematic is generated from them. The planned well overlay `cells/vref/wells_planned.spice` gives M3's pwell and its replica 890 µm² and 119 µm of edge each, each stack pwell and replica 235 µm² and 71 µm, and the shared tub 4246 µm² and 261 µm to the substrate. The overlay measured on the drawn layout, `cells/vref/wells.spice`, agrees with it (section Drawn well overlay), and the benches use the drawn one.
 
 Attempts 1 to 4 sized the same circuit without the compensation, with M3's tub on `nc2` and the stack's on `nc1`. Their figures stay below as the record (sections Figures without the compensation, Structures and Attempts).
 
@@ -54,7 +54,7 @@ Sizing run, 3.3 V, devices with junctions. The effect is VREF at 125 °C less th
 
 "Failed" means that the walk's guards failed at some cold point: with pw2nd at ss at -20 °C and -15 °C, at fs at -20 °C to -5 °C, and with pw2dn at fs at -20 °C and -5 °C. Neither the seeded operating point converged nor did the settled transient stop drifting (10.8 mV in 20 s at fs with pw2nd). "Timed out" means that the walk ran past its 300 s limit. The walks with device junctions and no overlay timed out at every corner, so that row is missing. We have not found why.
 
-Against the uncompensated sizing (section Figures without the compensation), the worst pw2nd figure falls from 2875 ppm/°C to 141 ppm/°C at tt, 93 ppm/°C at ff and 74 ppm/°C at sf, and the effect at 125 °C from +93.3 mV to +4.0 mV at tt. With pw2dn, whose well currents are about 14 times smaller, the sinks' own over-copy (below) outweighs them and the effect turns negative, -9.5 mV at tt and -17.1 mV at ss against +13.2 mV and +27.1 mV before. No corner that both runs measured is worse in TC than before, with either overlay (ss with pw2dn falls from 481 ppm/°C to 230 ppm/°C). The 5 mV budget is met with pw2nd at tt, ff and sf, but not with pw2dn at tt, ss and ff, and ss and fs with pw2nd have no figure.
+Against the uncompensated sizing (section Figures without the compensation), the worst pw2nd figure falls from 2875 ppm/°C to 141 ppm/°C at tt, 93 ppm/°C at ff and 74 ppm/°C at sf, and the effect at 125 °C from +93.3 mV to +4.0 mV at tt. With pw2dn, whose well currents are about 14 times smaller, the sinks' own over-copy (below) outweighs them and the effect turns negative, -9.5 mV at tt and -17.1 mV at ss against +13.2 mV and +27.1 mV before. No corner that both runs measured is worse in TC than before, with either overlay (ss with pw2dn falls from 481 ppm/°C to 230 ppm/°C). The 5 mV budget is met with pw2nd at tt, ff and sf, but not with pw2dn at tt, ss and ff, and ss and fs with pw2nd have no figure. A walk to 125 °C alone gives them (section Budget on the extracted netlist): +9.68 mV at ss and +22.45 mV at fs on the schematic.
 
 ### Sink mirrors
 
@@ -195,6 +195,45 @@ Every tracking run kept its points at 125 °C, so VREF there gives the tracking 
 | fs | 0.7271 / 0.6861 / 0.6369 V | 817 / 361 / 276 |
 
 A 10% tracking error of the replicas moves VREF at 125 °C by about 11.5 mV at tt and 45 mV at fs, where the well current is about three times the bias. The TC columns leave out each run's own failed points, so they cover 33 to 35 temperatures and are only a guide. The mismatch samples lost more cold points than the nominal run, so their guarded-point TCs (tt mean 72 ppm/°C) are not comparable with it and are not given as a spread.
+
+## Drawn well overlay
+
+The well script measures the layout's wells (Hybrid BJT-CMOS picowatt reference, section Well overlay). Beside the planned overlay:
+
+| well | drawn | planned |
+|---|---|---|
+| M3's pwell and its replica | 889.911 µm², 119.340 µm | 889.9 µm², 119.3 µm |
+| each stack pwell and its replica | 234.900 µm², 71.400 µm | 234.9 µm², 71.4 µm |
+| shared tub on `nc1` | 4246.440 µm², 260.680 µm | 4246 µm², 260.7 µm |
+
+The sizing's rules for the pwell and tub boxes are the layout's own, so the only differences are the planned overlay's four printed digits. The windows run with the drawn overlay (`tclsh sizing/vref_size.tcl --windows --overlay cells/vref/wells.spice`, console `sizing/vref_windows.out`) and the same run with the planned overlay (written to a copy outside the tree) gave these figures of the chosen structure at fs, 125 °C and 3.3 V:
+
+| figure at fs and 125 °C | planned overlay | drawn overlay |
+|---|---|---|
+| VREF | 0.6861 V | 0.6861 V |
+| V(n3) | 0.3056 V | 0.3056 V |
+| drops of M4, M5 and M6 | 0.1277 V, 0.1268 V, 0.1261 V | 0.1277 V, 0.1268 V, 0.1261 V |
+| supply current | 57.4427 nA | 57.4438 nA |
+
+The supply current rose by 1.1 pA, and no voltage moved in its fourth decimal. The other corners moved as little. The one change the drawn overlay made to the windows came from the cold side of the walk. At ss the sizing's walk lost its points at -20 °C and -5 °C, so the windows from -20 °C to -5 °C are carried on from 0 °C, and V(n3) at -20 °C moved from 0.4314 V to 0.4365 V.
+
+### Budget on the extracted netlist
+
+`tclsh sizing/vref_budget.tcl` (console `sizing/vref_budget.out`, 2026-12-25) walks from 27 °C up to 125 °C only, at 3.3 V, so ss and fs now have a figure. On the schematic the effect is VREF with device junctions and the drawn overlay less VREF with the devices alone, as in the section Figures. On the extracted netlist (C only, `build/extracted/vref.spice`) the reference is the same netlist with every ad, as, pd and ps removed and no overlay.
+
+| corner | schematic, pw2nd / pw2dn (mV) | extracted, pw2nd / pw2dn (mV) | M3's Vds, extracted with pw2nd (mV) |
+|---|---|---|---|
+| tt | +3.96 / -9.50 | +5.54 / -7.94 | 172.7 |
+| ss | +9.68 / -17.06 | +11.70 / -16.16 | 175.6 |
+| ff | +1.29 / -5.62 | +2.65 / -4.01 | 168.2 |
+| sf | -0.02 / -3.55 | +1.27 / -1.98 | 159.2 |
+| fs | +22.45 / -33.99 | +25.54 / -36.45 | 178.0 |
+
+Every case's point at 125 °C passed the benches' guards. Five walks had no operating point at 27 °C (extracted with pw2nd at ss, ff and fs, extracted devices alone at fs, schematic with pw2dn at sf), and their 125 °C points started from the sizing's seed values instead. The schematic's figures at tt, ff and sf equal the sizing run's (section Figures) to the printed digits, which the sizing run reached by a full walk with the planned overlay, so that is the second calculation of this table.
+
+On the extracted netlist the budget of 5 mV is unmet at tt, ss and fs with either model and met at ff and sf. At fs the drawn overlay lifts VREF by 25.5 mV with pw2nd and lowers it by 36.5 mV with pw2dn. The well current at fs and 125 °C is about ten times the bias (57.4 nA against 5.1 nA with the devices alone), so a copy error of a few percent between the sinks and the real pwells uses up the budget there, as the section Robustness of the compensation showed for a 10% replica error (45 mV at fs).
+
+The extracted devices alone lie 0.8 mV to 4.9 mV under the schematic's at tt, ss, ff and fs, and 0.5 mV over at sf. Two causes were found in trial decks that the script does not run. The extracted netlist keeps the unbiased sinks, which the schematic's devices-alone deck leaves out (2.0 mV to 2.8 mV at tt, ss and fs), and it holds each finger as a device of W 4 µm, where the kit's corner terms depend on each instance's width (-0.9 mV at ss and -2.1 mV at fs with the schematic split into single fingers). Against a reference without the sinks the extracted effects at fs are +22.7 mV and -39.3 mV, so the verdicts stand.
 
 ## Sizing without the compensation
 
