@@ -34,7 +34,7 @@ First review
      - As first planned, no planted fault could be caught: the copy kept its old GDS, a rebuilt overlay stopped the build, and the block ring hid a missing native ring.
      - serious
      - ``make layout`` rebuilds GDS, netlists and the overlay in the copy. A ``[[rebuilt]]`` entry compares the overlay. The ring check reads each device's expected innermost ring from its own table, and the ring faults are command faults. A fourth fault drops the natives' own ring.
-     - ``signoff run`` on a clean tree, with each fault caught by its named item. Built for the layout: the planted fault ``pwell_tub`` (``tests/faults/pwell_tub.patch``, a metal1 bar from M5's ptap ring to the tub's ntap ring) is built by ``make layout`` in the copy, which draws the GDS again, and ``signoff run signoff/vref.toml`` shows it caught by lvs. Built for the overlay: ``make layout`` writes the well overlay ``build/vref/wells.spice`` with the GDS, in the fault's copy as well, and the ``[[rebuilt]]`` entry of ``signoff/vref.toml`` holds ``cells/vref/wells.spice`` to it instead of stopping the build. In ``signoff run signoff/vref.toml`` with the drawn overlay (2026-12-25) the rebuilt item passed and ``pwell_tub`` was caught by lvs. The ring check, its table and the other three faults are not built yet (``plan:check:ringcheck``, ``plan:fault:ring_pnparray``, ``plan:fault:ring_natives``, ``plan:fault:wide_stack``).
+     - ``signoff run`` on a clean tree, with each fault caught by its named item. Built for the layout: the planted fault ``pwell_tub`` (``tests/faults/pwell_tub.patch``, a metal1 bar from M5's ptap ring to the tub's ntap ring) is built by ``make layout`` in the copy, which draws the GDS again, and ``signoff run signoff/vref.toml`` shows it caught by lvs. Built for the overlay: ``make layout`` writes the well overlay ``build/vref/wells.spice`` with the GDS, in the fault's copy as well, and the ``[[rebuilt]]`` entry of ``signoff/vref.toml`` holds ``cells/vref/wells.spice`` to it instead of stopping the build. In ``signoff run signoff/vref.toml`` with the drawn overlay (2026-12-25) the rebuilt item passed and ``pwell_tub`` was caught by lvs. The planted fault ``tub_margin`` (``tests/faults/tub_margin.patch``) widens the margin inside each tub of ``nstack`` by 0.5 µm, which leaves the circuit as it was and grows the reference's tub, and ``signoff run signoff/vref.toml --only faults`` (2026-12-25) shows it caught by rebuilt. The ring check, its table and the other three faults are not built yet (``plan:check:ringcheck``, ``plan:fault:ring_pnparray``, ``plan:fault:ring_natives``, ``plan:fault:wide_stack``).
    * - 5
      - Extraction renumbers devices, so a guard on D1's current cannot run, and an operating point stuck near VREF = 0 passes the 1 nA row with an idd in femtoamperes.
      - serious

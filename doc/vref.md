@@ -49,7 +49,7 @@ The block is 193.4 µm by 173.9 µm, 33643 µm², against the 12000 µm² area r
 
 Magic extracts no device for the junctions of an isolated pwell, so the benches add them from `cells/vref/wells.spice`. `tools/wells.tcl` reads `build/gds/vref.gds` in Magic, flattens it and finds each tub and each isolated pwell in it. A tub is a deep nwell with the nwell that overlaps it, because the tub meets the substrate at that nwell's outer edge. Its isolated pwells are the parts of the deep nwell that no nwell covers, since the kit's GDS has no layer of its own for them. Each pwell and tub must hold a tap, and Magic names its net from the tap (`getnode` on the tap's centre, with only the top cell's labels kept). The script then writes one held pw2nd from each pwell's net to its tub's net and one ps2dn from the substrate to each tub, with area in µm² and perimeter in µm, the kit's extraction units. Port nets take the bench's node names (`vref`, `vss`) and inner nets go through the instance (`xdut.n1`), and the overlay must pass the overlay check against the schematic before it is written.
 
-`make layout` builds `build/vref/wells.spice` with the GDS, and the `[[rebuilt]]` entry of `signoff/vref.toml` holds the committed copy to it, so a layout change that moves a well fails sign-off until the copy is renewed. The copy says in its first line that the script generated it.
+`make layout` builds `build/vref/wells.spice` with the GDS, and the `[[rebuilt]]` entry of `signoff/vref.toml` holds the committed copy to it, so a layout change that moves a well fails sign-off until the copy is renewed. The copy says in its first line that the script generated it. The planted fault `tub_margin` widens the margin inside each tub of `nstack` from 0.9 µm to 1.4 µm, so the tub grows to 4377.78 µm² and 264.68 µm while LVS still matches, and sign-off catches it by the rebuilt check (`signoff run signoff/vref.toml --only faults`, 2026-12-25).
 
 | pwell or tub | net | drawn area (µm²) | drawn perimeter (µm) | planned area (µm²) | planned perimeter (µm) |
 |---|---|---|---|---|---|
