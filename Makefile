@@ -10,7 +10,7 @@ LIBRARY := $(wildcard magic/errwell/*.tcl)
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/$(cell).spice)
 
-.PHONY: all setup layout netlist figures cace picture test clean
+.PHONY: all setup layout netlist figures cace picture ringcheck test clean
 
 # Set-up runs in a make of its own ahead of the build to keep make -j from
 # starting a cell before the tools are installed. Plain make layout skips it,
@@ -42,6 +42,12 @@ build/gds/vref.gds: sizing/vref.params sizing/vref_size.tcl
 # schematic. signoff compares it with the committed cells/vref/wells.spice.
 build/vref/wells.spice: build/gds/vref.gds build/vref.spice benches/vref_dut.spice tools/wells.tcl tools/overlay.tcl
 	tclsh tools/wells.tcl > /dev/null
+
+# RING CHECK
+# Each flagged device of the reference must sit in its own closed ring of
+# the kind and net that cells/vref/rings.tcl gives.
+ringcheck: build/gds/vref.gds
+	tclsh tools/ringcheck.tcl
 
 # SCHEMATICS
 build/%.spice: cells/%/*.sch cells/%/*.sym

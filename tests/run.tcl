@@ -47,6 +47,16 @@ foreach test [lsort [glob -nocomplain tests/test_*.tcl]] {
     }
 }
 
+# RING CHECK
+puts "=== make ringcheck"
+if {[run {make --no-print-directory ringcheck} 900] == 0} {
+    puts "pass ringcheck"
+    incr passed
+} else {
+    puts "FAIL ringcheck"
+    incr failed
+}
+
 # SIGN-OFF
 foreach config {prims vref} {
     puts "=== signoff run signoff/$config.toml"

@@ -298,7 +298,7 @@ proc wells::pwell_regions {deep nwell} {
 # the parts of the deep nwell that no nwell covers. The kit's GDS has no
 # layer for such a pwell, so the drawn pwell type is not read. Every tub and
 # pwell needs a tap wholly inside it, whose centre Magic later names.
-proc wells::find {layout} {
+proc wells::find {layout {need_tub 1}} {
     variable pwell_taps
     variable tub_taps
     set layers [dict get $layout layers]
@@ -338,7 +338,7 @@ proc wells::find {layout} {
         }
         lappend tubs [dict create area $area perimeter $perimeter box $box tap $tap]
     }
-    if {![llength $tubs]} {
+    if {$need_tub && ![llength $tubs]} {
         error "the layout has no deep nwell, so it has no tub"
     }
     dict create unit $unit tubs $tubs pwells $pwells
@@ -439,8 +439,9 @@ proc wells::flatten {gds cell dir} {
 }
 
 # Net of each probe {key layers box}, by Magic's getnode on the tap's layer
-# at the tap's centre. An unlabelled net is refused.
-proc wells::names {mag unit probes dir} {
+# at the tap's centre. An unlabelled net is refused, or with labelled 0
+# returned by the name that Magic makes up for it.
+proc wells::names {mag unit probes dir {labelled 1}} {
     set lines [list "load [list $mag]" "snap internal"]
     foreach probe $probes {
         lassign $probe key layers rect
@@ -466,7 +467,7 @@ proc wells::names {mag unit probes dir} {
         if {[llength $node] != 1} {
             error "the tap of $key lies on [llength $node] nets ({$node})"
         }
-        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $node]} {
+        if {$labelled && ![regexp {^[A-Za-z][A-Za-z0-9_]*$} $node]} {
             error "the tap of $key is on no labelled net (Magic calls it '$node')"
         }
         dict set result $key $node
