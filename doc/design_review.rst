@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet, the spec runner, the replica option of ``nstack`` with its sample cell, the reference's layout and the well overlay measured on it exist so far, so some covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet, the spec runner, the replica option of ``nstack`` with its sample cell, the reference's layout, the well overlay measured on it and the ring check exist so far, so some covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - As first planned, no planted fault could be caught: the copy kept its old GDS, a rebuilt overlay stopped the build, and the block ring hid a missing native ring.
      - serious
      - ``make layout`` rebuilds GDS, netlists and the overlay in the copy. A ``[[rebuilt]]`` entry compares the overlay. The ring check reads each device's expected innermost ring from its own table, and the ring faults are command faults. A fourth fault drops the natives' own ring.
-     - ``signoff run`` on a clean tree, with each fault caught by its named item. Built for the layout: the planted fault ``pwell_tub`` (``tests/faults/pwell_tub.patch``, a metal1 bar from M5's ptap ring to the tub's ntap ring) is built by ``make layout`` in the copy, which draws the GDS again, and ``signoff run signoff/vref.toml`` shows it caught by lvs. Built for the overlay: ``make layout`` writes the well overlay ``build/vref/wells.spice`` with the GDS, in the fault's copy as well, and the ``[[rebuilt]]`` entry of ``signoff/vref.toml`` holds ``cells/vref/wells.spice`` to it instead of stopping the build. In ``signoff run signoff/vref.toml`` with the drawn overlay (2026-12-25) the rebuilt item passed and ``pwell_tub`` was caught by lvs. The planted fault ``tub_margin`` (``tests/faults/tub_margin.patch``) widens the margin inside each tub of ``nstack`` by 0.5 µm, which leaves the circuit as it was and grows the reference's tub, and ``signoff run signoff/vref.toml --only faults`` (2026-12-25) shows it caught by rebuilt. The ring check, its table and the other three faults are not built yet (``plan:check:ringcheck``, ``plan:fault:ring_pnparray``, ``plan:fault:ring_natives``, ``plan:fault:wide_stack``).
+     - ``signoff run`` on a clean tree, with each fault caught by its named item. Built for the layout: the planted fault ``pwell_tub`` (``tests/faults/pwell_tub.patch``, a metal1 bar from M5's ptap ring to the tub's ntap ring) is built by ``make layout`` in the copy, which draws the GDS again, and ``signoff run signoff/vref.toml`` shows it caught by lvs. Built for the overlay: ``make layout`` writes the well overlay ``build/vref/wells.spice`` with the GDS, in the fault's copy as well, and the ``[[rebuilt]]`` entry of ``signoff/vref.toml`` holds ``cells/vref/wells.spice`` to it instead of stopping the build. In ``signoff run signoff/vref.toml`` with the drawn overlay (2026-12-25) the rebuilt item passed and ``pwell_tub`` was caught by lvs. The planted fault ``tub_margin`` (``tests/faults/tub_margin.patch``) widens the margin inside each tub of ``nstack`` by 0.5 µm, which leaves the circuit as it was and grows the reference's tub, and ``signoff run signoff/vref.toml --only faults`` (2026-12-25) shows it caught by rebuilt. Built for the rings: ``tools/ringcheck.tcl`` reads each flagged device's expected innermost ring from ``cells/vref/rings.tcl``, a table apart from the ring cells, and ``ring_pnparray`` and ``ring_natives`` are command faults (``make layout``, then ``make ringcheck``). ``signoff run signoff/vref.toml --only faults`` (2026-12-25) shows all four faults caught: ``pwell_tub`` by lvs, ``tub_margin`` by rebuilt, and the two ring faults by the ring check's lines for D1 and for M1 and M2, with the block ring still around the natives. Covered, except the wide-stack fault, which waits while the clean design meets the TC row at no corner on the extracted netlist (``plan:fault:wide_stack``).
    * - 5
      - Extraction renumbers devices, so a guard on D1's current cannot run, and an operating point stuck near VREF = 0 passes the 1 nA row with an idd in femtoamperes.
      - serious
@@ -138,7 +138,7 @@ The third review covered the replica compensation of the well leakage.
      - ``nstack`` cannot draw a replica pwell, so the block cannot be built only from primitives.
      - serious
      - ``nstack`` gains a replica option with a sample cell in ``signoff/prims.toml``, and the ring table lists the replica pwells and the mirrors.
-     - Built: ``nstack`` takes ``replicas`` (with or without a dummy), ``rows`` and a tub's ``columns``, and the sample cell ``prim_replica`` (a device of two rows and its replica with a dummy) passes DRC, LVS and extraction in ``signoff run signoff/prims.toml`` (SIGNOFF PASS, 2026-12-25). The library tests measure each replica and its device's pwell on the drawn geometry and hold them equal in area and perimeter. The reference's layout draws M3, the stack and their four replicas with ``nstack`` in one tub on ``nc1`` and passes DRC and LVS. The ring table and the ring check are not built yet (``plan:check:ringcheck``).
+     - Built: ``nstack`` takes ``replicas`` (with or without a dummy), ``rows`` and a tub's ``columns``, and the sample cell ``prim_replica`` (a device of two rows and its replica with a dummy) passes DRC, LVS and extraction in ``signoff run signoff/prims.toml`` (SIGNOFF PASS, 2026-12-25). The library tests measure each replica and its device's pwell on the drawn geometry and hold them equal in area and perimeter. The reference's layout draws M3, the stack and their four replicas with ``nstack`` in one tub on ``nc1`` and passes DRC and LVS. ``make ringcheck`` finds every one of the four pwells, the four replica pwells and the shared tub inside its own closed ring of the table's kind and net (2026-12-25).
    * - 18
      - With the replica the feasibility run's cold points needed reltol up to 1e-3, and with pw2dn at fs none held below 0 °C.
      - serious
@@ -148,4 +148,4 @@ The third review covered the replica compensation of the well leakage.
      - From the feasibility run's points the best tilt leaves at least 164 ppm/°C at ss and 207 ppm/°C at fs, and the cold-side rise was not traced.
      - moderate
      - The cold-side slope traced to its devices before the stack is sized again, and the wide-stack fault a command fault at the corners where the clean design meets the TC row.
-     - The trace is the leakage study's section Cold-side slope. The stack was sized again with the compensation and both overlays (30 fingers), and the devices alone still give 220 ppm/°C at ss and 328 ppm/°C at fs. The wide-stack fault waits for the layout (``plan:fault:wide_stack``).
+     - The trace is the leakage study's section Cold-side slope. The stack was sized again with the compensation and both overlays (30 fingers), and the devices alone still give 220 ppm/°C at ss and 328 ppm/°C at fs. The wide-stack fault would run the spec runner's tc row on the extracted netlist at the corners where the clean design meets it, and there is no such corner yet (``signoff run`` of 2026-12-25 with the drawn overlay prints no tc figure at any corner), so it stays in ``plan:fault:wide_stack``.

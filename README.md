@@ -6,7 +6,7 @@ Errwell is a Magic Tcl library of parameterised layout primitives for the SKY130
 
 The `ring`, `nstack`, `pnparray` and `mirror` primitives, the channel router `route`, and the sample cells `prim_nstack`, `prim_replica`, `prim_pnparray`, `prim_mirror` and `prim_natpair` are built (`doc/primitives.md`). `nstack` draws replica pwells, devices of several rows and tubs in a grid. `signoff/prims.toml` holds each sample cell to DRC, LVS, extraction and its rows at the five corners, with the mismatch row of the mirror on its samples and three planted faults, and ends in SIGNOFF PASS.
 
-The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. The schematic carries the replica compensation of the well leakage: a replica pwell beside each of M3's and the stack's pwells in one tub on `nc1`, and four sink mirrors that take the copied current out of VREF, `n1`, `n2` and `n3`. The block's layout (`cells/vref/vref.tcl`, `build/gds/vref.gds`) is drawn from the primitives only. The well script `tools/wells.tcl` measures every isolated pwell and tub on that GDS and writes the well overlay `build/vref/wells.spice`, which every bench includes through its committed copy `cells/vref/wells.spice`. `signoff run signoff/vref.toml` finds the layout DRC clean and LVS matching, holds the committed overlay to the built one, extracts the layout with C only and runs every row on the extracted netlist at the five corners with that overlay. There the idd, start-up and spread rows are met, the tc bench prints no figure at any corner and the line bench none at tt and ss, because points of the walk fail their guards, and the block is 33643 µm² against the 12000 µm² area row. The leakage budget at 125 °C (`sizing/vref_budget.tcl`) is over 5 mV at tt, ss and fs on the extracted netlist with either diode model, +25.5 mV and -36.5 mV at fs. The planted fault `pwell_tub` is caught by LVS, and `tub_margin`, which grows the tub without changing the circuit, by the comparison of the committed well overlay with the built one. On the compensated schematic the line, idd, start-up and spread rows are met and tc prints no figure, and the sizing run gives 74 to 141 ppm/°C at tt, ff and sf with ss and fs out of reach. The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process on the uncompensated design. The MiM array primitive, the doubler stage, the ring check, the other planted faults and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason. Test files whose failing cases stay in are listed in `tests/misses` and do not fail `make test`.
+The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. The schematic carries the replica compensation of the well leakage: a replica pwell beside each of M3's and the stack's pwells in one tub on `nc1`, and four sink mirrors that take the copied current out of VREF, `n1`, `n2` and `n3`. The block's layout (`cells/vref/vref.tcl`, `build/gds/vref.gds`) is drawn from the primitives only. The well script `tools/wells.tcl` measures every isolated pwell and tub on that GDS and writes the well overlay `build/vref/wells.spice`, which every bench includes through its committed copy `cells/vref/wells.spice`. `signoff run signoff/vref.toml` finds the layout DRC clean and LVS matching, holds the committed overlay to the built one, extracts the layout with C only and runs every row on the extracted netlist at the five corners with that overlay. There the idd, start-up and spread rows are met, the tc bench prints no figure at any corner and the line bench none at tt and ss, because points of the walk fail their guards, and the block is 33643 µm² against the 12000 µm² area row. The leakage budget at 125 °C (`sizing/vref_budget.tcl`) is over 5 mV at tt, ss and fs on the extracted netlist with either diode model, +25.5 mV and -36.5 mV at fs. The planted fault `pwell_tub` is caught by LVS, and `tub_margin`, which grows the tub without changing the circuit, by the comparison of the committed well overlay with the built one. On the compensated schematic the line, idd, start-up and spread rows are met and tc prints no figure, and the sizing run gives 74 to 141 ppm/°C at tt, ff and sf with ss and fs out of reach. The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process on the uncompensated design. `make ringcheck` (`tools/ringcheck.tcl`) holds D1's array, the natives, the tub, every pwell and replica pwell and every sink mirror to its own closed ring from the table `cells/vref/rings.tcl`, and the planted faults `ring_pnparray` and `ring_natives` are caught by it. The MiM array primitive, the doubler stage, the wide-stack fault and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason. Test files whose failing cases stay in are listed in `tests/misses` and do not fail `make test`.
 
 ## Use
 
@@ -14,7 +14,7 @@ The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/v
 |---|---|
 | `make` | installs what is missing (`make setup`), builds every layout into `build/gds/` and every netlist into `build/`, and prints every row of the reference's datasheet at the five corners on the schematic (`make figures`) |
 | `make setup` | runs `tools/setup.sh`, which installs the missing Debian packages and CACE 2.13.0 from PyPI in `build/venv`, and makes `~/.xschem`; it stops with a message for a tool that no registry serves |
-| `make test` | runs our own tests, then `signoff run` on each configuration, prints `signoff/pending` and ends with a line `N passed, N failed` |
+| `make test` | runs our own tests, the ring check, then `signoff run` on each configuration, prints `signoff/pending` and ends with a line `N passed, N failed` |
 | `bash .ci/run` | runs `tools/setup.sh`, prints the tool versions and runs `make test` |
 | `tclsh sizing/vref_size.tcl` | sizes the reference with the replica compensation and writes `sizing/vref.params` and `cells/vref/wells_planned.spice`; it exits with 2 when a bound of the sizing is unmet (about 50 minutes with 6 workers; `SIZING_WORKERS` sets how many). Its guard windows come from the planned overlay, so the layout and the windows run below must follow it |
 | `tclsh sizing/vref_study.tcl` | runs the leakage study over every structure and writes `sizing/vref_study.txt` (about 30 minutes with 6 workers) |
@@ -24,6 +24,7 @@ The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/v
 | `tclsh tools/vref_datasheet.tcl` | runs the tc, line and idd benches on the schematic at the five corners, prints the datasheet's table and draws `doc/vref_tc.svg` |
 | `tclsh tools/vref_rc.tcl` | extracts the layout with R and C by Magic, reports isolated nodes and compares idd and line at tt on that netlist with the C-only one (about 8 minutes); it stands in for the RC extraction that signoff refuses and exits with 1 while they differ |
 | `tclsh tools/wells.tcl` | measures the isolated pwells and tubs of `build/gds/vref.gds`, names each by its tap's net and writes the well overlay `build/vref/wells.spice`, checked against the schematic's netlist (`make layout` runs it) |
+| `make ringcheck` | checks that every flagged device of `cells/vref/rings.tcl` sits in its own closed ring of the table's kind and net on `build/gds/vref.gds` (`tools/ringcheck.tcl`, about 20 s); `make test` runs it |
 | `make picture` | draws `doc/vref_layout.png` from `build/gds/vref.gds` with `tools/layout_png.py` under `$PYTHON_EXE` |
 | `tclsh cells/vref/vref_sch.tcl` | writes the reference's schematic and symbol from `sizing/vref.params`; rerun it after every sizing |
 
@@ -58,7 +59,7 @@ A mismatch row such as spread runs one deck for each sample, with the corner's m
 | `sizing/` | the sizing script of the reference with its parameters `vref.params` (sizes and the benches' guard windows), the console output of its last run `vref_size.out` and of the last windows run `vref_windows.out`, the leakage study script with its sections `vref_study.txt` and console output `vref_study.out`, the spec runner's console of the spread study `vref_spread.out`, the console of the RC extraction check `vref_rc.out`, the leakage budget script `vref_budget.tcl` with its console `vref_budget.out`, and in `startup/` the start-up study's decks, its scripts `grid.tcl` and `study.tcl` and their outputs `grid.out` and `study.out` |
 | `benches/` | the plain ngspice decks that measure each figure, the block with its overlay and ammeters that every deck of the reference includes (`vref_dut.spice`), the walk of operating points that the reference's decks share (`vref_walk.spice`), the script that guards those points and prints the figures (`vref_figures.tcl`), and the held diodes `held.spice` that every overlay uses |
 | `cace/` | the CACE datasheet of the reference, its testbench templates, the script that runs the benches' figures script on each CACE run, and the `.spiceinit` of its runs |
-| `tools/` | the set-up script, the overlay check, the plain ngspice bench runner `benchrun.tcl` of the tests and the datasheet script, the spec runner `specrun.tcl` with its TOML reader, the check that holds the datasheet to the locked table, the layout picture script `layout_png.py`, the own check of the RC extraction `vref_rc.tcl`, the well script `wells.tcl`, and later the ring check |
+| `tools/` | the set-up script, the overlay check, the plain ngspice bench runner `benchrun.tcl` of the tests and the datasheet script, the spec runner `specrun.tcl` with its TOML reader, the check that holds the datasheet to the locked table, the layout picture script `layout_png.py`, the own check of the RC extraction `vref_rc.tcl`, the well script `wells.tcl` and the ring check `ringcheck.tcl` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | `run.tcl`, the shared check helpers `helpers.tcl`, inputs we write (`cases/`), files taken from elsewhere (`fixtures/`) and planted-fault patches (`faults/`) |
 | `doc/` | datasheets, studies and the table of design review findings |

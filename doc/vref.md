@@ -65,6 +65,23 @@ The drawn values are those of `tools/wells.tcl` on the layout of 2026-12-25, and
 
 The benches' guard windows were measured again with this overlay (`tclsh sizing/vref_size.tcl --windows --overlay cells/vref/wells.spice`, console `sizing/vref_windows.out`). At 125 °C no voltage moved in its fourth decimal, and the supply current rose by 1.1 pA (57.4427 nA to 57.4438 nA at fs). The sizing's walk at ss lost its points at -20 °C and -5 °C with the drawn overlay, so the ss windows from -20 °C to -5 °C are now carried on from 0 °C. V(n3) at ss and -20 °C moved from 0.4314 V to 0.4365 V that way, within the 30 mV window.
 
+## Guard rings
+
+Extraction holds no substrate coupling, so `tools/ringcheck.tcl` confirms that every flagged device sits inside its own closed ring. It reads the expected innermost ring of each device from `cells/vref/rings.tcl`, a table kept apart from the ring cells, and never reads the rings' own cells or properties. The check flattens `build/gds/vref.gds` in Magic, finds each device by its own geometry, merges the tap diffusion and contacts of the expected kind into rectangles and looks for the smallest loop of them that lies within the table's distance of the device and encloses it. Magic names the loop's net from a tap, and a ptap loop off every tub counts as the substrate net, VSS, because LVS joins every substrate tap. A larger ring, such as the block's, does not fit within the distance and never stands in.
+
+| device | found by | ring | within |
+|---|---|---|---|
+| D1 and its array | the nine pnp bases as one box, ptap nearer than 1.0 µm left out as the kit devices' collector rings | ptap on VSS | 3.0 µm |
+| M1 and M2 | the native gates | ptap on VSS | 8.0 µm |
+| shared tub | its pwells, by the tub's tap net `nc1` | ntap on `nc1` | 2.0 µm |
+| M3 to M6 | the gates in the pwell on VREF, `n1`, `n2` and `n3` | ptap on the same net | 2.0 µm |
+| replica pwells | the pwell on `r3` to `r6`, 1.2 µm inside its edge | ptap on the same net | 2.0 µm |
+| sink mirrors | the gates whose central gate is on `r3` to `r6` | ptap on VSS | 6.0 µm |
+
+The mirrors' rings stand beyond their bus channels, up to 6.5 µm from the nearest gate on that side, so their distances are wider. `make ringcheck` on the clean layout (2026-12-25) printed PASS for all 15 devices: D1's array ring at 1.77 µm, the natives' and the sinks' rings at 0.88 µm, the tub's ntap ring at 0.90 µm, each device pwell's ring at 0.84 µm and each replica's at 0.25 µm from the inset box, each the nearest side.
+
+The planted faults `ring_pnparray` and `ring_natives` delete the pnp array's ring and the natives' ring in a copy of the layout script. `signoff run signoff/vref.toml --only faults` (2026-12-25) showed both caught by the check's lines `FAIL D1: no closed ptap ring from 1.0 um to 3.0 um` and `FAIL M1_M2: no closed ptap ring within 8.0 um`. `tests/test_ringcheck.tcl` runs the check on small layouts, where a gap of one contact pitch in a side or at a corner, an ntap ring in place of a ptap one, a ring on another net and a device inside a distant ring only all fail, two devices of which one has no ring give one failure in either order of the table, and an undrawn device, a missing or garbled table and a missing layout fail. Two ptap rings on the bare substrate are one node through it, so a ring labelled with another net inside a VSS ring is named VSS and passes (`tests/test_ringcheck_nested.tcl`, listed in `tests/misses`).
+
 ## Figures on the extracted layout
 
 `signoff run signoff/vref.toml` on the extracted netlist with the drawn overlay and its windows (2026-12-25), beside the same netlist with the planned overlay (the run of 2026-12-25 before the well script) and the schematic (2026-12-24):
