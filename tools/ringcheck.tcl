@@ -158,49 +158,20 @@ proc ringcheck::clip {rects window} {
 # A ring encloses the device when no path through the window that avoids
 # the ring reaches any of the device's rectangles from the window's edge.
 proc ringcheck::encloses {ring device window} {
-    lassign $window wx1 wy1 wx2 wy2
-    set xs [list $wx1 $wx2]
-    set ys [list $wy1 $wy2]
-    foreach rect [concat $ring $device] {
-        lassign $rect x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
+    lassign [wells::grid [dict create ring $ring device $device] [list $window]] xs ys cells
+    set blocked [dict get $cells ring]
     set columns [expr {[llength $xs] - 1}]
     set rows [expr {[llength $ys] - 1}]
-    for {set i 0} {$i <= $columns} {incr i} {
-        set column([lindex $xs $i]) $i
-    }
-    for {set j 0} {$j <= $rows} {incr j} {
-        set row([lindex $ys $j]) $j
-    }
-    foreach rect $ring {
-        lassign $rect x1 y1 x2 y2
-        for {set i $column($x1)} {$i < $column($x2)} {incr i} {
-            for {set j $row($y1)} {$j < $row($y2)} {incr j} {
-                set blocked($i,$j) 1
-            }
-        }
-    }
 
-    set queue {}
-    for {set i 0} {$i < $columns} {incr i} {
-        foreach j [list 0 [expr {$rows - 1}]] {
-            lappend queue "$i,$j"
-        }
-    }
-    for {set j 0} {$j < $rows} {incr j} {
-        foreach i [list 0 [expr {$columns - 1}]] {
-            lappend queue "$i,$j"
-        }
-    }
+    set reached [dict create]
     set open {}
-    foreach cell $queue {
-        if {![info exists blocked($cell)] && ![info exists reached($cell)]} {
-            set reached($cell) 1
-            lappend open $cell
+    for {set i 0} {$i < $columns} {incr i} {
+        for {set j 0} {$j < $rows} {incr j} {
+            if {$i != 0 && $j != 0 && $i != $columns - 1 && $j != $rows - 1} continue
+            if {![dict exists $blocked $i,$j] && ![dict exists $reached $i,$j]} {
+                dict set reached $i,$j 1
+                lappend open $i,$j
+            }
         }
     }
     while {[llength $open]} {
@@ -211,21 +182,15 @@ proc ringcheck::encloses {ring device window} {
             set ni [expr {$i + $di}]
             set nj [expr {$j + $dj}]
             if {$ni < 0 || $nj < 0 || $ni >= $columns || $nj >= $rows} continue
-            set next "$ni,$nj"
-            if {[info exists blocked($next)] || [info exists reached($next)]} continue
-            set reached($next) 1
-            lappend open $next
+            if {[dict exists $blocked $ni,$nj] || [dict exists $reached $ni,$nj]} continue
+            dict set reached $ni,$nj 1
+            lappend open $ni,$nj
         }
     }
 
-    foreach rect $device {
-        lassign $rect x1 y1 x2 y2
-        for {set i $column($x1)} {$i < $column($x2)} {incr i} {
-            for {set j $row($y1)} {$j < $row($y2)} {incr j} {
-                if {[info exists reached($i,$j)]} {
-                    return 0
-                }
-            }
+    foreach cell [dict keys [dict get $cells device]] {
+        if {[dict exists $reached $cell]} {
+            return 0
         }
     }
     return 1

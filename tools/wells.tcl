@@ -146,43 +146,54 @@ proc wells::groups {items} {
     dict values $found
 }
 
-# Area and perimeter of the union of rectangles that may overlap, on a grid
-# of every edge coordinate
-proc wells::outline {rects} {
+# A grid of every edge coordinate of the given sets of rectangles and of
+# the extra ones. Returns the sorted x and y edges and, for each set, a
+# dictionary of the cells "i,j" that it covers.
+proc wells::grid {sets {extra {}}} {
     set xs {}
     set ys {}
-    foreach rect $rects {
+    foreach rect [concat {*}[dict values $sets] $extra] {
         lassign $rect x1 y1 x2 y2
         lappend xs $x1 $x2
         lappend ys $y1 $y2
     }
     set xs [lsort -integer -unique $xs]
     set ys [lsort -integer -unique $ys]
-    set columns [llength $xs]
-    set rows [llength $ys]
-    for {set i 0} {$i < $columns} {incr i} {
+    for {set i 0} {$i < [llength $xs]} {incr i} {
         set column([lindex $xs $i]) $i
     }
-    for {set j 0} {$j < $rows} {incr j} {
+    for {set j 0} {$j < [llength $ys]} {incr j} {
         set row([lindex $ys $j]) $j
     }
-    foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        for {set i $column($x1)} {$i < $column($x2)} {incr i} {
-            for {set j $row($y1)} {$j < $row($y2)} {incr j} {
-                set covered($i,$j) 1
+    set cells [dict create]
+    dict for {name rects} $sets {
+        set covered [dict create]
+        foreach rect $rects {
+            lassign $rect x1 y1 x2 y2
+            for {set i $column($x1)} {$i < $column($x2)} {incr i} {
+                for {set j $row($y1)} {$j < $row($y2)} {incr j} {
+                    dict set covered $i,$j 1
+                }
             }
         }
+        dict set cells $name $covered
     }
+    list $xs $ys $cells
+}
+
+# Area and perimeter of the union of rectangles that may overlap
+proc wells::outline {rects} {
+    lassign [grid [dict create union $rects]] xs ys cells
+    set covered [dict get $cells union]
     set area 0
     set perimeter 0
-    foreach cell [array names covered] {
+    foreach cell [dict keys $covered] {
         lassign [split $cell ,] i j
         set width [expr {[lindex $xs [expr {$i + 1}]] - [lindex $xs $i]}]
         set height [expr {[lindex $ys [expr {$j + 1}]] - [lindex $ys $j]}]
         incr area [expr {$width * $height}]
         foreach {di dj length} [list -1 0 $height 1 0 $height 0 -1 $width 0 1 $width] {
-            if {![info exists covered([expr {$i + $di}],[expr {$j + $dj}])]} {
+            if {![dict exists $covered [expr {$i + $di}],[expr {$j + $dj}]]} {
                 incr perimeter $length
             }
         }
@@ -206,41 +217,21 @@ proc wells::rects_of {layers names} {
 # comes with its area, perimeter, bounding box and its grid cells as
 # rectangles.
 proc wells::pwell_regions {deep nwell} {
-    set xs {}
-    set ys {}
-    foreach rect [concat $deep $nwell] {
-        lassign $rect x1 y1 x2 y2
-        lappend xs $x1 $x2
-        lappend ys $y1 $y2
-    }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
-    for {set i 0} {$i < [llength $xs]} {incr i} {
-        set column([lindex $xs $i]) $i
-    }
-    for {set j 0} {$j < [llength $ys]} {incr j} {
-        set row([lindex $ys $j]) $j
-    }
-    foreach {kind rects} [list in_deep $deep in_nwell $nwell] {
-        foreach rect $rects {
-            lassign $rect x1 y1 x2 y2
-            for {set i $column($x1)} {$i < $column($x2)} {incr i} {
-                for {set j $row($y1)} {$j < $row($y2)} {incr j} {
-                    set ${kind}($i,$j) 1
-                }
-            }
-        }
-    }
-    foreach cell [array names in_deep] {
-        if {![info exists in_nwell($cell)]} {
-            set open($cell) 1
+    lassign [grid [dict create deep $deep nwell $nwell]] xs ys cells
+    set in_deep [dict get $cells deep]
+    set in_nwell [dict get $cells nwell]
+    set open [dict create]
+    foreach cell [dict keys $in_deep] {
+        if {![dict exists $in_nwell $cell]} {
+            dict set open $cell 1
         }
     }
 
     set regions {}
-    foreach start [lsort [array names open]] {
-        if {![info exists open($start)]} continue
-        unset open($start)
+    set member [dict create]
+    foreach start [lsort [dict keys $open]] {
+        if {![dict exists $open $start]} continue
+        dict unset open $start
         set queue [list $start]
         set cells {}
         while {[llength $queue]} {
@@ -250,14 +241,14 @@ proc wells::pwell_regions {deep nwell} {
             lassign [split $cell ,] i j
             foreach {di dj} {-1 0 1 0 0 -1 0 1} {
                 set next [expr {$i + $di}],[expr {$j + $dj}]
-                if {[info exists open($next)]} {
-                    unset open($next)
+                if {[dict exists $open $next]} {
+                    dict unset open $next
                     lappend queue $next
                 }
             }
         }
         foreach cell $cells {
-            set member($cell) [llength $regions]
+            dict set member $cell [llength $regions]
         }
         lappend regions $cells
     }
@@ -279,10 +270,10 @@ proc wells::pwell_regions {deep nwell} {
             incr area [expr {($x2 - $x1) * ($y2 - $y1)}]
             foreach {di dj length} [list -1 0 [expr {$y2 - $y1}] 1 0 [expr {$y2 - $y1}] 0 -1 [expr {$x2 - $x1}] 0 1 [expr {$x2 - $x1}]] {
                 set next [expr {$i + $di}],[expr {$j + $dj}]
-                if {![info exists member($next)] || $member($next) != $index} {
+                if {![dict exists $member $next] || [dict get $member $next] != $index} {
                     incr perimeter $length
                 }
-                if {![info exists in_deep($next)]} {
+                if {![dict exists $in_deep $next]} {
                     set open_edge 1
                 }
             }
