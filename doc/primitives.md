@@ -4,7 +4,7 @@ The library is the Tcl package `errwell` in `magic/errwell/`. Each primitive is 
 
 ## ring
 
-A closed tap ring is drawn outward from an inner box. Diffusion, li1 and metal1 run the full ring with the corners filled. Contacts are painted as strips along each side, and Magic cuts them at the kit's pitch. The strips stop short of the corners so that the cut arrays of two sides never meet. An ntap ring also gets an nwell band 0.4 µm wider than the ring on both sides. The ring cell carries the property `errwell_ring` with its kind, net, inner box and width, for the ring check.
+A closed tap ring is drawn outward from an inner box. Diffusion, li1 and metal1 run the full ring with the corners filled. Contacts are painted as strips along each side, and Magic cuts them at the kit's pitch. The strips stop short of the corners so that the cut arrays of two sides never meet. An ntap ring also gets an nwell band 0.4 µm wider than the ring on both sides. The ring cell carries the property `errwell_ring` with its kind, net, inner box and width. The reference's ring check does not read it, because each device's expected ring comes from a table of its own (`cells/vref/rings.tcl`).
 
 | parameter | meaning |
 |---|---|
