@@ -69,5 +69,23 @@ proc write_text {path text} {
     close $handle
 }
 
+# TEST LAYOUTS
+# Runs a Magic drawing script of tests/cases with its variant and output
+# path in the environment, under the given prefix (WELLS_, RING_), and
+# returns the GDS it wrote.
+proc draw_layout {script prefix variant dir} {
+    global env
+    set gds [file join $dir $variant.gds]
+    set rcfile [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
+    set env(${prefix}VARIANT) $variant
+    set env(${prefix}GDS) $gds
+    exec timeout 120 magic -dnull -noconsole -rcfile $rcfile $script \
+        < /dev/null > [file join $dir draw_$variant.log] 2>@1
+    if {![file isfile $gds]} {
+        error "Magic drew no test layout for $variant"
+    }
+    return $gds
+}
+
 # NGSPICE AND BENCHES
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools benchrun.tcl]

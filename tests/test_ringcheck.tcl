@@ -11,17 +11,8 @@ file mkdir $run_root
 
 # TEST LAYOUTS
 proc draw {variant} {
-    global env run_root cases
-    set gds [file join $run_root $variant.gds]
-    set rcfile [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
-    set env(RING_VARIANT) $variant
-    set env(RING_GDS) $gds
-    exec timeout 120 magic -dnull -noconsole -rcfile $rcfile [file join $cases ringcheck_layout.tcl] \
-        < /dev/null > [file join $run_root draw_$variant.log] 2>@1
-    if {![file isfile $gds]} {
-        error "Magic drew no test layout for $variant"
-    }
-    return $gds
+    global run_root cases
+    draw_layout [file join $cases ringcheck_layout.tcl] RING_ $variant $run_root
 }
 
 proc run_case {name gds {table ""}} {

@@ -13,12 +13,7 @@ file mkdir $run_root
 # 0.5 um outside it. The innermost ring must be reported on OTHER, so that
 # the outer VSS ring does not stand in.
 check outer_ring_on_the_expected_net_does_not_stand_in {
-    set rcfile [file join $env(PDK_ROOT) $env(PDK) libs.tech magic $env(PDK).magicrc]
-    set gds [file join $run_root nested_swapped.gds]
-    set env(RING_VARIANT) nested_swapped
-    set env(RING_GDS) $gds
-    exec timeout 120 magic -dnull -noconsole -rcfile $rcfile [file join $cases ringcheck_layout.tcl] \
-        < /dev/null > [file join $run_root draw.log] 2>@1
+    set gds [draw_layout [file join $cases ringcheck_layout.tcl] RING_ nested_swapped $run_root]
     lassign [ringcheck::check [dict create gds $gds cell ring_case \
         table [file join $cases ringcheck_table.tcl] run [file join $run_root run]]] failures lines
     set line [lsearch -inline -glob $lines "* A: *"]

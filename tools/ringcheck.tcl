@@ -490,14 +490,8 @@ proc ringcheck::check {options} {
 
 proc ringcheck::main {arguments} {
     variable defaults
-    set options [dict create]
-    foreach {key value} $arguments {
-        set name [string range $key 2 end]
-        if {[string range $key 0 1] ne "--" || ![dict exists $defaults $name] || $value eq ""} {
-            error "usage: tclsh tools/ringcheck.tcl ?--gds PATH? ?--cell NAME? ?--table PATH? ?--run DIR?"
-        }
-        dict set options $name $value
-    }
+    set options [wells::options $arguments $defaults \
+        "tclsh tools/ringcheck.tcl ?--gds PATH? ?--cell NAME? ?--table PATH? ?--run DIR?"]
     lassign [check $options] failures lines
     puts [join $lines \n]
     if {$failures} {

@@ -575,17 +575,23 @@ proc wells::build {options} {
     return $text
 }
 
-proc wells::main {arguments} {
-    variable defaults
+# Options --KEY VALUE, each KEY one of the defaults' keys
+proc wells::options {arguments defaults usage} {
     set options [dict create]
     foreach {key value} $arguments {
         set name [string range $key 2 end]
         if {[string range $key 0 1] ne "--" || ![dict exists $defaults $name] || $value eq ""} {
-            error "usage: tclsh tools/wells.tcl ?--gds PATH? ?--cell NAME? ?--netlist PATH? ?--bench PATH? ?--out PATH? ?--run DIR?"
+            error "usage: $usage"
         }
         dict set options $name $value
     }
-    puts [build $options]
+    return $options
+}
+
+proc wells::main {arguments} {
+    variable defaults
+    puts [build [options $arguments $defaults \
+        "tclsh tools/wells.tcl ?--gds PATH? ?--cell NAME? ?--netlist PATH? ?--bench PATH? ?--out PATH? ?--run DIR?"]]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
