@@ -344,4 +344,4 @@ Attempt 2 fell short because the rings and margins of the pwells do not shrink w
 - `tests/test_wells_planned.tcl` runs the schematic's netlist and the sizing deck's own subcircuit with the planned overlay at tt: both give 0.7314 V at 27 °C and 0.8194 V at 125 °C. It also holds the planned overlay to the schematic's nets and to `sizing/vref.params`.
 - `tests/test_sizing.tcl` holds the equation's ratio, the slope factor, the box TC, the junction areas and the well boxes to hand calculations, and the searches to the corner they must pick.
 - `tests/test_overlay.tcl` holds the held diode to a direct instance with its anode at ground and to js·area + jsw·perimeter from the model card.
-- The slope factor and D1's slope are compared with nothing but their formulas. D1's Vbe is a row of the primitives' sign-off (`pnp_vbe`), which is not built yet.
+- The slope factor and D1's slope are compared with nothing but their formulas. D1's Vbe at one bias is held by the primitives' sign-off row `pnp_vbe` (488 mV to 508 mV on the sample array), which does not check the slope.
