@@ -12,12 +12,12 @@ let restart = 0
 * Seeded at the walk's guarded point, so the analysis linearises about it.
 * 100 Hz is the twenty-first frequency of the sweep.
 .control
-alterparam s_vref = $got_vref
-alterparam s_n1 = $got_n1
-alterparam s_n2 = $got_n2
-alterparam s_n3 = $got_n3
-alterparam s_nc1 = $got_nc1
-alterparam s_nc2 = $got_nc2
+set slot = 1
+foreach name $seed_names
+  alterparam s_$name = $solved[$slot]
+  let value = $slot + 1
+  set slot = $&value
+end
 reset
 set temp = $temp_now
 option gmin = 1e-18

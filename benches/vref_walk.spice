@@ -9,9 +9,14 @@ vsupply supply 0 dc {supply_now} ac 1
 .include $ROOT/benches/vref_dut.spice
 
 * SEEDS
+* Every net of the block is seeded, the replica nets too, because at a few
+* femtoamperes they hold no state of their own that Newton can find quickly.
 .param s_vref=0.75 s_n1=0.62 s_n2=0.5 s_n3=0.4 s_nc1=1.1 s_nc2=0.95
++ s_r3=0.12 s_r4=0.06 s_r5=0.06 s_r6=0.06
 .nodeset v(vref)={s_vref} v(xdut.n1)={s_n1} v(xdut.n2)={s_n2} v(xdut.n3)={s_n3} v(xdut.nc1)={s_nc1} v(xdut.nc2)={s_nc2}
++ v(xdut.r3)={s_r3} v(xdut.r4)={s_r4} v(xdut.r5)={s_r5} v(xdut.r6)={s_r6}
 .ic v(vref)={s_vref} v(xdut.n1)={s_n1} v(xdut.n2)={s_n2} v(xdut.n3)={s_n3} v(xdut.nc1)={s_nc1} v(xdut.nc2)={s_nc2}
++ v(xdut.r3)={s_r3} v(xdut.r4)={s_r4} v(xdut.r5)={s_r5} v(xdut.r6)={s_r6}
 
 .control
 * A point where gmin and source stepping fail must fail, so ngspice's
@@ -22,13 +27,12 @@ optran 1 1 1 0 0 0
 * The including deck composes temps and supplies for each point (a supply of
 * 0 keeps its own) and restart, 1 where the seed returns to the first point's
 * solution. A counter kept in a vector would be lost with the plot that holds
-* it, so the index is a control variable.
-set seed_vref = 0.75
-set seed_n1 = 0.62
-set seed_n2 = 0.5
-set seed_n3 = 0.4
-set seed_nc1 = 1.1
-set seed_nc2 = 0.95
+* it, so the index and the seeds are control variables, the seeds a list in
+* the order of seed_names.
+set seed_names = ( vref n1 n2 n3 nc1 nc2 r3 r4 r5 r6 )
+set seed_probes = ( vref xdut.n1 xdut.n2 xdut.n3 xdut.nc1 xdut.nc2 xdut.r3 xdut.r4 xdut.r5 xdut.r6 )
+set seeds = ( 0.75 0.62 0.5 0.4 1.1 0.95 0.12 0.06 0.06 0.06 )
+set home = ( $seeds )
 set index = 0
 let value = length(temps)
 set points = $&value
@@ -44,110 +48,84 @@ while $index < $points
     let supply_value = supplies
   end
   if restart_now > 0
-    set seed_vref = $home_vref
-    set seed_n1 = $home_n1
-    set seed_n2 = $home_n2
-    set seed_n3 = $home_n3
-    set seed_nc1 = $home_nc1
-    set seed_nc2 = $home_nc2
+    set seeds = ( $home )
   end
   set temp_now = $&temp_value
   if supply_value > 0
     alterparam supply_now = $&supply_value
   end
-  alterparam s_vref = $seed_vref
-  alterparam s_n1 = $seed_n1
-  alterparam s_n2 = $seed_n2
-  alterparam s_n3 = $seed_n3
-  alterparam s_nc1 = $seed_nc1
-  alterparam s_nc2 = $seed_nc2
+  set slot = 1
+  foreach name $seed_names
+    alterparam s_$name = $seeds[$slot]
+    let value = $slot + 1
+    set slot = $&value
+  end
   reset
   set temp = $temp_now
   option gmin = 1e-18
 
-  * SETTLING TRANSIENT
-  * Below 27 C the seed first settles for 50 s, because Newton from a seed
-  * 5 C warmer fell into a false state at fs. The transient only seeds the
-  * operating point, and its abstol is looser because tighter ones stopped
-  * transients with the held overlay.
-  if $temp_now < 27
-    destroy all
-    option abstol = 1e-15
-    tran 50m 50 uic
-    option abstol = 1e-16
-    let last = length(v(vref)) - 1
-    let value = v(vref)[last]
-    alterparam s_vref = $&value
-    let value = v(xdut.n1)[last]
-    alterparam s_n1 = $&value
-    let value = v(xdut.n2)[last]
-    alterparam s_n2 = $&value
-    let value = v(xdut.n3)[last]
-    alterparam s_n3 = $&value
-    let value = v(xdut.nc1)[last]
-    alterparam s_nc1 = $&value
-    let value = v(xdut.nc2)[last]
-    alterparam s_nc2 = $&value
-    reset
-    set temp = $temp_now
-  end
-
   * OPERATING POINT
+  * A probe of a failed analysis keeps the 1e3 put before it, which no guard
+  * accepts.
   destroy all
-  let value = 1e3
   op
+  set solved = ( )
+  foreach probe $seed_probes
+    let value = 1e3
+    let value = v($probe)
+    set solved = ( $solved $&value )
+  end
+  let value = 1e3
   let value = v(supply)
   set got_vdd = $&value
-  let value = v(vref)
-  set got_vref = $&value
-  let value = v(xdut.n1)
-  set got_n1 = $&value
-  let value = v(xdut.n2)
-  set got_n2 = $&value
-  let value = v(xdut.n3)
-  set got_n3 = $&value
-  let value = v(xdut.nc1)
-  set got_nc1 = $&value
-  let value = v(xdut.nc2)
-  set got_nc2 = $&value
+  let value = 1e3
   let value = i(vddmeter)
   set got_idd = $&value
+  let value = 1e3
   let value = i(vssmeter)
   set got_iss = $&value
 
   * SMALLER GMIN
-  alterparam s_vref = $got_vref
-  alterparam s_n1 = $got_n1
-  alterparam s_n2 = $got_n2
-  alterparam s_n3 = $got_n3
-  alterparam s_nc1 = $got_nc1
-  alterparam s_nc2 = $got_nc2
-  reset
-  set temp = $temp_now
-  option gmin = 1e-22
-  destroy all
-  let value = 1e3
-  op
-  let value = v(vref)
-  set low_vref = $&value
-  let value = i(vddmeter)
-  set low_idd = $&value
+  * Only a solved point has a second one.
+  set low_vref = 1000
+  set low_idd = 1000
+  if $solved[1] < 100
+    set slot = 1
+    foreach name $seed_names
+      alterparam s_$name = $solved[$slot]
+      let value = $slot + 1
+      set slot = $&value
+    end
+    reset
+    set temp = $temp_now
+    option gmin = 1e-22
+    destroy all
+    op
+    let value = 1e3
+    let value = v(vref)
+    set low_vref = $&value
+    let value = 1e3
+    let value = i(vddmeter)
+    set low_idd = $&value
+  end
 
-  * one line for benches/vref_figures.tcl, fields in this order
+  * one line for benches/vref_figures.tcl, fields in this order, and the
+  * replica nets on a line of their own
+  set got_vref = $solved[1]
+  set got_n1 = $solved[2]
+  set got_n2 = $solved[3]
+  set got_n3 = $solved[4]
+  set got_nc1 = $solved[5]
+  set got_nc2 = $solved[6]
   echo "point $temp_now $got_vdd $got_vref $got_n1 $got_n2 $got_n3 $got_nc1 $got_nc2 $got_idd $got_iss $low_vref $low_idd"
-  set seed_vref = $got_vref
-  set seed_n1 = $got_n1
-  set seed_n2 = $got_n2
-  set seed_n3 = $got_n3
-  set seed_nc1 = $got_nc1
-  set seed_nc2 = $got_nc2
+  echo "replica $temp_now $solved[7] $solved[8] $solved[9] $solved[10]"
+
+  * A failed point never seeds the next one.
+  if $solved[1] < 100
+    set seeds = ( $solved )
+  end
   if $index = 0
-    set home_vref = $got_vref
-    set home_n1 = $got_n1
-    set home_n2 = $got_n2
-    set home_n3 = $got_n3
-    set home_nc1 = $got_nc1
-    set home_nc2 = $got_nc2
+    set home = ( $seeds )
   end
   let value = $index + 1
   set index = $&value
