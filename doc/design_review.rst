@@ -143,7 +143,7 @@ The third review covered the replica compensation of the well leakage.
      - With the replica the feasibility run's cold points needed reltol up to 1e-3, and with pw2dn at fs none held below 0 °C.
      - serious
      - The benches' own walk runs with the replica at all five corners and both overlays before any layout, and each failed point is reported. The guards stay as they are.
-     - ``signoff run signoff/vref.toml`` on the compensated schematic: the tc bench fails a cold point at every corner and prints no figure, and so does the extracted netlist (``vref:spec:tc``). A copy of the walk converged at sf with reltol 1e-3 and not with the replica nets seeded. The pw2dn runs are in the leakage study's section Robustness of the compensation.
+     - The benches' walk now seeds all ten nets, the replica nets too, from the last point that solved, never from a failed one, and its vntol is 1e-5 V. The guards are as they were. On the compensated schematic ``signoff sim signoff/vref.toml tc --schematic`` (2026-12-25) prints tc at tt (142.16 ppm/°C), ff and sf and loses -20 °C at ss and -15 °C and -20 °C at fs. On the extracted netlist ``signoff run signoff/vref.toml`` (2026-12-25) still prints no tc figure at any corner (``vref:spec:tc``). Every lost point is named with its cause in the reference datasheet, section Numerics of the walk: the extracted fingers' series and body resistances leave the currents resolved only to about 0.1 pA, which at a few picoamperes fails the balance or the convergence of Newton, and the replica nets at femtoamperes make Newton cycle by about 0.2 mV. ``tests/test_benches_tc.tcl`` holds a point seeded after a failed one and the replica nets at -20 °C, and ``sizing/vref_tolerance.tcl`` compares the two vntol settings (over its 20 µV at cold points of a few picoamperes, ``plan:check:tolerance``). The pw2dn overlay was not run again (``plan:case:tc_overlays``).
    * - 19
      - From the feasibility run's points the best tilt leaves at least 164 ppm/°C at ss and 207 ppm/°C at fs, and the cold-side rise was not traced.
      - moderate

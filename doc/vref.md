@@ -97,21 +97,23 @@ The planted faults `ring_pnparray` and `ring_natives` delete the pnp array's rin
 
 The idd, idd125 and psrr figures of the extracted netlist are the same with both overlays to the digits shown.
 
+The drawn-overlay column and the schematic's tc and tc150 come from the walk that seeds every net with vntol 1e-5 (`signoff run signoff/vref.toml` and `signoff sim signoff/vref.toml tc --schematic`, both of 2026-12-25, after the change). With it the extracted netlist keeps its idd (0.851 nA at sf), start-up (90.13 ms), spread (0.00266) and psrr figures, line reads 0.00625 %/V at ff, 0.00475 %/V at sf and 0.0191 %/V at fs, with no figure at tt and ss, and tc and tc150 still print no figure at any corner. The points that each corner loses, and why, are in section Numerics of the walk.
+
 | row | limit | extracted, drawn overlay | extracted, planned overlay | schematic | state |
 |---|---|---|---|---|---|
-| tc | 150 ppm/°C, -20 °C to 125 °C | no figure | no figure | no figure | unmet |
-| line | 1 %/V, 1.5 V to 5.0 V | 0.0188 %/V at fs, no figure at tt and ss | 0.00629 %/V at ff, no figure at tt, ss and fs | 0.0053 %/V at ff | unmet |
+| tc | 150 ppm/°C, -20 °C to 125 °C | no figure | no figure | 142.16 ppm/°C at tt, no figure at ss and fs | unmet |
+| line | 1 %/V, 1.5 V to 5.0 V | 0.0191 %/V at fs, no figure at tt and ss | 0.00629 %/V at ff, no figure at tt, ss and fs | 0.0053 %/V at ff | unmet |
 | idd | 1 nA at 27 °C | 0.851 nA at sf | 0.851 nA at sf | 0.765 nA at sf | met |
 | startup | 300 ms at ss, 1.5 V | 89.97 ms | 90.09 ms | 76.81 ms | met |
 | spread | sigma/mean 0.0166666 at tt | 0.00265 | 0.00266 | 0.00257 | met |
 | area | 12000 µm² | 33643 µm² | 33643 µm² | | unmet |
-| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | no figure | no figure | no figure | unmet |
+| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | no figure | no figure | 172.8 ppm/°C at tt, no figure at ss and fs | unmet |
 | idd125 (stretch) | 20 nA at 125 °C | 58.5 to 151.2 nA | 58.5 to 151.2 nA | 57.4 to 142.2 nA | unmet |
 | psrr (stretch) | 40 dB at 100 Hz | 22.69 dB at ss to 48.15 dB at sf | the same | 23.71 dB to 52.84 dB | unmet at tt, ss, ff and fs |
 
 With the drawn overlay the line bench at fs now passes every guard, and at ss it fails at 4.2 V, where the smaller gmin moves VREF by 0.158 mV, instead of at 3.2 V. The fs figure, 0.0188 %/V against 0.00502 %/V on the schematic, comes mostly from a step of 0.34 mV between 3.0 V and 2.9 V on the walk down from 3.2 V. With the planned overlay the smaller gmin moved VREF at 2.9 V by 0.329 mV, so the step looks like the same two solutions of the solver, which this time both passed their guards. The tc bench loses the same cold points as with the planned overlay. The two overlays differ by 0.44 µm² of the tub and 0.011 µm² of each large pwell, which moves no voltage by 0.1 mV at 125 °C, so which points pass turns on the solver's path and not on the overlay. The wells and junctions lift VREF at 125 °C by 25.5 mV at fs with pw2nd on this netlist, against a leakage budget of 5 mV (Reference leakage study, section Budget on the extracted netlist). From 27 °C to 125 °C, where every point passes, VREF spans 3.9 mV at tt (0.7121 V to 0.7160 V), 5.3 mV at ss, 6.3 mV at ff, 8.4 mV at sf and 21.5 mV at fs.
 
-On the extracted netlist the walk loses more points than on the schematic. The tc bench loses cold points at every corner (at tt 10 °C, 5 °C and -5 °C down), and the line bench has no operating point at 3.8 V at tt and fails the smaller-gmin guard at 4.2 V at ss. The extracted netlist holds each finger as a device of its own, 132 for M3 alone, where the schematic holds one instance with m, and its junction areas are Magic's, so the solver meets a different matrix at the same picoamperes. Where points pass, the figures stay close to the schematic's. At tt and 27 °C VREF is 0.71556 V extracted against 0.71561 V on the schematic (the idd runs above and `signoff sim signoff/vref.toml idd --schematic --corner tt` of 2026-12-25), and the supply current at sf and 27 °C is 11% higher than on the schematic and stays under the 1 nA row. The extracted junction areas of the sinks equal the schematic's (5.8 µm² a unit), and the cause of the rise was not traced.
+On the extracted netlist the walk loses more points than on the schematic. The tc bench loses cold points at every corner and the line bench points at tt and ss (section Numerics of the walk). The extracted netlist holds each finger as a device of its own, 132 for M3 alone, where the schematic holds one instance with m, and its junction areas are Magic's, so the solver meets a different matrix at the same picoamperes. Where points pass, the figures stay close to the schematic's. At tt and 27 °C VREF is 0.71556 V extracted against 0.71561 V on the schematic (the idd runs above and `signoff sim signoff/vref.toml idd --schematic --corner tt` of 2026-12-25), and the supply current at sf and 27 °C is 11% higher than on the schematic and stays under the 1 nA row. The extracted junction areas of the sinks equal the schematic's (5.8 µm² a unit), and the cause of the rise was not traced.
 
 ## Figures on the schematic
 
@@ -138,7 +140,7 @@ Against the specification:
 | spread | sigma/mean 0.0166666 at tt | 0.00257 | met |
 | psrr (stretch) | 40 dB at 100 Hz | 23.71 dB at fs to 52.84 dB at sf | unmet at tt, ss and fs |
 
-The tc bench prints no figure at any corner, because at each corner at least one cold point fails: at tt only the second operating point at -5 °C, at the smaller gmin, does not converge. Over the points that pass their guards the same runs span 142 ppm/°C at tt, 171 at ss, 56 at ff, 74 at sf and 361 at fs, which are not figures of the row. The leakage study, section Replica compensation (attempt 5), lists every failed point, the sizing run's figures and what limits each corner. The row stays in `signoff/pending`.
+The table above is the run of 2026-12-24, with the earlier walk. With the walk that seeds every net and vntol 1e-5, `signoff sim signoff/vref.toml tc --schematic` (2026-12-25) prints tc_ppm 142.16 at tt, 93.28 at ff and 74.24 at sf, and tc150_ppm 172.8, 79.56 and 72.21. It prints no figure at ss, which loses -20 °C, or at fs, which loses -15 °C and -20 °C (section Numerics of the walk), so the tc row stays unmet. The line figures of `signoff sim signoff/vref.toml line --schematic` of the same day equal the table's to the digits shown, except 0.00477 %/V at fs. At tt the curve is concave: VREF is 0.7156 V at 27 °C, 0.7013 V at -20 °C and peaks near 40 °C, so the cold end sets the box. The leakage study, section Replica compensation (attempt 5), gives the sizing run's figures and what limits each corner.
 
 `tools/vref_datasheet.tcl` stops at the first tc point that fails, so it was not rerun, and `doc/vref_tc.svg` still shows the uncompensated design of attempts 1 to 4 (tc 266 ppm/°C at sf to 2880 ppm/°C at fs).
 
@@ -154,7 +156,7 @@ The supply reaches VREF through the tub junctions. M3 and the stack share one tu
 
 ## Benches
 
-Every deck of the reference includes `benches/vref_dut.spice`, which holds the block between its VDD and VSS ammeters, the held diodes and the well overlay, and the solver settings. The including deck drives the node `supply`. The decks `benches/tc.spice`, `line.spice`, `idd.spice`, `mc.spice` and `psrr.spice` differ only in the points they ask for and in what follows the walk. They share `benches/vref_walk.spice`, which feeds the DUT from {vdd} and holds the walk of operating points. The supply source stands ahead of the DUT's include there, because with the source after the DUT tc at ss and -20 °C failed its gmin guard by 0.114 mV. tc walks from 27 °C up to 150 °C and from 27 °C down to -20 °C in 5 °C steps. line walks from 3.3 V up to 5.0 V and down to 1.5 V in 0.1 V steps at the corner's temperature. idd solves one point at the corner's temperature and supply. Each point is seeded from the last good one, and a point below 27 °C first settles for 50 s in a transient from that seed, which only seeds its operating point.
+Every deck of the reference includes `benches/vref_dut.spice`, which holds the block between its VDD and VSS ammeters, the held diodes and the well overlay, and the solver settings. The including deck drives the node `supply`. The decks `benches/tc.spice`, `line.spice`, `idd.spice`, `mc.spice` and `psrr.spice` differ only in the points they ask for and in what follows the walk. They share `benches/vref_walk.spice`, which feeds the DUT from {vdd} and holds the walk of operating points. The supply source stands ahead of the DUT's include there, because with the source after the DUT tc at ss and -20 °C failed its gmin guard by 0.114 mV. tc walks from 27 °C up to 150 °C and from 27 °C down to -20 °C in 5 °C steps. line walks from 3.3 V up to 5.0 V and down to 1.5 V in 0.1 V steps at the corner's temperature. idd solves one point at the corner's temperature and supply. Each point is seeded at all ten nets of the block (VREF, `n1` to `n3`, `nc1`, `nc2` and the replica nets `r3` to `r6`) from the last point that solved, and a point whose operating point failed seeds nothing and has no second point. The walk prints the replica nets on a `replica` line beside each point. Cold points no longer settle in a transient first (section Numerics of the walk).
 
 Every printed point is guarded by `benches/vref_figures.tcl`, which runs after the deck as its post script, because only a post script is told the corner. A bench prints no figure when any point fails one of these:
 
@@ -164,20 +166,45 @@ Every printed point is guarded by `benches/vref_figures.tcl`, which runs after t
 - ngspice reported no error. The transient fallback after failed gmin and source stepping is switched off (`optran 1 1 1 0 0 0`), so such a point fails.
 - The points cover the bench's grid, each once, at the corner's supply or temperature.
 
-The decks state reltol 1e-4, vntol 1e-9 and abstol 1e-16 A, beside gmin 1e-18 from `signoff/vref.toml`. At fs and -20 °C the bias is 0.24 pA. Newton from a settled seed did not converge there with reltol 1e-5 or abstol 1e-18, and with reltol 1e-4 and abstol 1e-16 every point of the five corners converged and passed its guards. The supply current at fs and -20 °C is resolved only in steps of 1.8 fA (0.74% of it), about the double-precision step of the currents at the supply node, so the balance there (0.49%) and the gmin step of the current (0.74%) sit close to their 1% limits. The first crossing runs met that floor: tc at fs at 1.5 V and 5.0 V and line at -20 °C at ss and fs printed no figure, each for a gmin step of VREF over 0.1 mV or an imbalance over 1% below -10 °C. The schematic with no overlay at all scatters as much there, and so does ngspice's KLU solver, so the floor is the models' at sub-picoampere currents, not the overlay's.
+The decks state reltol 1e-4, vntol 1e-5 and abstol 1e-16 A, beside gmin 1e-18 from `signoff/vref.toml`. At fs and -20 °C the bias is 0.24 pA. Newton from a settled seed did not converge there with reltol 1e-5 or abstol 1e-18, and with reltol 1e-4 and abstol 1e-16 every point of the five corners converged and passed its guards. The supply current at fs and -20 °C is resolved only in steps of 1.8 fA (0.74% of it), about the double-precision step of the currents at the supply node, so the balance there (0.49%) and the gmin step of the current (0.74%) sit close to their 1% limits. The first crossing runs met that floor: tc at fs at 1.5 V and 5.0 V and line at -20 °C at ss and fs printed no figure, each for a gmin step of VREF over 0.1 mV or an imbalance over 1% below -10 °C. The schematic with no overlay at all scatters as much there, and so does ngspice's KLU solver, so the floor is the models' at sub-picoampere currents, not the overlay's.
 
 Seeded at the jump state of the design review (VREF 2.79 V, 0.70 V on each stack device), the idd deck at fs converges to the real point at -20 °C, -10 °C and 0 °C. The test case for that state therefore plants it in the walk's printed point, where the windows alone refuse it.
 
 `benches/mc.spice` solves one point at 27 °C and prints `vref`, and sign-off draws its mismatch samples. `benches/psrr.spice` solves the walk's point, runs an ac sweep about it with 1 V on the supply and prints `psrr100_db`, the rejection at 100 Hz. `benches/startup.spice` ramps the supply from 0 V to {vdd} in 1 ms (the parameter `ramp`) with no initial condition on the DUT. Its final value is an unseeded operating point at the same supply, guarded as every point of the walk, and the transient runs 600 ms past the ramp at abstol 1e-15 A, because transients with the held overlay stopped at 1e-16. `settle_ms` is the time after which VREF stays within 1% of the final value, whether it arrives from below or from above. When VREF never settles the bench prints the stop time, and a transient that stops early prints no figure.
 
-`tests/test_benches.tcl` holds these guards: each window, the balance and both gmin limits just past and just inside, a point held at 0 V, a missing and a garbled netlist. It also compares figures at tt with a second calculation: line_pct_v with a `.dc` sweep of the supply (0.00443 against 0.00452 %/V), and idd_na with the sum of D1's, the natives' body, the sinks' and the tub's currents into VSS (0.122075 against 0.12208 nA at 27 °C, 73.7954 against 73.795 nA at 125 °C). The checks that read a tc run (gaps in the walk, the planted jump state, tc_ppm against a box TC sorted by hand and against the sizing run) moved to `tests/test_benches_tc.tcl`, which fails because the tc bench prints no figure at tt and is listed in `tests/misses`. For start-up it holds a still-rising VREF (601 ms printed), a late overshoot (450.95 ms), a stopped transient, the 1% band just past and just inside on both sides, excursions in either order and garbled records, and it compares settle_ms at ss and 1.5 V with ngspice's own last crossings of the band (76.8107 against 76.8136 ms). psrr100_db is held to the ac line it comes from, and `tests/test_psrr_hand.tcl` compares it with a hand estimate (section Supply rejection).
+`tests/test_benches.tcl` holds these guards: each window, the balance and both gmin limits just past and just inside, a point held at 0 V, a missing and a garbled netlist. It also compares figures at tt with a second calculation: line_pct_v with a `.dc` sweep of the supply (0.00443 against 0.00452 %/V), and idd_na with the sum of D1's, the natives' body, the sinks' and the tub's currents into VSS (0.122075 against 0.12208 nA at 27 °C, 73.7954 against 73.795 nA at 125 °C). The checks that read a tc run (gaps in the walk, the planted jump state, tc_ppm against a box TC sorted by hand and against the sizing run) moved to `tests/test_benches_tc.tcl`, beside a point seeded after a planted failed point (`tests/faults/walk_lost_point.patch`, VREF at 35 °C within 5 µV of the clean walk's) and the replica nets at -20 °C at tt (1.06 fA in the r4 replica pwell, `r4` to `r6` 41.5 mV). The file is listed in `tests/misses`, because at fs the schematic loses -15 °C and -20 °C and the planted jump state is then refused by ngspice's error, not by its windows (test run of 2026-12-25). tc_ppm at tt, 142.16, equals the box TC sorted by hand from the swept values and is within 1% of the sizing run's 141. For start-up it holds a still-rising VREF (601 ms printed), a late overshoot (450.95 ms), a stopped transient, the 1% band just past and just inside on both sides, excursions in either order and garbled records, and it compares settle_ms at ss and 1.5 V with ngspice's own last crossings of the band (76.8107 against 76.8136 ms). psrr100_db is held to the ac line it comes from, and `tests/test_psrr_hand.tcl` compares it with a hand estimate (section Supply rejection).
+
+## Numerics of the walk
+
+Every point that the walk loses on the extracted netlist is lost to the simulator's resolution, not to the circuit. The runs below are hand runs on the extracted netlist of 2026-12-25 with the drawn overlay, unless another run is named.
+
+- Each of the extracted block's 399 devices is a finger of its own, with the kit's drain and source resistances (rsh·nrd, about 3 Ω to 16 Ω a finger) and a body network of 50 Ω resistors (rbodymod 1). The main nets therefore carry 2 S to 40 S on the diagonal of the circuit matrix (ngspice's `mdump` at fs and 5 °C), against 1e-13 S to 1e-10 S of small-signal conductance at the bias. ngspice solves each Newton step for the node voltages themselves in double precision, so the currents at those nets are known only to about 1e-14 A to 1e-13 A.
+- The walk's supply and ground currents show that floor. Along the tc walk at tt and at fs they differ by 1e-14 A to 1.3e-13 A, of either sign, at every temperature from 150 °C to -20 °C. Where the supply current is under about 10 pA that is more than the 1% balance (ss at 0 °C and 5 °C, fs from 15 °C down, tt at -15 °C in these runs).
+- At fs and 5 °C, with no overlay at all and every net seeded, ngspice's Sparse solver gives VREF 0.65097 V with 2.661 pA from the supply and 2.561 pA into ground, and KLU gives 0.65839 V with 2.655 pA and 2.682 pA. Neither moves with vntol (1e-9 to 1e-5), with pivrel (0.01 to 0.99) or with seeds 3 mV off (0.65095 V to 0.65106 V). On the schematic, with one instance a device, the same point gives 0.658216 V and 0.65818 V with both balances within 0.09%. With every finger's nrd and nrs set to 0 in a copy of the extracted netlist, the two solvers still differ by 2.4 mV, so the body networks add to the drain and source resistances.
+- The replica nets `r3` to `r6` carry femtoamperes (1.06 fA in the r4 replica pwell at tt and -20 °C on the schematic, `tests/test_benches_tc.tcl`) through about 1e-13 S. At tt and -10 °C, seeded at every net from a converged run, Newton ends in a two-step cycle in which `r4` alternates between 45.71 mV and 45.90 mV and VREF wanders by 0.1 mV, so no vntol under 1e-3 V accepts the point. The cycle is the same with abstol of 1e-18 A or 1e-20 A (abstol does not enter the iteration), with device bypass, with each held diode's ammeter on its cathode and with the tub diode held like the pwell diodes. One sink alone (14 units of W 10 µm L 4 µm with its mirror output at 0.62 V) fed 1 fA at tt and -10 °C does not converge either, and its output current reads in steps of 1.11e-15 A.
+- Seeds were one cause of the earlier walk's losses: a failed point seeded the next from its 1e3 sentinels, and the 50 s settling transient then started from 1e3 V. The walk now seeds all ten nets from the last point that solved. With seeds of every net the settling transient no longer changed which points solve (the same points were lost with and without it at all five corners at vntol 1e-9 and 1e-5), and the walk takes a third of the time without it, so it was dropped.
+- vntol moved from 1e-9 V to 1e-5 V, a tenth of the 0.1 mV gmin guard and under 0.1% of the 15 mV that the tc row allows over 145 °C. On the schematic vntol 1e-9 lost the smaller-gmin point at -5 °C at tt, ff and sf and more below, and 1e-5 solves every point at tt, ff and sf. vntol 1e-4 stopped Newton early at 30 °C at ff and sf (the smaller gmin moved VREF by 0.12 mV) and 1e-3 by 0.3 mV to 0.4 mV at most hot points, so neither was taken.
+
+`tclsh sizing/vref_tolerance.tcl` runs the tc and line walks at the five corners on the schematic and the extracted netlist with vntol 1e-9 and with the decks' 1e-5, lists VREF and the supply current under both at every point that both solved, and the points each lost. Its limits are a fifth of the guards, 20 µV and 0.2%. The run of 2026-12-25 (`sizing/vref_tolerance.out`) is within them for line at every corner on the schematic and at tt, ss, ff and sf extracted, and for tc at ff and sf on the schematic and at ss and sf extracted. It is over for tc on the schematic at tt (22 µV at -20 °C, where the supply current is 2.3 pA), ss (60 µV at -15 °C) and fs (110 µV at -10 °C), for tc extracted at tt (45 µV at 0 °C), ff (36 µV at 10 °C) and fs (55 µV at 20 °C), and for line extracted at fs (51 µV at 1.5 V). Each of these is a point where the supply current is a few picoamperes or less, and two hand runs on the extracted netlist whose vntol differed only between 1e-9 and 1e-6, where reltol sets the tolerance of every net above 10 mV, differed as much (60 µV at ss and 0 °C, 48 µV at tt and 0 °C and at sf and 27 °C). The study's check stays open in `signoff/pending` (`plan:check:tolerance`).
+
+The points still lost are all the simulator's: each lies where the supply current is a few picoamperes, and no point that solved failed its V(n3) or drop windows.
+
+| corner | extracted, tc | extracted, line | schematic, tc |
+|---|---|---|---|
+| tt | 5 °C, -10 °C to -20 °C; 0 °C at the smaller gmin | 3.8 V; 2.5 V at the smaller gmin | none |
+| ss | 5 °C at the smaller gmin; 0 °C balance; -5 °C to -20 °C | 1.9 V; 4.2 V gmin step 0.156 mV | -20 °C |
+| ff | -10 °C to -20 °C | none | none |
+| sf | -5 °C, -15 °C, -20 °C | none | none |
+| fs | 5 °C to -20 °C | none | -15 °C, -20 °C |
+
+The table is the tolerance study's run with the decks' setting (`sizing/vref_tolerance.out`, 2026-12-25). `signoff run signoff/vref.toml` of 2026-12-25 lost the same tc and line points on the extracted netlist, and `signoff sim signoff/vref.toml tc --schematic` of the same day the same tc points on the schematic. Because signoff voids a run in which ngspice reported any error, one lost point leaves its bench without a figure at that corner.
 
 ## Datasheet and spec runner
 
-The rows and limits of the locked table also stand in the CACE datasheet `cace/vref.yaml`, whose testbenches include the same decks and whose post script runs `benches/vref_figures.tcl` on each run's log. The spec runner `tools/specrun.tcl` reads that datasheet and runs the decks on plain ngspice. `tests/test_specrun.tcl` compares its idd at tt with signoff's for the same bench, and `tests/test_specrun_tc.tcl`, which compares tc at tt, has no figure to compare and is listed in `tests/misses`.
+The rows and limits of the locked table also stand in the CACE datasheet `cace/vref.yaml`, whose testbenches include the same decks and whose post script runs `benches/vref_figures.tcl` on each run's log. The spec runner `tools/specrun.tcl` reads that datasheet and runs the decks on plain ngspice. `tests/test_specrun.tcl` compares its idd at tt with signoff's for the same bench, and `tests/test_specrun_tc.tcl` compares its tc at tt on the schematic with signoff's (142.16 against 142.16 ppm/°C, test run of 2026-12-25).
 
 On the schematic the runner also checks the current through D1. D1's emitter current must equal the current that M3 drives into VREF plus the wells' currents into VREF, n1, n2 and n3, less the sinks' drain currents out of them, within 1%. M3's current counts its drain junction, which leaks 1.0 nA into VREF at 125 °C at every corner, and each sink's current counts its drain junction. In the idd runs of `tests/test_specrun.tcl` (2026-12-24) the largest imbalance at the five corners was 0.0015%.
 
 ## Not measured yet
 
-The extraction with wire resistance (C only, `plan:tool:vref_rc`), the crossings, a tc figure at any corner (cold points fail at each, on the schematic and on the extracted netlist) and line at tt and ss on the extracted netlist. The leakage study gives the tc bench's runs with the pw2dn overlay. CACE does not judge the spread row, because it has no sigma/mean calculation. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.
+The extraction with wire resistance (C only, `plan:tool:vref_rc`), the crossings, tc at any corner on the extracted netlist and at ss and fs on the schematic, and line at tt and ss on the extracted netlist, each for points that the simulator cannot resolve (section Numerics of the walk). The leakage study gives the tc bench's runs with the pw2dn overlay. CACE does not judge the spread row, because it has no sigma/mean calculation. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.

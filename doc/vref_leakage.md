@@ -337,6 +337,7 @@ Attempt 2 fell short because the rings and margins of the pwells do not shrink w
 - A cold point starts from its warmer neighbour. It runs a 50 s transient and is then solved as an operating point seeded from the transient's mean of its last 20 s. If that point fails its guards, the transient stands in when its mean moved by under 0.2 mV from the 20 s before and its stack guards hold with supply and ground within 3%. At fs and -20 °C such a transient wanders by up to 0.75 mV peak to peak at an abstol of 1e-15 A (sizing run). A tighter abstol stops the transient with the held overlay.
 - ngspice falls back to a transient operating point when gmin and source stepping fail. In a trial of an earlier sizing (M3 of 140 units, stack devices of 24 fingers, natives W 200 µm, devices alone), at fs and -20 °C that fallback returned VREF = 0.764 V with 1.04 µA from VDD while each stack device carried 0.15 pA, and the supply balance and the smaller-gmin guard both passed. The decks therefore switch the fallback off (`optran 1 1 1 0 0 0`), and a failed analysis prints 1e3 for every figure, which no guard accepts. The benches need the same.
 - A point whose analysis failed does not seed the next one.
+- The benches' walk seeds all ten nets from the last point that solved and has no settling transient. Its lost points and their cause, the resolution of picoampere currents on the extracted netlist, are in the reference datasheet, section Numerics of the walk.
 
 ## Checks of the figures
 
