@@ -43,7 +43,7 @@ check jump_state_prints_no_tc {
     set message [no_figure $result]
     # Other cold points at fs may fail on their own, so only the planted
     # point's entry is read.
-    if {![regexp {(?:^|; )(-20 C, 3.3 V: [^;]*)} $message -> planted]} {
+    if {![regexp {(?:guards failed at |; )(-20 C, 3.3 V: [^;]*)} $message -> planted]} {
         error "-20 C was not refused: $message"
     }
     if {![regexp {V\(n3\) 0.6900 V outside} $planted]} {
