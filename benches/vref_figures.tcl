@@ -25,30 +25,36 @@ source [file join $vrefbench::root sizing vref_size.tcl]
 # A log in which ngspice reported an error gives no points, because a failed
 # analysis can leave the last plot's values in place.
 proc vrefbench::points {text} {
-    variable fields
     if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
         error "ngspice reported '[string trim $line]'"
     }
     set result {}
     foreach line [split $text \n] {
-        if {![regexp {^point\s(.*)$} $line -> body]} continue
-        set values [regexp -all -inline {\S+} $body]
-        if {[llength $values] != [llength $fields]} {
-            error "garbled point line '$line'"
+        if {[regexp {^point\s} $line]} {
+            lappend result [record $line]
         }
-        set record [dict create]
-        foreach field $fields value $values {
-            if {![vrefsize::is_number $value]} {
-                error "garbled point line '$line': $field is '$value'"
-            }
-            dict set record $field $value
-        }
-        lappend result $record
     }
     if {[llength $result] == 0} {
         error "no operating point was printed"
     }
     return $result
+}
+
+# One point line as a dictionary of the fields.
+proc vrefbench::record {line} {
+    variable fields
+    set values [lrange [regexp -all -inline {\S+} $line] 1 end]
+    if {[llength $values] != [llength $fields]} {
+        error "garbled point line '$line'"
+    }
+    set record [dict create]
+    foreach field $fields value $values {
+        if {![vrefsize::is_number $value]} {
+            error "garbled point line '$line': $field is '$value'"
+        }
+        dict set record $field $value
+    }
+    return $record
 }
 
 # The transient of the startup bench: its ramp and stop time in seconds,

@@ -22,18 +22,8 @@ proc vreftol::points {text} {
     set result [dict create]
     set order 0
     foreach line [split $text \n] {
-        if {![regexp {^point\s(.*)$} $line -> body]} continue
-        set values [regexp -all -inline {\S+} $body]
-        if {[llength $values] != [llength $vrefbench::fields]} {
-            error "garbled point line '$line'"
-        }
-        set record [dict create]
-        foreach field $vrefbench::fields value $values {
-            if {![vrefsize::is_number $value]} {
-                error "garbled point line '$line': $field is '$value'"
-            }
-            dict set record $field $value
-        }
+        if {![regexp {^point\s} $line]} continue
+        set record [vrefbench::record $line]
         incr order
         set key [format "%g C %g V" [dict get $record temp] [dict get $record vdd]]
         if {[dict get $record vdd] > 100} {
