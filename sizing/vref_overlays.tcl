@@ -10,6 +10,7 @@ namespace eval overlays {
     variable factors {0.9 1.1}
     variable cases {reference pw2dn tracking mismatch}
     variable tree_parts {tools benches cace signoff sizing/vref.params sizing/vref_size.tcl}
+    variable netlist build/vref.spice
     variable number_pattern {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$}
 }
 
@@ -210,19 +211,46 @@ proc overlays::failure_text {log} {
 }
 
 # SPEC RUNNER OUTPUT
-# The runner prints one line a finished run. Returns a dictionary of
-# {corner seed} -> {figure VALUE} or {failure TEXT}, seed 0 without mismatch.
-proc overlays::run_results {text} {
-    set results [dict create]
+# A run's line can carry a failure of several lines before its time, so
+# those are joined into one.
+proc overlays::run_lines {text} {
+    set lines {}
+    set open ""
     foreach line [split $text \n] {
-        if {![regexp {^\[\s*\d+/\d+\] tc at (\w+), (\S+) C, (\S+) V(?:, sample (\d+))?: (.*) \(\d+ s\)$} $line -> corner temp vdd seed body]} continue
+        if {$open ne ""} {
+            append open " " [string trim $line]
+            if {[regexp {\(\d+ s\)$} $open]} {
+                lappend lines $open
+                set open ""
+            }
+            continue
+        }
+        if {[regexp {^\[\s*\d+/\d+\] } $line] && ![regexp {\(\d+ s\)$} $line]} {
+            set open $line
+            continue
+        }
+        lappend lines $line
+    }
+    if {$open ne ""} {
+        lappend lines $open
+    }
+    return $lines
+}
+
+# The runner prints one line a finished run. Returns a dictionary of
+# {corner seed} -> {figure VALUE} or {failure TEXT}, seed 0 without mismatch,
+# for one bench and one of its figures.
+proc overlays::run_results {text {bench tc} {figure tc_ppm}} {
+    set results [dict create]
+    foreach line [run_lines $text] {
+        if {![regexp "^\\\[\\s*\\d+/\\d+\\\] $bench at (\\w+), (\\S+) C, (\\S+) V(?:, sample (\\d+))?: (.*) \\(\\d+ s\\)\$" $line -> corner temp vdd seed body]} continue
         if {$seed eq ""} {
             set seed 0
         }
         if {[regexp {^no figure: (.*)$} $body -> reason]} {
             set run ${corner}_${temp}C_${vdd}V[expr {$seed ? "_sample_$seed" : ""}]
             dict set results [list $corner $seed] [list failure $reason $run]
-        } elseif {[regexp {(?:^|, )tc_ppm = (\S+?)(?:,|$)} $body -> value] && [is_number $value]} {
+        } elseif {[regexp "(?:^|, )$figure = (\\S+?)(?:,|\$)" $body -> value] && [is_number $value]} {
             dict set results [list $corner $seed] [list figure $value]
         } else {
             dict set results [list $corner $seed] [list failure "unread run line '$body'"]
@@ -244,7 +272,7 @@ proc overlays::make_tree {name overlay} {
         file copy [file join $root $part] [file join $tree $part]
     }
     file mkdir [file join $tree cells vref]
-    write_text [file join $tree cells vref wells_planned.spice] "* Variant $name of the planned overlay, written by sizing/vref_overlays.tcl\n$overlay\n"
+    write_text [file join $tree cells vref wells.spice] "* Variant $name of the drawn overlay, written by sizing/vref_overlays.tcl\n$overlay\n"
     return $tree
 }
 
@@ -266,7 +294,8 @@ proc overlays::write_text {path text} {
 proc overlays::run_tree {tree corners} {
     variable root
     variable jobs
-    set command [list tclsh [file join $tree tools specrun.tcl] --netlist [file join $root build vref.spice] \
+    variable netlist
+    set command [list tclsh [file join $tree tools specrun.tcl] --netlist [file join $root $netlist] \
         --rows tc --corners [join $corners ,] --jobs $jobs --out [file join $tree runs]]
     set log [open [file join $tree specrun.out] w]
     set pipe [open |[concat $command [list 2>@1]] r]
@@ -370,33 +399,36 @@ proc overlays::main {arguments} {
     variable factors
     variable samples
     variable jobs
-    set usage "usage: tclsh sizing/vref_overlays.tcl ?--cases [join $cases ,]?"
+    variable netlist
+    set usage "usage: tclsh sizing/vref_overlays.tcl ?--cases [join $cases ,]? ?--netlist PATH?"
     if {[llength $arguments] % 2} {
         error $usage
     }
     set chosen $cases
     foreach {key value} $arguments {
-        if {$key ne "--cases"} {
-            error $usage
-        }
-        set chosen [split $value ,]
-        foreach case $chosen {
-            if {$case ni $cases} {
-                error "case '$case' is not one of [join $cases {, }]"
+        switch -- $key {
+            --cases {
+                set chosen [split $value ,]
+                foreach case $chosen {
+                    if {$case ni $cases} {
+                        error "case '$case' is not one of [join $cases {, }]"
+                    }
+                }
             }
+            --netlist { set netlist $value }
+            default { error $usage }
         }
     }
-    set netlist [file join $root build vref.spice]
-    if {![file exists $netlist]} {
-        error "no netlist build/vref.spice; make netlist writes it"
+    if {![file exists [file join $root $netlist]]} {
+        error "no netlist $netlist; make netlist writes the schematic's, signoff extract signoff/vref.toml vref the extracted one"
     }
-    set planned [string trimright [read_text [file join $root cells vref wells_planned.spice]] \n]
-    puts "overlays: tc row on build/vref.spice, $jobs ngspice runs at a time, cases [join $chosen {, }]"
+    set drawn [string trimright [read_text [file join $root cells vref wells.spice]] \n]
+    puts "overlays: tc row on $netlist with the drawn overlay cells/vref/wells.spice, $jobs ngspice runs at a time, cases [join $chosen {, }]"
     puts "overlays: the runner takes a netlist given with --netlist for an extracted one, so it checks no D1 balance"
 
-    # PLANNED OVERLAY
+    # DRAWN OVERLAY
     if {"reference" in $chosen} {
-        set tree [make_tree pw2nd $planned]
+        set tree [make_tree pw2nd $drawn]
         report_points $tree pw2nd $corners {*}[run_tree $tree $corners]
     }
 
@@ -404,9 +436,10 @@ proc overlays::main {arguments} {
     # The sizing script runs its own walks, so it has the study's whole
     # allowance of ngspice runs while the runner waits.
     if {"pw2dn" in $chosen} {
-        set tree [make_tree pw2dn [swap_overlay $planned]]
+        set tree [make_tree pw2dn [swap_overlay $drawn]]
         set params [file join $tree sizing vref.params]
-        if {[catch {exec env SIZING_WORKERS=$jobs tclsh [file join $root sizing vref_size.tcl] --windows --model pw2dn --out $params 2>@1} output]} {
+        if {[catch {exec env SIZING_WORKERS=$jobs tclsh [file join $root sizing vref_size.tcl] --windows --model pw2dn \
+                --overlay [file join $root cells vref wells.spice] --out $params 2>@1} output]} {
             foreach corner $corners {
                 puts [format "%-12s %s: no figure: the pw2dn windows were not written: %s" pw2dn $corner [string trim $output]]
             }
@@ -424,14 +457,14 @@ proc overlays::main {arguments} {
     if {"tracking" in $chosen} {
         foreach factor $factors {
             set name replica_$factor
-            set tree [make_tree $name [scale_overlay $planned $factor]]
+            set tree [make_tree $name [scale_overlay $drawn $factor]]
             report_points $tree $name {tt fs} {*}[run_tree $tree {tt fs}]
         }
     }
 
     # MISMATCH
     if {"mismatch" in $chosen} {
-        set tree [make_tree mismatch $planned]
+        set tree [make_tree mismatch $drawn]
         set sheet [file join $tree cace vref.yaml]
         write_text $sheet [sample_sheet [read_text $sheet] $samples]
         report_samples $tree mismatch {tt fs} $samples {*}[run_tree $tree {tt fs}]

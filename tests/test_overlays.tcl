@@ -179,6 +179,25 @@ check runner_lines {
     set result "a figure, a failed guard and a garbled figure"
 }
 
+# A failure of two lines, as the runner prints when the figures script
+# exits with an error, is read as one run.
+check runner_line_of_two_lines {
+    set text [join {
+        "\[1/2\] tc at ff, 27 C, 3.3 V: no figure: tc: no figure: guards failed at -20 C, 3.3 V: supply 6.99e-12 A against ground 6.91e-12 A"
+        "child process exited abnormally (43 s)"
+        "\[2/2\] idd at sf, 27 C, 3.3 V: idd_na = 0.851 (4 s)"
+    } \n]
+    set results [overlays::run_results $text]
+    lassign [dict get $results {ff 0}] kind reason
+    if {$kind ne "failure" || ![string match "*6.91e-12 A child process exited abnormally"  $reason]} {
+        error "ff gave [dict get $results {ff 0}]"
+    }
+    if {[dict get [overlays::run_results $text idd idd_na] {sf 0}] ne {figure 0.851}} {
+        error "the line after it was not read"
+    }
+    set result "the failure read whole and the next run's line kept"
+}
+
 # FAILED POINTS
 check failed_points {
     set log [join {
