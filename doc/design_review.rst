@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet, the spec runner, the replica option of ``nstack`` with its sample cell, the reference's layout, the well overlay measured on it and the ring check exist so far, so some covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review), and the review of the box sizing, area and MiM change five more, of which findings 20 and 23 are tracked here (section Fourth review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet, the spec runner, the replica option of ``nstack`` with its sample cell, the reference's layout, the well overlay measured on it, the ring check, the box search of the stack ratio and the wide-stack patch exist so far, so some covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -148,4 +148,29 @@ The third review covered the replica compensation of the well leakage.
      - From the feasibility run's points the best tilt leaves at least 164 ppm/°C at ss and 207 ppm/°C at fs, and the cold-side rise was not traced.
      - moderate
      - The cold-side slope traced to its devices before the stack is sized again, and the wide-stack fault a command fault at the corners where the clean design meets the TC row.
-     - The trace is the leakage study's section Cold-side slope. The stack was sized again with the compensation and both overlays (30 fingers), and the devices alone still give 220 ppm/°C at ss and 328 ppm/°C at fs. The wide-stack fault would run the spec runner's tc row on the extracted netlist at the corners where the clean design meets it, and there is no such corner yet (``signoff run`` of 2026-12-25 with the drawn overlay prints no tc figure at any corner), so it stays in ``plan:fault:wide_stack``.
+     - The trace is the leakage study's section Cold-side slope. The stack was sized again with the compensation and both overlays (30 fingers), and the devices alone still give 220 ppm/°C at ss and 328 ppm/°C at fs. The box search (finding 20) printed no candidate within the limit at fs with both overlays, and at ss none with pw2dn. The wide-stack patch ``tests/faults/wide_stack.patch`` is built and ``tests/test_wide_stack.tcl`` runs it on the schematic (finding 23). As a command fault it would run the spec runner's tc row on the extracted netlist at the corners where the clean design meets it, and there is no such corner (``signoff run`` of 2026-12-25 prints no tc figure at any corner), so it stays in ``plan:fault:wide_stack``.
+
+Fourth review
+-------------
+
+The fourth review covered the box sizing, the area and the MiM array. Findings 21, 22 and 24 belong to the RC extraction, the area and the MiM array, which are not built yet, and stand in ``signoff/pending`` (``plan:tool:vref_rc``, ``vref:spec:area``, ``plan:cell:mimarray``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - 20
+     - A minimax of the stack ratio over five corners follows fs, which the devices alone keep out of reach, and loses tt, ff and sf.
+     - serious
+     - The ratio that meets the row at the most corners with both overlays, then the least worst TC over those corners; ss and fs printed as unmet.
+     - ``sizing/vref_box.tcl`` applies that rule to 18 candidates of M3 and stack units on the schematic with the drawn overlay, pw2nd and pw2dn, and refuses those that break the idd, start-up or headroom rule (box sizing run of 2026-12-25, ``sizing/vref_box.out``). ``tests/test_box.tcl`` holds the rule, including a case where the minimax candidate loses to the one that keeps tt, ff and sf. No candidate meets the row at more corners than the 30-unit stack with M3 of 132 units (ff and sf), which is kept (reference leakage study, section Box sizing (attempt 6)).
+   * - 23
+     - Four times the width lowers the device's drop by m·VT·ln 4, past the 30 mV guard window, so every point of the patched copy is void and the fault is caught by the guards.
+     - serious
+     - The fault's build regenerates the guard windows from the patched sizing, and the catch must be a printed tc over 150 ppm/°C.
+     - ``tests/faults/wide_stack.patch`` widens M5 four times in the layout, the schematic and the sizing's trial subcircuit. ``tests/test_wide_stack.tcl`` builds the copy, writes its windows on its own drawn overlay (M5's window at tt and 27 °C falls by 55.3 mV against 59.3 mV by hand) and prints tc 235.2, 262.4 and 287.4 ppm/°C at tt, ff and sf on the schematic, where the clean schematic gives 142.2, 93.3 and 74.2 (test run of 2026-12-25). On the extracted netlist neither the clean design nor the patched copy prints a tc figure at any corner, so the entry in ``signoff/vref.toml`` waits in ``plan:fault:wide_stack``.

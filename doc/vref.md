@@ -25,7 +25,7 @@ The figures below are from the extracted layout with the well overlay measured o
 | MS4A to MS6B | nfet_g5v0d10v5 | 14 units each of W 10 µm, L 4 µm | inputs diode-connected on `r4` to `r6`, outputs drain `n1` to `n3`; sources and bodies VSS |
 | MS3D to MS6D | nfet_g5v0d10v5 | 4 units of each pair's size | dummies, every terminal on VSS |
 
-The replica pwells hold no device. Each sits in the shared tub on `nc1` with the area and perimeter of its real pwell, and its tap is `r3` (M3's) or `r4` to `r6` (M4 to M6's). They are part of the well overlay, not of the schematic. The sizes come from `sizing/vref.params`, and the leakage study explains the choice of tubs, the sink sizes and the block's estimated area (27797 µm², over the 12000 µm² row).
+The replica pwells hold no device. Each sits in the shared tub on `nc1` with the area and perimeter of its real pwell, and its tap is `r3` (M3's) or `r4` to `r6` (M4 to M6's). They are part of the well overlay, not of the schematic. The sizes come from `sizing/vref.params`, and the leakage study explains the choice of tubs, the sink sizes and the block's estimated area (27797 µm², over the 12000 µm² row). The ratio of M3 to the stack (132 units against 30) was searched again for the box from -20 °C to 125 °C at the five corners with both diode models of the pwells and kept (leakage study, section Box sizing (attempt 6)).
 
 ## Layout
 
@@ -84,7 +84,7 @@ The planted faults `ring_pnparray` and `ring_natives` delete the pnp array's rin
 
 ## Figures on the extracted layout
 
-`signoff run signoff/vref.toml` on the extracted netlist with the drawn overlay and its windows (2026-12-25), beside the same netlist with the planned overlay (the run of 2026-12-25 before the well script) and the schematic (2026-12-24):
+`signoff run signoff/vref.toml` on the extracted netlist with the drawn overlay and its windows (2026-12-25; the run after the box search, on the same sizing, gave the same figures and lost the same points), beside the same netlist with the planned overlay (the run of 2026-12-25 before the well script) and the schematic (2026-12-24):
 
 | corner | line_pct_v | | | idd_na 27 °C | | idd_na 125 °C | | psrr100_db | |
 |---|---|---|---|---|---|---|---|---|---|
@@ -142,7 +142,9 @@ Against the specification:
 
 The table above is the run of 2026-12-24, with the earlier walk. With the walk that seeds every net and vntol 1e-5, `signoff sim signoff/vref.toml tc --schematic` (2026-12-25) prints tc_ppm 142.16 at tt, 93.28 at ff and 74.24 at sf, and tc150_ppm 172.8, 79.56 and 72.21. It prints no figure at ss, which loses -20 °C, or at fs, which loses -15 °C and -20 °C (section Numerics of the walk), so the tc row stays unmet. The line figures of `signoff sim signoff/vref.toml line --schematic` of the same day equal the table's to the digits shown, except 0.00477 %/V at fs. At tt the curve is concave: VREF is 0.7156 V at 27 °C, 0.7013 V at -20 °C and peaks near 40 °C, so the cold end sets the box. The leakage study, section Replica compensation (attempt 5), gives the sizing run's figures and what limits each corner.
 
-`tools/vref_datasheet.tcl` stops at the first tc point that fails, so it was not rerun, and `doc/vref_tc.svg` still shows the uncompensated design of attempts 1 to 4 (tc 266 ppm/°C at sf to 2880 ppm/°C at fs).
+`doc/vref_tc.svg` is drawn by `tools/vref_tc_plot.tcl` from the tc runs of `signoff run signoff/vref.toml` on the extracted netlist (2026-12-25, after the box search). It shows VREF against temperature at the five corners, each corner's box over the points that passed their guards from -20 °C to 125 °C, and a cross for each point lost. Every corner loses cold points, so no box there is a TC figure. Over the points drawn the boxes span 7.5 mV at tt (0.7085 V to 0.7160 V), 8.0 mV at ss, 6.3 mV at ff, 8.4 mV at sf and 28.1 mV at fs.
+
+![VREF against temperature on the extracted netlist](vref_tc.svg)
 
 The start-up study, section Start-up with the replica compensation, ran start-up at every corner at 27 °C and at 125 °C and 1.5 V. Every run settles on its guarded operating point, the slowest at fs, 27 °C and 5.0 V in 223.1 ms, and start-up at ss, 27 °C and 1.5 V is 76.8 ms, against 11.7 ms before the compensation. At -20 °C the run at ss and 1.5 V ends 7.3% under its point and fs has no operating point.
 
@@ -207,4 +209,4 @@ On the schematic the runner also checks the current through D1. D1's emitter cur
 
 ## Not measured yet
 
-The extraction with wire resistance (C only, `plan:tool:vref_rc`), the crossings, tc at any corner on the extracted netlist and at ss and fs on the schematic, and line at tt and ss on the extracted netlist, each for points that the simulator cannot resolve (section Numerics of the walk). The leakage study gives the tc bench's runs with the pw2dn overlay. CACE does not judge the spread row, because it has no sigma/mean calculation. The guard windows exist only for the pw2nd overlay. Each stands as a row in `signoff/pending`.
+The extraction with wire resistance (C only, `plan:tool:vref_rc`), the crossings, tc at any corner on the extracted netlist and at ss and fs on the schematic, and line at tt and ss on the extracted netlist, each for points that the simulator cannot resolve (section Numerics of the walk). The leakage study gives the tc bench's runs with the pw2dn overlay, on the schematic and on the extracted netlist, where neither model prints a figure. CACE does not judge the spread row, because it has no sigma/mean calculation. The committed guard windows are the pw2nd overlay's, and the pw2dn ones are written into copies of the tree by the studies that need them. The planted wide-stack fault is caught on the schematic only (`tests/test_wide_stack.tcl`), because the extracted netlist meets the TC row at no corner. Each stands as a row in `signoff/pending`.

@@ -1,6 +1,6 @@
 # Reference leakage study
 
-The reference now takes the well current back out where it enters. Each real pwell (M3's on VREF, and M4 to M6's on `n1`, `n2` and `n3`) has a replica pwell of the same drawn area and perimeter in the same tub, with no device in it and its tap on the replica net `r3` to `r6`. Each replica net feeds a diode-connected nfet_g5v0d10v5 on the substrate, and an equal device sinks the same current from the real pwell's node. M3 and the stack sit in one tub on `nc1`. This is attempt 5 on the TC row, in the section Replica compensation (attempt 5). It meets the TC row on the schematic's sizing deck at tt, ff and sf with the pw2nd overlay, and it leaves ss and fs out of reach, where the cold points fail their guards. The block's estimated area is more than twice the area row.
+The reference now takes the well current back out where it enters. Each real pwell (M3's on VREF, and M4 to M6's on `n1`, `n2` and `n3`) has a replica pwell of the same drawn area and perimeter in the same tub, with no device in it and its tap on the replica net `r3` to `r6`. Each replica net feeds a diode-connected nfet_g5v0d10v5 on the substrate, and an equal device sinks the same current from the real pwell's node. M3 and the stack sit in one tub on `nc1`. This is attempt 5 on the TC row, in the section Replica compensation (attempt 5), and the search of the stack ratio for the box (attempt 6) kept its sizing. It meets the TC row on the schematic's sizing deck at tt, ff and sf with the pw2nd overlay, and it leaves ss and fs out of reach, where the cold points fail their guards. The block's estimated area is more than twice the area row.
 
 | device | size | notes |
 |---|---|---|
@@ -196,6 +196,58 @@ Every tracking run kept its points at 125 °C, so VREF there gives the tracking 
 
 A 10% tracking error of the replicas moves VREF at 125 °C by about 11.5 mV at tt and 45 mV at fs, where the well current is about three times the bias. The TC columns leave out each run's own failed points, so they cover 33 to 35 temperatures and are only a guide. The mismatch samples lost more cold points than the nominal run, so their guarded-point TCs (tt mean 72 ppm/°C) are not comparable with it and are not given as a spread.
 
+## Box sizing (attempt 6)
+
+Equation 2 sets the ratio of M3 to the stack for zero slope at one temperature, but the TC row judges the box from -20 °C to 125 °C, and VREF is concave with a steep cold side. `tclsh sizing/vref_box.tcl` (the box sizing run of 2026-12-25, console output `sizing/vref_box.out`) searches the ratio on the walk instead. Its candidates are M3 of 30, 33 or 36 fingers in 4 rows (120, 132 or 144 units) against stack devices of 24 to 39 parallel units, 18 sizings in all. Each stack device keeps one series unit, because series units lower the stack's width over length and add PTAT slope, and the search showed the rows wanting less.
+
+For each candidate the script draws the layout in a copy of the tree under `build/sizing/box/` and measures its well overlay, so that the pwells and their replicas follow the sizing. It writes the guard windows for pw2nd and for pw2dn on that overlay with `sizing/vref_size.tcl --windows`, then runs the spec runner on the candidate's schematic: the tc row with each diode model, and the idd and start-up rows with pw2nd. M3's headroom comes from the sizing script's walk at 1.5 V, 27 °C and 125 °C. A candidate is refused when the idd row (1 nA at every corner), the start-up row (300 ms at ss and 1.5 V) or the headroom rule (100 mV at 1.5 V, 160 mV at 125 °C) is broken or has no figure. Of the others, the rule takes the one that meets 150 ppm/°C at the most corners with both models, then the least worst TC over those corners. ss and fs add nothing to any count while they print nothing within the limit, so they cannot pull the ratio away from tt, ff and sf. The committed ratio is kept unless a candidate meets the row at more corners.
+
+| M3 units, stack units | tt pw2nd / pw2dn | ss | ff | sf | fs | idd sf (nA) | start-up (ms) | M3 Vds 1.5 V / 125 °C (mV) | slope at 27 °C (µV/K) |
+|---|---|---|---|---|---|---|---|---|---|
+| 132, 30 | 142.2 / - | - / - | 93.3 / 120.5 | 74.2 / 106.7 | - / - | 0.765 | 76.8 | 137.1 / 161.9 | 64.4 |
+| 132, 24 | - / - | - / - | - / 159.4 | - / 116.7 | - / - | 0.757 | 75.6 | 132.9 / 156.2 | - |
+| 132, 27 | 182.4 / - | - / - | - / 120.7 | - / 79.0 | - / - | 0.761 | 76.3 | 135.1 / 159.2 | 114.8 |
+| 132, 33 | 119.9 / - | 186.7 / - | - / 163.3 | 118.4 / 150.6 | - / - | 0.768 | 77.1 | 138.9 / 164.4 | 19.2 |
+| 132, 36 | 111.9 / - | 166.5 / - | 140.7 / 204.9 | - / 195.3 | - / - | 0.771 | 77.1 | 140.6 / 166.6 | -21.6 |
+| 132, 39 | 155.5 / - | - / - | - / 248.0 | 208.3 / 240.5 | - / - | 0.774 | 77.1 | 142.1 / 168.6 | -58.6 |
+| 120, 24 | - / - | - / - | - / 127.7 | - / 84.5 | - / - | 0.696 | 79.2 | 137.3 / 162.2 | - |
+| 120, 27 | - / - | 239.9 / - | - / 134.8 | - / 113.5 | - / - | 0.699 | 79.8 | 139.5 / 165.2 | - |
+| 120, 30 | 122.2 / - | 188.9 / - | 105.8 / 181.2 | 125.0 / 161.9 | - / - | 0.702 | 80.2 | 141.5 / 167.9 | 17.0 |
+| 120, 33 | 128.6 / - | - / - | - / 228.8 | 175.2 / 212.2 | - / 635.7 | 0.705 | 80.3 | 143.3 / 170.3 | -27.6 |
+| 120, 36 | 174.6 / - | 151.1 / - | 201.2 / 275.2 | - / 261.6 | - / - | 0.708 | 80.2 | 145.0 / 172.5 | -67.8 |
+| 120, 39 | 222.5 / 371.0 | - / - | - / 321.7 | 273.4 / 310.2 | - / 714.6 | 0.710 | 80.0 | 146.4 / 174.5 | -104.8 |
+| 144, 24 | - / 242.8 | 439.5 / - | - / 194.6 | - / 153.9 | - / - | 0.818 | 72.4 | 128.8 / 150.8 | - |
+| 144, 27 | - / 198.5 | 362.7 / - | - / 148.9 | - / 107.1 | - / - | 0.822 | 73.1 | 131.1 / 153.8 | - |
+| 144, 30 | 169.1 / 165.1 | - / - | 115.1 / 115.3 | 74.6 / 74.7 | - / - | 0.826 | 73.7 | 133.1 / 156.5 | 107.0 |
+| 144, 33 | 138.2 / 145.1 | 231.1 / - | - / 114.5 | 75.0 / 103.5 | - / - | 0.830 | 74.0 | 134.9 / 159.0 | 61.6 |
+| 144, 36 | 117.5 / 181.3 | 182.2 / - | - / 152.3 | - / 142.8 | - / - | 0.833 | 74.3 | 136.6 / 161.2 | 20.0 |
+| 144, 39 | 109.3 / 221.0 | 165.3 / - | - / 191.1 | 155.6 / 184.0 | - / - | 0.836 | 74.3 | 138.1 / 163.2 | -17.2 |
+
+(tc in ppm/°C, pw2nd / pw2dn; "-" is a run that lost a point and printed no figure. The Vds columns are the least over the five corners.)
+
+What the search found:
+
+- The two diode models pull the ratio in opposite directions. With pw2dn the wells draw less and the hot end of VREF falls (0.6998 V at tt and 125 °C against 0.7133 V with pw2nd, section Figures), so pw2dn wants more PTAT slope and fewer stack units, and pw2nd wants more. At 132 units pw2nd at tt falls from 182.4 ppm/°C (27 stack units) to 111.9 ppm/°C (36), while pw2dn at ff rises from 120.7 to 204.9 ppm/°C.
+- The committed sizing, 132 units against 30, meets the row with both models at ff (93.3 / 120.5) and sf (74.2 / 106.7), worst 120.5 ppm/°C. No candidate meets it at more corners, so it is kept, and the layout, the schematic and the overlay are unchanged.
+- tt meets the row with both models only at 144 units against 33 (138.2 / 145.1 ppm/°C). That candidate leaves M3 159.0 mV at sf, 1.5 V and 125 °C, under the 160 mV floor, and its ff run with pw2nd lost a point. Widening the natives would restore the floor, and with a figure at ff it would meet tt, ff and sf. That was not tried.
+- ss and fs print no figure within the limit with pw2dn at any candidate, as the devices alone predict (220 and 328 ppm/°C).
+- Lost points decide many cells of the table: 98 of the 180 tc runs printed no figure, at ss and fs mostly but also at ff and sf, and which sizes lose a point does not follow the ratio. The count of corners is therefore as much the walk's as the circuit's.
+- Check of the walk against a hand estimate: widening the stack from 30 to 33 units at 132 units of M3 lowers the slope at tt and 27 °C by 3·m·(k/q)·ln(33/30) = 40.79 µV/K with the unit's m of 1.655. The walk gives 45.20 µV/K, 1.11 times. The script fails past 0.35 of the estimate, so a factor of two or a swapped sense would stop it.
+
+### Extracted netlist
+
+The signoff run after the search (2026-12-25), on the kept sizing, prints no tc figure at any corner and loses the same points as before (Hybrid BJT-CMOS picowatt reference, section Numerics of the walk). `tclsh sizing/vref_overlays.tcl --cases reference,pw2dn --netlist build/extracted/vref.spice` (console `sizing/vref_overlays_extracted.out`, 2026-12-25) ran the tc row on the extracted netlist with the drawn overlay under each model:
+
+| corner | pw2nd, points lost | pw2dn, points lost |
+|---|---|---|
+| tt | operating point at 5, -10, -15 and -20 °C, smaller gmin at 0 °C | none, but the balance fails at -15 °C (3.729 pA against 3.612 pA) and the smaller gmin moves VREF by 0.138 mV at -20 °C |
+| ss | operating point at -5 to -20 °C, smaller gmin at 5 °C | operating point at 30, 5, -10, -15 and -20 °C |
+| ff | operating point at -10, -15 and -20 °C | none, but the balance fails at -15 °C and -20 °C (1.3% and 1.1%) |
+| sf | operating point at -5, -15 and -20 °C | operating point at -5 and -20 °C |
+| fs | operating point at 5 °C to -20 °C | operating point at 25, -15 and -20 °C, smaller gmin at -10 °C |
+
+Neither model prints a figure at any corner. With pw2dn every point at tt and ff converged, and only the guards at -15 °C and -20 °C, at 4 pA to 11 pA of supply current, stopped the figure. The pw2dn windows at ff and sf are carried on from 5 °C, because the sizing's walk lost its cold points there.
+
 ## Drawn well overlay
 
 The well script measures the layout's wells (Hybrid BJT-CMOS picowatt reference, section Well overlay). Beside the planned overlay:
@@ -320,7 +372,7 @@ At ss and fs the devices alone are over the limit whatever the wells do, as find
 
 ## Attempts
 
-Each attempt from 1 to 4 is a section of the study run, on the chosen structure, and attempt 5 is the sizing run of the compensated structure.
+Each attempt from 1 to 4 is a section of the study run, on the chosen structure, attempt 5 is the sizing run of the compensated structure, and attempt 6 is the box search (section Box sizing (attempt 6)), whose TC figures come from the benches' walk instead of the sizing's.
 
 | attempt | devices alone, worst TC | pw2nd, worst TC | pw2dn, worst TC | effect at fs and 125 °C, pw2nd / pw2dn (mV) |
 |---|---|---|---|---|
@@ -329,6 +381,7 @@ Each attempt from 1 to 4 is a section of the study run, on the chosen structure,
 | 3. The stack stepped with both overlay models (sizing with leakage) | 362 | 2875 | 896 | +261.6 / +55.6 |
 | 4. L 1 µm units (384 units, stack 106 fingers), the stack stepped with both models | 174 | 3515 | 944 | +352.5 / +86.1 |
 | 5. Replica compensation, M3 and the stack in one tub on `nc1` (132 units, stack 30 fingers) | 328 | 141 at tt, ss and fs failed | 230 at ss, sf timed out, fs failed | fs failed / fs failed (tt +3.96 / -9.50) |
+| 6. Box search of the ratio on the walk with the drawn overlay, 120 to 144 units against 24 to 39 stack units (132 and 30 kept) | not run | 142.2 at tt, ss and fs no figure | 120.5 at ff, tt, ss and fs no figure | not run (section Budget on the extracted netlist) |
 
 Attempt 2 fell short because the rings and margins of the pwells do not shrink with M3, so a smaller bias raises the leakage share. Attempt 3 kept the same 26 fingers as attempt 1. Of the sizes from 20 to 78 fingers whose walks passed their guards, none brought the worst pw2nd TC under 2853 ppm/°C (sizing run). The L 1 µm units narrow the corner spread, as the plan expects (sf draws 10.1 times fs at 27 °C, against 36 times with L 0.5 µm), and the devices alone come to 174 ppm/°C. Their larger pwells raise the effect to 352.5 mV, and no native size up to nf 80 keeps M3's Vds over 60.9 mV at fs. We keep L 0.5 µm against the plan's L of 1 µm or more, because that L loses both the leakage and the headroom bounds. M3's gate area is 248 µm², above the 200 µm² that the plan asks for mismatch.
 
