@@ -73,6 +73,15 @@ proc vrefbox::shell {dir command} {
     return $output
 }
 
+# The schematic, the layout and its overlay of the tree's sizing, the overlay
+# committed in the tree, and the pw2nd guard windows measured on it.
+proc vrefbox::build_tree {dir workers} {
+    shell $dir "tclsh cells/vref/vref_sch.tcl"
+    shell $dir "mkdir -p \$HOME/.xschem && make build/gds/vref.gds build/vref.spice build/vref/wells.spice"
+    file copy -force [file join $dir build vref wells.spice] [file join $dir cells vref wells.spice]
+    shell $dir "SIZING_WORKERS=$workers tclsh sizing/vref_size.tcl --windows --overlay cells/vref/wells.spice"
+}
+
 proc vrefbox::run_rows {dir rows corners {params ""}} {
     variable candidate_jobs
     set command "tclsh tools/specrun.tcl --rows $rows --jobs $candidate_jobs --out runs-[string map {, -} $rows]"
@@ -149,12 +158,9 @@ proc vrefbox::evaluate {dir} {
     set params [vrefsize::read_params [file join $dir sizing vref.params]]
     set result [dict create shape [shape_of $params] stack [dict get $params stack_fingers]]
 
-    # LAYOUT AND OVERLAY
-    shell $dir "tclsh cells/vref/vref_sch.tcl"
-    shell $dir "mkdir -p \$HOME/.xschem && make build/gds/vref.gds build/vref.spice build/vref/wells.spice"
-    file copy -force [file join $dir build vref wells.spice] [file join $dir cells vref wells.spice]
+    build_tree $dir $candidate_jobs
 
-    # GUARD WINDOWS
+    # PW2DN TREE
     set dn [file join $dir pw2dn]
     file mkdir [file join $dn build] [file join $dn cells vref]
     foreach part {tools benches cace signoff sizing} {
@@ -163,9 +169,7 @@ proc vrefbox::evaluate {dir} {
     file copy [file join $dir build vref.spice] [file join $dn build vref.spice]
     set drawn [overlays::read_text [file join $dir cells vref wells.spice]]
     overlays::write_text [file join $dn cells vref wells.spice] [overlays::swap_overlay $drawn]
-    set env "SIZING_WORKERS=$candidate_jobs"
-    shell $dir "$env tclsh sizing/vref_size.tcl --windows --overlay cells/vref/wells.spice"
-    shell $dir "$env tclsh sizing/vref_size.tcl --windows --model pw2dn --overlay cells/vref/wells.spice --out pw2dn/sizing/vref.params"
+    shell $dir "SIZING_WORKERS=$candidate_jobs tclsh sizing/vref_size.tcl --windows --model pw2dn --overlay cells/vref/wells.spice --out pw2dn/sizing/vref.params"
 
     # ROWS
     set text [run_rows $dir tc,idd,startup ""]

@@ -3,8 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set run_root [file join $root build tests wide_stack]
 source [file join $root tests helpers.tcl]
-source [file join $root sizing vref_size.tcl]
-source [file join $root sizing vref_overlays.tcl]
+source [file join $root sizing vref_box.tcl]
 
 set patch [file join $root tests faults wide_stack.patch]
 set corners {tt ff sf}
@@ -16,9 +15,9 @@ proc tc_row {tree netlist corners out} {
     set command [list tclsh [file join $tree tools specrun.tcl] --netlist $netlist --rows tc \
         --corners [join $corners ,] --jobs [llength $corners] --out $out]
     catch {exec {*}$command 2>@1} output
+    set results [overlays::run_results $output]
     set found [dict create]
     foreach corner $corners {
-        set results [overlays::run_results $output]
         if {![dict exists $results [list $corner 0]]} {
             error "no tc line at $corner: [string range $output end-400 end]"
         }
@@ -27,14 +26,12 @@ proc tc_row {tree netlist corners out} {
     return $found
 }
 
+# The copy is patched before the search's build of a sized tree, which is the
+# fault's build: schematic, layout, overlay and guard windows.
 proc build_copy {root dir patch} {
-    file delete -force $dir
-    file mkdir $dir
-    foreach part {Makefile cells magic tools benches cace signoff sizing} {
-        file copy [file join $root $part] [file join $dir $part]
-    }
+    vrefbox::make_tree $dir [vrefsize::read_params [file join $root sizing vref.params]]
     exec sh -c "cd '$dir' && patch -p1 -s < '$patch'" 2>@1
-    exec sh -c "cd '$dir' && tclsh cells/vref/vref_sch.tcl && mkdir -p \$HOME/.xschem && make -s layout > make.out 2>&1 && cp build/vref/wells.spice cells/vref/wells.spice && SIZING_WORKERS=3 tclsh sizing/vref_size.tcl --windows --overlay cells/vref/wells.spice > windows.out 2>&1"
+    vrefbox::build_tree $dir 3
 }
 
 check patch_says_it_is_a_test_bug {

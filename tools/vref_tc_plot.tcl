@@ -63,8 +63,8 @@ proc tcplot::box {walk grid} {
     }
     set result [dict create min [tcl::mathfunc::min {*}$values] max [tcl::mathfunc::max {*}$values] missing $missing]
     if {![llength $missing]} {
-        set v27 [dict get $walk drawn 27.0]
-        dict set result tc [expr {1e6 * ([dict get $result max] - [dict get $result min]) / ($v27 * ($high - $low))}]
+        set points [lmap {temp vref} [dict get $walk drawn] {dict create temp $temp vref $vref}]
+        dict set result tc [vrefbench::box_tc $points $low $high]
     }
     return $result
 }
