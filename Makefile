@@ -10,7 +10,7 @@ LIBRARY := $(wildcard magic/errwell/*.tcl)
 GDS := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 NETLISTS := $(foreach cell,$(SCHEMATICS),build/$(cell).spice)
 
-.PHONY: all setup layout netlist figures cace picture ringcheck test clean
+.PHONY: all setup layout netlist figures cace picture ringcheck rc test clean
 
 # Set-up runs in a make of its own ahead of the build to keep make -j from
 # starting a cell before the tools are installed. Plain make layout skips it,
@@ -48,6 +48,14 @@ build/vref/wells.spice: build/gds/vref.gds build/vref.spice benches/vref_dut.spi
 # the kind and net that cells/vref/rings.tcl gives.
 ringcheck: build/gds/vref.gds
 	tclsh tools/ringcheck.tcl
+
+# REDUCED RC NETLIST
+# Magic's RC extraction of the reference with every net that drops less than
+# 10 uV at 125 C joined into one node, which signoff's extracted key can take.
+rc: build/extracted/vref_reduced.spice
+build/extracted/vref_reduced.spice: build/gds/vref.gds tools/vref_rc.tcl tools/rc_reduce.tcl tools/benchrun.tcl \
+    benches/vref_dut.spice benches/held.spice cells/vref/wells.spice
+	tclsh tools/vref_rc.tcl --netlist-only
 
 # SCHEMATICS
 build/%.spice: cells/%/*.sch cells/%/*.sym

@@ -134,4 +134,71 @@ check point_lines_read {
     refused {vrefrc::points "point 27 3.3 0.715557 0.62\n"} {"garbled point line"}
 }
 
+check pnp_terminals_named {
+    set netlist [vrefrc::parse [string map {"X8 VSS.t0 VSS.t4 VSS.t3" "X8 VSS.t0 VSS.t4 VSS.t0"} [case vref_rc_dummy.spice]]]
+    set lines [vrefrc::pnp_terminals $netlist]
+    if {$lines ne [list "pnp terminals: X8 has its emitter on its collector's node VSS.t0"]} {
+        error "lines: $lines"
+    }
+    set shared [vrefrc::pnp_terminals [vrefrc::parse [case vref_rc_dummy.spice]]]
+    if {$shared ne [list "pnp terminals: X7, X8 share the emitter node VSS.t3"]} {
+        error "lines: $shared"
+    }
+    set own [vrefrc::pnp_terminals [vrefrc::parse [string map {"X8 VSS.t0 VSS.t4 VSS.t3" "X8 VSS.t0 VSS.t4 VSS.t6"} [case vref_rc_dummy.spice]]]]
+    if {$own ne [list "pnp terminals: each emitter on a node of its own"]} {
+        error "lines: $own"
+    }
+    join [concat $lines $shared $own] "; "
+}
+
+# DROPS
+# The printed values of an operating point of the test netlist, with the
+# ground current given and the node VREF.n0 given unless left out.
+proc printed_op {ground {left_out ""}} {
+    set values {
+        vdd 3.3 vref 0.7151 vss 0 xdut.vdd.t0 3.2999987 xdut.vref.n0 0.715103 xdut.vref.t0 0.7151032
+        xdut.vref.t1 0.7151041 xdut.vss.t0 1.5e-7 xdut.vss.t1 0
+    }
+    set lines [list "vddmeter#branch = 1.0e-07" "vssmeter#branch = $ground"]
+    foreach {name volts} $values {
+        if {$name ne $left_out} {
+            lappend lines "$name = $volts"
+        }
+    }
+    join $lines \n
+}
+
+check drops_of_nets {
+    set netlist [vrefrc::parse [case rc_reduce.spice]]
+    lassign [vrefrc::net_drops $netlist [vrefrc::printed [printed_op 1.0e-07]]] drops supply
+    set expected {VDD 1.3e-6 VREF 4.1e-6 VSS 1.5e-7}
+    foreach {net volts} $expected {
+        if {abs([dict get $drops $net] - $volts) > 1e-12} {
+            error "$net drops [dict get $drops $net] V, not $volts V"
+        }
+    }
+    format "VDD %.3g V, VREF %.3g V, VSS %.3g V at %.3g A" {*}[dict values $drops] $supply
+}
+
+check drops_balance_limit {
+    set netlist [vrefrc::parse [case rc_reduce.spice]]
+    vrefrc::net_drops $netlist [vrefrc::printed [printed_op 0.9901e-07]]
+    refused {vrefrc::net_drops $netlist [vrefrc::printed [printed_op 0.9899e-07]]} {"supply 1e-07 A against ground 9.899e-08 A"}
+}
+
+check drops_missing_node_refused {
+    set netlist [vrefrc::parse [case rc_reduce.spice]]
+    refused {vrefrc::net_drops $netlist [vrefrc::printed [printed_op 1.0e-07 xdut.vref.n0]]} {"no voltage of node VREF.n0"}
+}
+
+check drops_missing_meter_refused {
+    set netlist [vrefrc::parse [case rc_reduce.spice]]
+    refused {vrefrc::net_drops $netlist [vrefrc::printed [string map {vssmeter other} [printed_op 1.0e-07]]]} {"no current of vssmeter"}
+}
+
+check printed_garbled_refused {
+    refused {vrefrc::printed "xdut.vref.n0 = 0.71x"} {"garbled value line 'xdut.vref.n0 = 0.71x'"}
+    refused {vrefrc::printed "Error: no such vector\nvdd = 3.3"} {"ngspice reported 'Error: no such vector'"}
+}
+
 finish test_vref_rc

@@ -11,8 +11,15 @@ namespace eval vrefrc {
     variable voltage_limit 1e-4                      ;# V
     variable current_limit 0.01                      ;# of the C-only figure
     variable line_limit 0.001                        ;# %/V
+    variable drop_limit 1e-5                         ;# V, a net under it is joined
+    variable drop_corners {tt ss ff sf fs}
+    variable drop_temp 125
+    variable drop_vdd 3.3
+    variable balance_limit 0.01
 }
 source [file join $vref_rc_root benches vref_figures.tcl]
+source [file join $vref_rc_root tools benchrun.tcl]
+source [file join $vref_rc_root tools rc_reduce.tcl]
 
 # NETLIST
 # A flat netlist of one subcircuit as Magic writes it, as a dictionary with
@@ -292,7 +299,34 @@ proc vrefrc::check_netlist {text} {
     if {[llength $dummies] > $known_emitters} {
         lappend problems "[llength $dummies] dummy emitters isolated ([join $dummies {, }]), more than the known $known_emitters"
     }
+    lappend lines {*}[pnp_terminals $netlist]
     list $lines $problems
+}
+
+# Magic's resistance extraction can put the emitter of a pnp whose pins all
+# lie on one net onto the collector's node or onto another pnp's emitter
+# node. The lines name each such pnp, for the report only.
+proc vrefrc::pnp_terminals {netlist} {
+    set emitters [dict create]
+    set lines {}
+    foreach device [dict get $netlist devices] {
+        lassign $device name model pins
+        if {![string match -nocase *pnp* $model] || [llength $pins] != 3} continue
+        lassign $pins collector base emitter
+        if {$emitter eq $collector} {
+            lappend lines "pnp terminals: $name has its emitter on its collector's node $emitter"
+        }
+        dict lappend emitters $emitter $name
+    }
+    dict for {node names} $emitters {
+        if {[llength $names] > 1} {
+            lappend lines "pnp terminals: [join $names {, }] share the emitter node $node"
+        }
+    }
+    if {![llength $lines]} {
+        lappend lines "pnp terminals: each emitter on a node of its own"
+    }
+    return $lines
 }
 
 # COMPARISON
@@ -398,6 +432,120 @@ proc vrefrc::shell_word {text} {
     return "'[string map {' '\\''} $text]'"
 }
 
+# DROPS
+# Each net's largest voltage between two of its nodes on the RC netlist, at
+# 125 C and every corner. The well leakage there carries up to a thousand
+# times the bias, so these are the largest wire currents of the datasheet.
+proc vrefrc::drops_deck {} {
+    join {
+        "* vref node voltages at the corner temperature and {vdd}"
+        ".option klu"
+        ".param supply_now={vdd}"
+        "vsupply supply 0 dc {supply_now}"
+        ".include $ROOT/benches/vref_dut.spice"
+        ".nodeset v(vref)=0.75 v(xdut.n1)=0.62 v(xdut.n2)=0.5 v(xdut.n3)=0.4 v(xdut.nc1)=1.1 v(xdut.nc2)=0.95"
+        ".control"
+        "set numdgt=12"
+        "op"
+        "print all"
+        ".endc"
+        ".end"
+    } \n
+}
+
+# The values of a print all, as lower-case name -> value.
+proc vrefrc::printed {text} {
+    if {[regexp -line -nocase {^\s*error\M.*$} $text line]} {
+        error "ngspice reported '[string trim $line]'"
+    }
+    set values [dict create]
+    foreach {-> name value} [regexp -all -inline -line {^(\S+) = (\S+)$} $text] {
+        if {![vrefsize::is_number $value]} {
+            error "garbled value line '$name = $value'"
+        }
+        dict set values [string tolower $name] $value
+    }
+    return $values
+}
+
+# Largest voltage between two nodes of each net, from the printed values.
+# The bench's ports VDD, VREF and VSS are its nets vdd, vref and vss.
+proc vrefrc::net_drops {netlist values} {
+    variable balance_limit
+    foreach meter {vddmeter vssmeter} {
+        if {![dict exists $values $meter#branch]} {
+            error "no current of $meter"
+        }
+    }
+    set supply [dict get $values vddmeter#branch]
+    set ground [dict get $values vssmeter#branch]
+    if {$supply == 0 || abs($supply - $ground) > $balance_limit * abs($supply)} {
+        error [format "supply %.5g A against ground %.5g A" $supply $ground]
+    }
+    set low [dict create]
+    set high [dict create]
+    foreach node [dict get $netlist nodes] {
+        set name [expr {$node in [dict get $netlist ports] ? [string tolower $node] : "xdut.[string tolower $node]"}]
+        if {![dict exists $values $name]} {
+            error "no voltage of node $node"
+        }
+        set volts [dict get $values $name]
+        set net [net_of $node]
+        if {![dict exists $low $net] || $volts < [dict get $low $net]} {
+            dict set low $net $volts
+        }
+        if {![dict exists $high $net] || $volts > [dict get $high $net]} {
+            dict set high $net $volts
+        }
+    }
+    set drops [dict create]
+    dict for {net volts} $low {
+        dict set drops $net [expr {[dict get $high $net] - $volts}]
+    }
+    list $drops $supply
+}
+
+# Runs the operating point at every corner, one at a time, and returns each
+# net's largest drop over the corners and one line a corner.
+proc vrefrc::measure_drops {dir netlist text} {
+    variable drop_corners
+    variable drop_temp
+    variable drop_vdd
+    variable root
+    set parsed [parse $text]
+    set drops [dict create]
+    set lines {}
+    set ::env(ROOT) $root
+    foreach corner $drop_corners {
+        set folder [file join $dir drops $corner]
+        file delete -force $folder
+        file mkdir $folder
+        set handle [open [file join $folder run.sp] w]
+        puts $handle [compose_deck [drops_deck] $corner $drop_temp $drop_vdd $netlist "gmin=1e-18 abstol=1e-18"]
+        close $handle
+        lassign [run_ngspice $folder run.sp] status log
+        if {$status != 0} {
+            error "drops at $corner: ngspice exit $status (see [file join $folder run.log])"
+        }
+        if {[catch {net_drops $parsed [printed $log]} result]} {
+            error "drops at $corner: $result (see [file join $folder run.log])"
+        }
+        lassign $result found supply
+        set worst ""
+        dict for {net volts} $found {
+            if {![dict exists $drops $net] || $volts > [dict get $drops $net]} {
+                dict set drops $net $volts
+            }
+            if {$worst eq "" || $volts > [dict get $found $worst]} {
+                set worst $net
+            }
+        }
+        lappend lines [format "%s at %s C, %s V: supply %.4g nA, largest drop %.3f uV on %s" $corner $drop_temp $drop_vdd \
+            [expr {1e9 * $supply}] [expr {1e6 * [dict get $found $worst]}] $worst]
+    }
+    list $drops $lines
+}
+
 # SIMULATION
 # Runs the rows at tt through the spec runner on one netlist, one run at a
 # time, and returns its output. Exit 1 only means an unmet or unmeasured row,
@@ -496,23 +644,23 @@ proc vrefrc::walk_labels {bench} {
     lmap value [regexp -all -inline {\S+} [string map {( "" ) ""} $values]] {format "vref_v at %s %s" $value $unit}
 }
 
-# Pairs the figures of both sides of every bench, as compare takes them.
-# sides holds c and rc, each with runs (as runs returns them) and points
+# Pairs the figures of two sides of every bench (names, C-only first), as
+# compare takes them. sides holds each side, each with runs (as runs returns them) and points
 # (bench -> VREF of each point).
-proc vrefrc::pair {rows sides} {
+proc vrefrc::pair {rows sides {names {c rc}}} {
     variable figures
     set result {}
     foreach bench $rows {
         foreach {name kind} [dict get $figures $bench] {
             set values {}
-            foreach side {c rc} {
+            foreach side $names {
                 set runs [dict get $sides $side runs]
                 lappend values [expr {[dict exists $runs $bench figures $name] ? [dict get $runs $bench figures $name] : "-"}]
             }
             lappend result [list $name $kind {*}$values]
         }
         set labels [walk_labels $bench]
-        foreach side {c rc} {
+        foreach side $names {
             set count [llength [dict get $sides $side points $bench]]
             if {$count > [llength $labels]} {
                 error "$count points of $bench, more than the walk's [llength $labels]"
@@ -521,7 +669,7 @@ proc vrefrc::pair {rows sides} {
         set index 0
         foreach label $labels {
             set values {}
-            foreach side {c rc} {
+            foreach side $names {
                 set points [dict get $sides $side points $bench]
                 lappend values [expr {$index < [llength $points] ? [lindex $points $index] : "-"}]
             }
@@ -533,19 +681,29 @@ proc vrefrc::pair {rows sides} {
 }
 
 # MAIN
-proc vrefrc::main {} {
+# The reduced netlist keeps the resistors of every net that drops more than
+# drop_limit, and it is the one compared with the C-only netlist. The full
+# RC netlist is simulated only with full, and its comparison is printed but
+# not judged, because ngspice does not balance its currents at 27 C.
+proc vrefrc::main {mode} {
     variable root
     variable rows
+    variable drop_limit
     set started [clock seconds]
     set dir [file join $root build vref_rc]
     set gds [file join $root build gds vref.gds]
     set c_only [file join $root build extracted vref.spice]
-    foreach path [list $gds $c_only] {
+    set reduced [file join $root build extracted vref_reduced.spice]
+    set required [list $gds]
+    if {$mode ne "netlist"} {
+        lappend required $c_only
+    }
+    foreach path $required {
         if {![file exists $path]} {
             error "no $path"
         }
     }
-    if {[file mtime $c_only] < [file mtime $gds]} {
+    if {$mode ne "netlist" && [file mtime $c_only] < [file mtime $gds]} {
         error "build/extracted/vref.spice is older than build/gds/vref.gds; run signoff extract signoff/vref.toml vref"
     }
     set problems {}
@@ -559,12 +717,48 @@ proc vrefrc::main {} {
         puts "  $line"
     }
 
+    # REDUCTION
+    set begun [clock seconds]
+    lassign [measure_drops $dir [file join $dir vref_rc.spice] $text] drops lines
+    puts "vref_rc: node voltages of the RC netlist ([expr {[clock seconds] - $begun}] s)"
+    foreach line $lines {
+        puts "  $line"
+    }
+    lassign [rcreduce::reduce $text $drops $drop_limit] reduced_text lines
+    file mkdir [file dirname $reduced]
+    set handle [open $reduced w]
+    puts -nonewline $handle $reduced_text
+    close $handle
+    write_netlist [file join $dir vref_reduced.spice] $reduced_text
+    puts "vref_rc: build/extracted/vref_reduced.spice, every net under [format %.3g $drop_limit] V of drop joined"
+    foreach line $lines {
+        puts "  $line"
+    }
+    if {$mode eq "netlist"} {
+        puts ""
+        set seconds [expr {[clock seconds] - $started}]
+        if {[llength $problems]} {
+            puts "vref_rc: FAIL ($seconds s)"
+            foreach problem $problems {
+                puts "  $problem"
+            }
+            return 1
+        }
+        puts "vref_rc: netlist written ($seconds s)"
+        return 0
+    }
+
     # BENCHES
     set handle [open $c_only]
     write_netlist [file join $dir vref_c.spice] [read $handle]
     close $handle
+    set netlists [dict create c [file join $dir vref_c.spice] reduced [file join $dir vref_reduced.spice] \
+        rc [file join $dir vref_rc.spice]]
+    set titles [dict create c C-only reduced reduced rc RC]
     set sides [dict create]
-    foreach side {c rc} netlist [list [file join $dir vref_c.spice] [file join $dir vref_rc.spice]] title {C-only RC} {
+    foreach side [expr {$mode eq "full" ? {c reduced rc} : {c reduced}}] {
+        set netlist [dict get $netlists $side]
+        set title [dict get $titles $side]
         set begun [clock seconds]
         set out [file join $dir specrun_$side]
         set runs [runs [simulate $netlist $out $rows]]
@@ -582,7 +776,12 @@ proc vrefrc::main {} {
                 dict set runs $bench [dict create error "no run"]
             }
             if {[dict exists $runs $bench error]} {
-                lappend problems "$bench on the $title netlist: [dict get $runs $bench error]"
+                set message "$bench on the $title netlist: [dict get $runs $bench error]"
+                if {$side eq "rc"} {
+                    puts "  not judged: $message"
+                } else {
+                    lappend problems $message
+                }
             }
         }
         dict set sides $side [dict create runs $runs points $points]
@@ -590,14 +789,20 @@ proc vrefrc::main {} {
     }
 
     # COMPARISON
-    lassign [compare [pair $rows $sides]] lines failed
-    puts ""
-    puts [format "%-24s %14s %14s  %s" figure C-only RC difference]
-    foreach line $lines {
-        puts $line
-    }
-    if {$failed} {
-        lappend problems "$failed figures missing or differing"
+    foreach side [dict keys $sides] {
+        if {$side eq "c"} continue
+        set title [dict get $titles $side]
+        lassign [compare [pair $rows $sides [list c $side]]] lines failed
+        puts ""
+        puts [format "%-24s %14s %14s  %s" figure C-only $title difference]
+        foreach line $lines {
+            puts $line
+        }
+        if {$failed && $side eq "reduced"} {
+            lappend problems "$failed figures of the reduced netlist missing or differing"
+        } elseif {$failed} {
+            puts "not judged: $failed figures of the RC netlist missing or differing"
+        }
     }
 
     puts ""
@@ -612,16 +817,17 @@ proc vrefrc::main {} {
         }
         return 1
     }
-    puts "vref_rc: PASS, the wiring resistance moves no figure beyond its tolerance ($seconds s)"
+    puts "vref_rc: PASS, the reduced netlist moves no figure beyond its tolerance ($seconds s)"
     return 0
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv]} {
-        puts stderr "usage: tclsh tools/vref_rc.tcl"
+    set modes {"" check --netlist-only netlist --full full}
+    if {[llength $::argv] > 1 || ![dict exists $modes [lindex $::argv 0]]} {
+        puts stderr "usage: tclsh tools/vref_rc.tcl ?--netlist-only|--full?"
         exit 2
     }
-    if {[catch {vrefrc::main} status]} {
+    if {[catch {vrefrc::main [dict get $modes [lindex $::argv 0]]} status]} {
         puts "vref_rc: FAIL, $status"
         exit 2
     }

@@ -26,7 +26,8 @@ The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/v
 | `tclsh tools/vref_datasheet.tcl` | runs the tc, line and idd benches on the schematic at the five corners and prints the datasheet's table |
 | `tclsh tools/vref_tc_plot.tcl` | draws `doc/vref_tc.svg` from the tc runs of the last `signoff run signoff/vref.toml` (`--runs DIR` for others): VREF against temperature at the five corners, each corner's box and the points lost |
 | `tclsh sizing/vref_overlays.tcl --cases reference,pw2dn --netlist build/extracted/vref.spice` | runs the tc row with the drawn overlay under pw2nd and pw2dn on the netlist given (the schematic's by default), the pw2dn windows measured by the sizing script first |
-| `tclsh tools/vref_rc.tcl` | extracts the layout with R and C by Magic, reports isolated nodes and compares idd and line at tt on that netlist with the C-only one (about 8 minutes); it stands in for the RC extraction that signoff refuses and exits with 1 while they differ |
+| `make rc` | extracts the layout with R and C by Magic, finds each net's largest drop on that netlist at 125 °C and 3.3 V at the five corners, and writes `build/extracted/vref_reduced.spice`, in which every net under 10 µV of drop is one node (`tclsh tools/vref_rc.tcl --netlist-only`, about 80 s); signoff's `extracted` key can take it |
+| `tclsh tools/vref_rc.tcl` | does the same, then compares idd and line at tt on the reduced netlist with the C-only one and exits with 1 while they differ (about 3 minutes); `--full` also runs them on the whole RC netlist and prints that comparison without judging it (about 10 minutes) |
 | `tclsh tools/wells.tcl` | measures the isolated pwells and tubs of `build/gds/vref.gds`, names each by its tap's net and writes the well overlay `build/vref/wells.spice`, checked against the schematic's netlist (`make layout` runs it) |
 | `make ringcheck` | checks that every flagged device of `cells/vref/rings.tcl` sits in its own closed ring of the table's kind and net on `build/gds/vref.gds` (`tools/ringcheck.tcl`, about 20 s); `make test` runs it |
 | `make picture` | draws `doc/vref_layout.png` from `build/gds/vref.gds` with `tools/layout_png.py` under `$PYTHON_EXE` |
@@ -63,7 +64,7 @@ A mismatch row such as spread runs one deck for each sample, with the corner's m
 | `sizing/` | the sizing script of the reference with its parameters `vref.params` (sizes and the benches' guard windows), the console output of its last run `vref_size.out` and of the last windows run `vref_windows.out`, the leakage study script with its sections `vref_study.txt` and console output `vref_study.out`, the spec runner's console of the spread study `vref_spread.out`, the console of the RC extraction check `vref_rc.out`, the leakage budget script `vref_budget.tcl` with its console `vref_budget.out`, the tolerance study `vref_tolerance.tcl` with its console `vref_tolerance.out`, the box search `vref_box.tcl` with its console `vref_box.out`, the overlay study `vref_overlays.tcl` with its consoles `vref_overlays.out` (the schematic with the planned overlay, 2026-12-24) and `vref_overlays_extracted.out`, and in `startup/` the start-up study's decks, its scripts `grid.tcl` and `study.tcl` and their outputs `grid.out` and `study.out` |
 | `benches/` | the plain ngspice decks that measure each figure, the block with its overlay and ammeters that every deck of the reference includes (`vref_dut.spice`), the walk of operating points that the reference's decks share (`vref_walk.spice`), the script that guards those points and prints the figures (`vref_figures.tcl`), and the held diodes `held.spice` that every overlay uses |
 | `cace/` | the CACE datasheet of the reference, its testbench templates, the script that runs the benches' figures script on each CACE run, and the `.spiceinit` of its runs |
-| `tools/` | the set-up script, the overlay check, the plain ngspice bench runner `benchrun.tcl` of the tests and the datasheet script, the spec runner `specrun.tcl` with its TOML reader, the check that holds the datasheet to the locked table, the layout picture script `layout_png.py`, the own check of the RC extraction `vref_rc.tcl`, the TC picture script `vref_tc_plot.tcl`, the well script `wells.tcl` and the ring check `ringcheck.tcl` |
+| `tools/` | the set-up script, the overlay check, the plain ngspice bench runner `benchrun.tcl` of the tests and the datasheet script, the spec runner `specrun.tcl` with its TOML reader, the check that holds the datasheet to the locked table, the layout picture script `layout_png.py`, the own check of the RC extraction `vref_rc.tcl` with its netlist reduction `rc_reduce.tcl`, the TC picture script `vref_tc_plot.tcl`, the well script `wells.tcl` and the ring check `ringcheck.tcl` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | `run.tcl`, the shared check helpers `helpers.tcl`, inputs we write (`cases/`), files taken from elsewhere (`fixtures/`) and planted-fault patches (`faults/`) |
 | `doc/` | datasheets, studies and the table of design review findings |
