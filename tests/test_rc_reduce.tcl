@@ -53,8 +53,8 @@ check drop_at_limit_joined {
 # CAPACITANCE
 check capacitors_summed {
     lassign [rcreduce::reduce $netlist [drops 0 0 0] $limit] text lines
-    set capacitors [lsort [lsearch -all -inline [elements $text] C*]]
-    if {$capacitors ne [list "C0 VREF VSS 2.875e-15" "C1 VDD VSS 5e-16"]} {
+    set capacitors [lsearch -all -inline [elements $text] C*]
+    if {$capacitors ne [list "C0 VDD VSS 5e-16" "C1 VREF VSS 2.875e-15"]} {
         error "capacitors: $capacitors"
     }
     set line [lsearch -inline $lines "capacitance:*"]

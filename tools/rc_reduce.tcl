@@ -237,7 +237,8 @@ proc rcreduce::reduce {text drops limit} {
     }
 
     # Capacitors between two nodes that became one are dropped, and those
-    # between the same two nodes are summed.
+    # between the same two nodes are summed. Magic writes them in an order
+    # that changes from run to run, so they are written sorted.
     set total 0.0
     set joined [dict create]
     foreach capacitor [dict get $netlist capacitors] {
@@ -251,7 +252,8 @@ proc rcreduce::reduce {text drops limit} {
     }
     set index 0
     set left 0.0
-    dict for {pair farads} $joined {
+    foreach pair [lsort -dictionary [dict keys $joined]] {
+        set farads [dict get $joined $pair]
         lappend out [format "C%d %s %s %.6g" $index {*}$pair $farads]
         set left [expr {$left + $farads}]
         incr index
