@@ -154,11 +154,17 @@ proc vrefsize::replica {params} {
     return $value
 }
 
-# Common-centroid pattern of a sink pair: two rows of A (input) and B
+# Common-centroid pattern of a sink pair: one or two rows of A (input) and B
 # (output) units with a dummy at each end.
-proc vrefsize::sink_pattern {units} {
+proc vrefsize::sink_pattern {units {rows 2}} {
     if {![string is integer -strict $units] || $units < 2 || $units % 2} {
         error "a sink pair needs an even count of units, not '$units'"
+    }
+    if {$rows ni {1 2}} {
+        error "a sink pair is drawn in one or two rows, not '$rows'"
+    }
+    if {$rows == 1} {
+        return [list D[string repeat ABBA [expr {$units / 2}]]D]
     }
     set row [string range [string repeat ABBA [expr {$units / 4 + 1}]] 0 [expr {$units - 1}]]
     list D${row}D D[string map {A B B A} $row]D

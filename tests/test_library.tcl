@@ -106,6 +106,10 @@ set cases {
     route_span_full
     route_narrow_span_first
     route_drawn_drc
+    route_tracks_garbled
+    route_over_columns_too_close
+    route_over_drawn_drc
+    route_over_landings_merged
 }
 
 # CASE SELECTION

@@ -136,6 +136,21 @@ check sink_pattern_centroid {
     set result "6 units: $pattern"
 }
 
+check sink_pattern_one_row {
+    foreach units {2 4} expected {DABBAD DABBAABBAD} {
+        set pattern [vrefsize::sink_pattern $units 1]
+        if {$pattern ne $expected} {
+            error "$units units in one row: $pattern, expected $expected"
+        }
+    }
+    set result "2 and 4 units in one row"
+}
+
+check sink_pattern_refuses_rows {
+    refused {vrefsize::sink_pattern 2 3} {{one or two rows}}
+    refused {vrefsize::sink_pattern 2 x} {{one or two rows}}
+}
+
 check sink_pattern_refuses_odd {
     refused {vrefsize::sink_pattern 5} {{even count}}
     refused {vrefsize::sink_pattern abc} {{even count}}

@@ -17,8 +17,8 @@ if {[param replica] != 1 || [param m3_tub] ne [param stack_tub] || [param stack_
 if {![regexp {pnp_05v5_(W[0-9p]+L[0-9p]+)$} [param d1_model] -> pnp_device]} {
     error "vref.tcl: d1_model '[param d1_model]' is no pnp_05v5 of the kit"
 }
-set gap 3.0
-set exits 6.0
+set gap 1.0
+set exits 5.5
 load vref -silent
 
 # M3 AND THE STACK WITH THEIR REPLICAS
@@ -48,17 +48,21 @@ set pnp [errwell::pnparray [dict create \
 
 # SINK MIRRORS
 set sinks {}
+# The stack pairs lie in one row each, so that D1 and the four pairs stand
+# beside the tub and natives.
+set sink_rows {vref 2 stack 1}
 foreach replica {r3 r4 r5 r6} node {VREF n1 n2 n3} pair {vref stack stack stack} {
     lappend sinks [errwell::mirror [dict create \
         cell vref_sink_$replica device nfet_g5v0d10v5 \
         w [param sink_${pair}_w] l [param sink_${pair}_l] \
-        mode mirror pattern [vrefsize::sink_pattern [param sink_${pair}_units]] \
+        mode mirror pattern [vrefsize::sink_pattern [param sink_${pair}_units] [dict get $sink_rows $pair]] \
         gate $replica source VSS groups [dict create A [list drain $replica] B [list drain $node]] \
         body VSS]]
 }
 
 # FLOORPLAN
-# D1, the natives and the stack form the left column, the sinks the right.
+# The natives and the tub form the left column, D1 and the sinks the right,
+# so the block is about as tall as the tub and natives together.
 proc stand {cell x y} {
     lassign [errwell::cell_box $cell] x1 y1 x2 y2
     set dx [expr {$x - $x1}]
@@ -66,24 +70,21 @@ proc stand {cell x y} {
     errwell::place $cell $dx $dy
     return [list $dx $dy [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
 }
-set y 0.0
-set left_right 0.0
-foreach cell {vref_pnp vref_natives vref_stack} {
-    lassign [stand $cell $exits $y] dx dy right top
-    set offset($cell) [list $dx $dy]
-    set y [expr {$top + $gap}]
-    set left_right [expr {max($left_right, $right)}]
+proc column {cells x} {
+    global gap offset
+    set y 0.0
+    set right $x
+    foreach cell $cells {
+        lassign [stand $cell $x $y] dx dy cell_right top
+        set offset($cell) [list $dx $dy]
+        set y [expr {$top + $gap}]
+        set right [expr {max($right, $cell_right)}]
+    }
+    list $right [expr {$y - $gap}]
 }
-set left_top [expr {$y - $gap}]
-set y 0.0
-set sink_x [expr {$left_right + $gap}]
-foreach replica {r6 r5 r4 r3} {
-    lassign [stand vref_sink_$replica $sink_x $y] dx dy right top
-    set offset(vref_sink_$replica) [list $dx $dy]
-    set y [expr {$top + $gap}]
-    set block_right $right
-}
-set cells_top [expr {max($left_top, $y - $gap)}]
+lassign [column {vref_natives vref_stack} $exits] left_right left_top
+lassign [column {vref_pnp vref_sink_r6 vref_sink_r5 vref_sink_r4 vref_sink_r3} [expr {$left_right + $gap}]] block_right right_top
+set cells_top [expr {max($left_top, $right_top)}]
 
 proc moved {cell box} {
     global offset
@@ -144,10 +145,12 @@ foreach replica {r3 r4 r5 r6} node {VREF n1 n2 n3} sink $sinks {
     }
 }
 
-# BLOCK RING AND CHANNEL
-set channel [expr {$cells_top + $gap}]
+# BLOCK RING AND TRACKS
+# The tracks run on metal5 over the upper half of the cells.
 set nets {VDD VREF VSS nc1 nc2 n1 n2 n3 r3 r4 r5 r6}
-set ring_inner [list -2.0 -2.0 [expr {$block_right + 2.0}] [expr {$channel + [llength $nets] * 1.0 + 2.0}]]
+set track_pitch 3.2
+set channel [expr {$cells_top - [llength $nets] * $track_pitch}]
+set ring_inner [list -1.0 -1.0 [expr {$block_right + 1.0}] [expr {$cells_top + 1.0}]]
 set ring [errwell::ring [dict create cell vref_ring box $ring_inner kind ptap net VSS width 0.5]]
 errwell::place vref_ring
 lassign $ring_inner x1 y1 x2 y2
@@ -159,7 +162,7 @@ foreach net $nets {
         if {[dict get $tap net] eq $net} {lappend ordered $tap}
     }
 }
-set routed [errwell::route [dict create channel $channel taps $ordered]]
+set routed [errwell::route [dict create channel $channel tracks metal5 taps $ordered]]
 
 # LABELS
 # Ports VDD, VREF and VSS in the schematic's order; every other net is
@@ -168,7 +171,7 @@ set index 1
 foreach net $nets {
     set box [dict get $routed tracks $net]
     errwell::box_um {*}$box
-    label $net c metal3
+    label $net c metal5
     if {$net in {VDD VREF VSS}} {
         port make
         port $net index $index

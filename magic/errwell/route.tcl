@@ -3,6 +3,13 @@ namespace eval errwell {
         column_pitch 1.0 track_pitch 1.0 track_width 0.4 column_width 0.4
         track_reach 0.3 pad 0.5 via3 0.32 step 0.05
     }
+    # Tracks on metal5 pass over the cells, whose wiring stops at metal3.
+    # Their via4 needs a metal4 landing of 1.18 um, so columns spread to
+    # keep 0.3 um from a neighbour's landing, and a track of one column is
+    # drawn 2.6 um long for metal5's least area.
+    variable route_over {
+        column_pitch 1.2 track_pitch 3.2 track_width 1.6 via4 1.18 via4_cover 1.6 track_least 2.6
+    }
 }
 
 # PARAMETERS
@@ -11,6 +18,8 @@ proc errwell::route_check {params} {
     set caller errwell::route
     require_kit $caller $params
     set checked [dict create channel [number $caller $params channel]]
+    if {![dict exists $params tracks]} {dict set params tracks metal3}
+    dict set checked tracks [word $caller $params tracks {metal3 metal5}]
     if {![dict exists $params taps] || [llength [dict get $params taps]] == 0} {
         error "$caller: parameter 'taps' is missing"
     }
@@ -43,6 +52,9 @@ proc errwell::route_check {params} {
         if {[dict get $tap net] ni $nets} {lappend nets [dict get $tap net]}
     }
     dict set checked nets $nets
+    if {[dict get $checked tracks] eq "metal5"} {
+        return $checked
+    }
     set low [dict get $checked channel]
     set high [expr {$low + [llength $nets] * [dict get $route_rules track_pitch]}]
     foreach tap $taps {
@@ -53,12 +65,21 @@ proc errwell::route_check {params} {
     return $checked
 }
 
+proc errwell::route_rules_of {checked} {
+    variable route_rules
+    variable route_over
+    if {[dict get $checked tracks] eq "metal5"} {
+        return [dict merge $route_rules $route_over]
+    }
+    return $route_rules
+}
+
 # COLUMNS
 # Fixed columns first, then each span, narrowest first, takes the leftmost
 # free place in it.
 proc errwell::route_columns {checked} {
-    variable route_rules
-    dict with route_rules {}
+    set rules [route_rules_of $checked]
+    dict with rules {}
     set placed {}
     set columns {}
     foreach tap [dict get $checked taps] {
@@ -109,13 +130,15 @@ proc errwell::route_columns {checked} {
 }
 
 # THE CHANNEL
-# Each tap climbs to metal4, and a metal4 column runs up to its net's metal3
-# track in the channel. Columns of any two taps keep a column pitch apart, so
-# no column passes another net's via.
+# Each tap climbs to metal4, and a metal4 column runs up to its net's track,
+# on metal3 in a channel free of taps or on metal5 over the cells. Columns of
+# any two taps keep a column pitch apart, so no column passes another net's
+# via.
 proc errwell::route {params} {
-    variable route_rules
     set checked [route_check $params]
-    dict with route_rules {}
+    set rules [route_rules_of $checked]
+    dict with rules {}
+    set layer [dict get $checked tracks]
     set taps [route_columns $checked]
 
     set tracks [dict create]
@@ -150,17 +173,47 @@ proc errwell::route {params} {
         rect metal4 [expr {$x - $half}] [expr {min($ty, $track_y) - $half}] \
             [expr {$x + $half}] [expr {max($ty, $track_y) + $half}]
         rect via3 [expr {$x - $cut}] [expr {$ty - $cut}] [expr {$x + $cut}] [expr {$ty + $cut}]
-        rect via3 [expr {$x - $cut}] [expr {$track_y - $cut}] [expr {$x + $cut}] [expr {$track_y + $cut}]
+        if {$layer eq "metal3"} {
+            rect via3 [expr {$x - $cut}] [expr {$track_y - $cut}] [expr {$x + $cut}] [expr {$track_y + $cut}]
+        }
         dict lappend spans $net $x
+    }
+
+    # Landings of one net closer than the via4 spacing merge into one.
+    if {$layer eq "metal5"} {
+        set v [expr {$via4 / 2.0}]
+        dict for {net xs} $spans {
+            set track_y [dict get $tracks $net]
+            set xs [lsort -real $xs]
+            set start [lindex $xs 0]
+            set previous $start
+            foreach x [concat [lrange $xs 1 end] [list {}]] {
+                if {$x ne "" && $x - $previous < $via4 + 0.42} {
+                    set previous $x
+                    continue
+                }
+                set landing [list [expr {$start - $v}] [expr {$track_y - $v}] [expr {$previous + $v}] [expr {$track_y + $v}]]
+                rect metal4 {*}$landing
+                rect via4 {*}$landing
+                set start $x
+                set previous $x
+            }
+        }
     }
 
     set boxes [dict create]
     set track_half [expr {$track_width / 2.0}]
     dict for {net xs} $spans {
         set track_y [dict get $tracks $net]
-        set box [list [expr {[tcl::mathfunc::min {*}$xs] - $track_reach}] [expr {$track_y - $track_half}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + $track_reach}] [expr {$track_y + $track_half}]]
-        rect metal3 {*}$box
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        set reach $track_reach
+        if {$layer eq "metal5"} {
+            set reach [expr {max($via4_cover, $track_least - ($high - $low)) / 2.0}]
+        }
+        set box [list [expr {$low - $reach}] [expr {$track_y - $track_half}] \
+            [expr {$high + $reach}] [expr {$track_y + $track_half}]]
+        rect $layer {*}$box
         dict set boxes $net $box
     }
     return [dict create tracks $boxes taps $taps top $top]

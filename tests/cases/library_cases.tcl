@@ -1227,6 +1227,52 @@ proc librarycase::case_route_drawn_drc {} {
     }
 }
 
+proc librarycase::case_route_tracks_garbled {} {
+    refused errwell::route [route_params tracks metal4] {parameter 'tracks' must be one of metal3, metal5}
+}
+
+proc librarycase::case_route_over_columns_too_close {} {
+    set params [route_params tracks metal5 taps {{net A layer metal1 y 2 x 1} {net B layer metal1 y 4 x 2.195}}]
+    fresh_top
+    load route_case -silent
+    if {![catch {errwell::route $params} message]} {
+        error "accepted metal5 columns 1.195 um apart"
+    }
+    if {![regexp {is within 1.2 um of the column} $message]} {
+        error "message does not name the columns: $message"
+    }
+}
+
+# Taps under the metal5 tracks and a metal3 wire across them must stay apart
+# from the tracks, and each column must reach its own track only.
+proc librarycase::case_route_over_drawn_drc {} {
+    fresh_top
+    load route_case -silent
+    errwell::rect metal3 0 11.8 8 12.2
+    set result [errwell::route [dict create channel 10 tracks metal5 taps {
+        {net A layer metal1 y 2 x 1}
+        {net B layer metal2 y 13 x 2.2}
+        {net C layer metal3 y 12 span {3 8}}
+        {net A layer metal1 y 20 x 4.6}
+    }]]
+    drc_clean route_case
+    set tracks [dict get $result tracks]
+    foreach net {A B C} y {11.6 14.8 18.0} {
+        set box [dict get $tracks $net]
+        if {abs(([lindex $box 1] + [lindex $box 3]) / 2.0 - $y) > 1e-6 || abs([lindex $box 3] - [lindex $box 1] - 1.6) > 1e-6} {
+            error "track of $net is $box, expected 1.6 um wide at y $y"
+        }
+    }
+    if {[column_of $result C] != 3.4} {
+        error "C's column is at [column_of $result C], expected 3.4, the first place 1.2 um from the column at 2.2"
+    }
+}
+
+proc librarycase::case_route_over_landings_merged {} {
+    routed [route_params tracks metal5 taps {{net A layer metal1 y 2 x 1} {net A layer metal1 y 4 x 2.2} {net B layer metal2 y 3 x 3.4}}]
+    drc_clean route_case
+}
+
 # RUN ONE CASE
 if {![info exists librarycase_name]} {
     puts "LIBRARYCASE FAIL unnamed: no case named"
