@@ -99,10 +99,29 @@ check line_tolerance {
     format "%s, %s" $inside $past
 }
 
+check tc_tolerance {
+    set inside [verdicts tc {{142.16 143.159} {142.16 141.161}} agree]
+    set past [verdicts tc {{142.16 143.161} {142.16 141.159}} differ]
+    format "%s, %s" $inside $past
+}
+
+check psrr_tolerance {
+    set inside [verdicts psrr {{24.6074 24.7064} {24.6074 24.5084}} agree]
+    set past [verdicts psrr {{24.6074 24.7084} {24.6074 24.5064}} differ]
+    format "%s, %s" $inside $past
+}
+
 check missing_figure_fails {
     foreach pair {{- 0.715557} {0.715557 -} {- -}} {
         if {[verdict voltage {*}$pair] ne "differ"} {
             error "$pair agrees"
+        }
+    }
+    foreach kind {tc psrr} {
+        foreach pair {{- 24.6} {24.6 -}} {
+            if {[verdict $kind {*}$pair] ne "differ"} {
+                error "$kind $pair agrees"
+            }
         }
     }
     lassign [vrefrc::compare {{idd_na current 0.123 -}}] lines failed
@@ -122,6 +141,111 @@ check run_lines_read {
     }
     refused {vrefrc::runs "\[1/1\] idd at tt, 27 C, 3.3 V: no figure: idd: no figure\n\nidd: idd_na at most 1.0"} {"unended run line"}
     refused {vrefrc::runs "\[1/1\] idd at tt, 27 C, 3.3 V: idd_na = 0.12x (7 s)"} {"unread run line"}
+}
+
+# The runner's lines of the four rows, one row left out or replaced.
+proc run_output {{left_out ""} {replaced ""} {with ""}} {
+    set lines {
+        "\[1/4\] tc at tt, 27 C, 3.3 V: tc_ppm = 142.16, tc150_ppm = 172.802 (61 s)"
+        "\[2/4\] line at tt, 27 C, 3.3 V: line_pct_v = 0.00475128 (30 s)"
+        "\[3/4\] idd at tt, 27 C, 3.3 V: idd_na = 0.123097 (4 s)"
+        "\[4/4\] psrr at tt, 27 C, 3.3 V: psrr100_db = 24.6074 (5 s)"
+    }
+    set kept {}
+    foreach line $lines {
+        regexp {\] (\S+) at} $line -> bench
+        if {$bench eq $left_out} continue
+        if {$bench eq $replaced} {
+            regsub {: .* \(} $line ": $with (" line
+        }
+        lappend kept $line
+    }
+    join $kept \n
+}
+
+check tc_psrr_lines_read {
+    set runs [vrefrc::runs [run_output]]
+    set found [list [dict get $runs tc figures tc_ppm] [dict get $runs tc figures tc150_ppm] [dict get $runs psrr figures psrr100_db]]
+    if {$found ne {142.16 172.802 24.6074}} {
+        error $found
+    }
+    join $found ", "
+}
+
+check tc_psrr_garbled_refused {
+    set messages {}
+    foreach {bench figures} {
+        tc {tc_ppm = 142.1x, tc150_ppm = 172.802} tc {tc_ppm 142.16, tc150_ppm = 172.802} tc {tc_ppm = 142.16,}
+        psrr {psrr100_db = nan} psrr {psrr100_db = } psrr {psrr100_db = 24.6 dB}
+    } {
+        lappend messages [refused {vrefrc::runs [run_output "" $bench $figures]} [list "unread run line" "$bench at tt"]]
+    }
+    format "%d lines refused" [llength $messages]
+}
+
+check tc_psrr_missing_fail {
+    set rows {tc line idd psrr}
+    set found {}
+    foreach bench {tc psrr} {
+        foreach side {c reduced rc} {
+            lassign [vrefrc::absent $side $side $rows [vrefrc::runs [run_output $bench]]] problems notes
+            if {$problems ne [list "$bench on the $side netlist: no figure: no run"] || [llength $notes]} {
+                error "$bench left out on $side: problems $problems, notes $notes"
+            }
+            lappend found [lindex $problems 0]
+        }
+    }
+    lassign [vrefrc::absent c C-only $rows [vrefrc::runs [run_output]]] problems notes
+    if {[llength $problems] || [llength $notes]} {
+        error "every row ran: problems $problems, notes $notes"
+    }
+    join $found "; "
+}
+
+check rc_guard_only_noted {
+    set rows {tc line idd psrr}
+    set guard "tc: no figure: guards failed at -20 C, 3.3 V: supply 1.2437e-10 A against ground 1.2218e-10 A\nchild process exited abnormally"
+    set output [run_output "" tc "no figure: $guard"]
+    lassign [vrefrc::absent rc RC $rows [vrefrc::runs $output]] problems notes
+    set expected "tc on the RC netlist: no figure: guards failed at -20 C, 3.3 V: supply 1.2437e-10 A against ground 1.2218e-10 A"
+    if {[llength $problems] || $notes ne [list $expected]} {
+        error "problems $problems, notes $notes"
+    }
+    lassign [vrefrc::absent reduced reduced $rows [vrefrc::runs $output]] problems others
+    if {[llength $problems] != 1 || [llength $others]} {
+        error "reduced: problems $problems, notes $others"
+    }
+    foreach reason {"ngspice exit 1" "psrr: no figure: 0 ac lines, not one"} {
+        lassign [vrefrc::absent rc RC $rows [vrefrc::runs [run_output "" psrr "no figure: $reason"]]] problems others
+        if {[llength $problems] != 1 || [llength $others]} {
+            error "$reason: problems $problems, notes $others"
+        }
+    }
+    lindex $notes 0
+}
+
+check figure_table_sides {
+    set rows {tc line idd psrr}
+    set sides [dict create c [dict create runs [vrefrc::runs [run_output]]] \
+        rc [dict create runs [vrefrc::runs [run_output "" psrr "no figure: ngspice exit 1"]]]]
+    set lines [vrefrc::figure_table $rows $sides {c C-only rc RC}]
+    set psrr [regexp -all -inline {\S+} [lindex $lines end]]
+    if {[llength $lines] != 5 || $psrr ne {psrr100_db 24.6074 -}} {
+        error [join $lines " | "]
+    }
+    join $psrr " "
+}
+
+check walk_labels_tc_psrr {
+    set labels [vrefrc::walk_labels tc]
+    if {[llength $labels] != 36 || [lindex $labels 0] ne "vref_v at 27 C" || [lindex $labels end] ne "vref_v at -20 C"} {
+        error "tc labels: [lindex $labels 0] .. [lindex $labels end] ([llength $labels])"
+    }
+    set single [vrefrc::walk_labels psrr]
+    if {$single ne [list "vref_v (psrr)"]} {
+        error "psrr labels: $single"
+    }
+    format "%d tc points, %s" [llength $labels] [lindex $single 0]
 }
 
 check point_lines_read {

@@ -6,11 +6,13 @@ namespace eval vrefrc {
     variable ports {VDD VREF VSS}
     variable nets {VDD VREF VSS n1 n2 n3 nc1 nc2 r3 r4 r5 r6}
     variable known_emitters 2                        ;# dummy pnps of the array
-    variable rows {idd line}
-    variable figures {idd {idd_na current} line {line_pct_v line}}
+    variable rows {tc line idd psrr}
+    variable figures {tc {tc_ppm tc} line {line_pct_v line} idd {idd_na current} psrr {psrr100_db psrr}}
     variable voltage_limit 1e-4                      ;# V
     variable current_limit 0.01                      ;# of the C-only figure
     variable line_limit 0.001                        ;# %/V
+    variable tc_limit 1.0                            ;# ppm/C, the voltage limit over the 145 C box
+    variable psrr_limit 0.1                          ;# dB, 1.2 % of VREF's ac magnitude
     variable drop_limit 1e-5                         ;# V, a net under it is joined
     variable drop_corners {tt ss ff sf fs}
     variable drop_temp 125
@@ -330,13 +332,15 @@ proc vrefrc::pnp_terminals {netlist} {
 }
 
 # COMPARISON
-# Each figure as name, kind (voltage, current or line), the C-only value and
-# the RC value. Returns one line a figure and the count of figures that
-# disagree or that either side lacks.
+# Each figure as name, kind (voltage, current, line, tc or psrr), the C-only
+# value and the RC value. Returns one line a figure and the count of figures
+# that disagree or that either side lacks.
 proc vrefrc::compare {figures} {
     variable voltage_limit
     variable current_limit
     variable line_limit
+    variable tc_limit
+    variable psrr_limit
     set lines {}
     set failed 0
     foreach figure $figures {
@@ -359,6 +363,14 @@ proc vrefrc::compare {figures} {
             line {
                 set pass [expr {abs($difference) <= $line_limit}]
                 set shown [format "%+.5f %%/V" $difference]
+            }
+            tc {
+                set pass [expr {abs($difference) <= $tc_limit}]
+                set shown [format "%+.3f ppm/C" $difference]
+            }
+            psrr {
+                set pass [expr {abs($difference) <= $psrr_limit}]
+                set shown [format "%+.3f dB" $difference]
             }
             default {
                 error "figure $name has kind '$kind'"
@@ -547,22 +559,55 @@ proc vrefrc::measure_drops {dir netlist text} {
 }
 
 # SIMULATION
-# Runs the rows at tt through the spec runner on one netlist, one run at a
-# time, and returns its output. Exit 1 only means an unmet or unmeasured row,
-# which the comparison reports figure by figure.
-proc vrefrc::simulate {netlist out rows} {
+# Runs the rows at tt through the spec runner on each side, and returns side
+# -> output and seconds. lanes holds lanes of runs (side, netlist, out,
+# jobs); the runs of a lane follow one another and the lanes run side by
+# side. Exit 1 only means an unmet or unmeasured row, which the comparison
+# reports figure by figure.
+proc vrefrc::simulate {lanes rows} {
     variable root
-    set command [list env OMP_NUM_THREADS=1 tclsh [file join $root tools specrun.tcl] --netlist $netlist \
-        --corners tt --rows [join $rows ,] --jobs 1 --out $out]
-    set status 0
-    if {[catch {exec {*}$command 2>@1} output details]} {
-        set code [dict get $details -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    set script {}
+    foreach lane $lanes {
+        set steps {}
+        foreach run $lane {
+            lassign $run side netlist out jobs
+            file mkdir $out
+            file delete [file join $out console.txt] [file join $out status.txt]
+            set command [list env OMP_NUM_THREADS=1 tclsh [file join $root tools specrun.tcl] --netlist $netlist \
+                --corners tt --rows [join $rows ,] --jobs $jobs --out $out]
+            set command [join [lmap word $command {shell_word $word}]]
+            lappend steps "begun=\$(date +%s); $command > [shell_word [file join $out console.txt]] 2>&1;\
+                echo \$? \$((\$(date +%s) - begun)) > [shell_word [file join $out status.txt]]"
+        }
+        lappend script "( [join $steps {; }] ) &"
     }
-    if {$status ni {0 1}} {
-        error "specrun exit $status: [string trim $output]"
+    lappend script wait
+    if {[catch {exec sh -c [join $script \n]} message]} {
+        error "the spec runs failed: $message"
     }
-    return $output
+
+    set result [dict create]
+    foreach lane $lanes {
+        foreach run $lane {
+            lassign $run side netlist out
+            set status [file join $out status.txt]
+            set console [file join $out console.txt]
+            if {![file exists $status] || ![file exists $console]} {
+                error "specrun on [file tail $netlist] left no status (see $out)"
+            }
+            set handle [open $status]
+            lassign [read $handle] code seconds
+            close $handle
+            set handle [open $console]
+            set output [read $handle]
+            close $handle
+            if {$code ni {0 1}} {
+                error "specrun exit $code on [file tail $netlist]: [string trim $output]"
+            }
+            dict set result $side [list $output $seconds]
+        }
+    }
+    return $result
 }
 
 # The runner's entry for each run, as bench -> dictionary with figures or
@@ -638,7 +683,7 @@ proc vrefrc::walk_labels {bench} {
     set deck [read $handle]
     close $handle
     if {![regexp -line {^compose (supplies|temps) values (.*)$} $deck -> quantity values]} {
-        return [list "vref_v"]
+        return [list "vref_v ($bench)"]
     }
     set unit [expr {$quantity eq "supplies" ? "V" : "C"}]
     lmap value [regexp -all -inline {\S+} [string map {( "" ) ""} $values]] {format "vref_v at %s %s" $value $unit}
@@ -680,11 +725,71 @@ proc vrefrc::pair {rows sides {names {c rc}}} {
     return $result
 }
 
+# MISSING FIGURES
+# The rows of one side that printed no figure, as problems and notes. A row
+# of the RC netlist may lack its figure for a failed guard, which is only
+# printed. Every other reason, and every row of the other netlists, fails
+# the check.
+proc vrefrc::absent {side title rows runs} {
+    set problems {}
+    set notes {}
+    foreach bench $rows {
+        if {![dict exists $runs $bench]} {
+            set reason "no run"
+        } elseif {[dict exists $runs $bench error]} {
+            set reason [dict get $runs $bench error]
+        } else {
+            continue
+        }
+        set line "$bench on the $title netlist: no figure: [shown_reason $bench $reason]"
+        if {$side eq "rc" && [regexp "^$bench: no figure: guards failed at " $reason]} {
+            lappend notes $line
+        } else {
+            lappend problems $line
+        }
+    }
+    list $problems $notes
+}
+
+# The runner's reason without the figures script's own prefix and Tcl's
+# trailer, cut at 400 characters.
+proc vrefrc::shown_reason {bench reason} {
+    regsub "^$bench: no figure: " $reason "" reason
+    regsub { child process exited abnormally$} $reason "" reason
+    if {[string length $reason] > 400} {
+        set reason "[string range $reason 0 399] ..."
+    }
+    return $reason
+}
+
+# Every figure of the rows on each side, "-" where a side has none.
+proc vrefrc::figure_table {rows sides titles} {
+    variable figures
+    set line [format "%-24s" figure]
+    dict for {side -} $sides {
+        append line [format " %14s" [dict get $titles $side]]
+    }
+    set lines [list $line]
+    foreach bench $rows {
+        foreach {name kind} [dict get $figures $bench] {
+            set line [format "%-24s" $name]
+            dict for {side data} $sides {
+                set runs [dict get $data runs]
+                append line [format " %14s" [expr {[dict exists $runs $bench figures $name] ? [dict get $runs $bench figures $name] : "-"}]]
+            }
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # MAIN
 # The reduced netlist keeps the resistors of every net that drops more than
 # drop_limit, and it is the one compared with the C-only netlist. The full
-# RC netlist is simulated only with full, and its comparison is printed but
-# not judged, because ngspice does not balance its currents at 27 C.
+# RC netlist is simulated only with full. Its comparison is printed but not
+# judged, and its rows may lack a figure for a failed guard, because ngspice
+# does not balance its currents at 27 C. On every netlist, a row that does
+# not run fails the check.
 proc vrefrc::main {mode} {
     variable root
     variable rows
@@ -749,51 +854,71 @@ proc vrefrc::main {mode} {
     }
 
     # BENCHES
+    # With full the RC netlist takes a lane of its own with two runs at a
+    # time, because its walks take minutes where the others take seconds.
     set handle [open $c_only]
     write_netlist [file join $dir vref_c.spice] [read $handle]
     close $handle
     set netlists [dict create c [file join $dir vref_c.spice] reduced [file join $dir vref_reduced.spice] \
         rc [file join $dir vref_rc.spice]]
     set titles [dict create c C-only reduced reduced rc RC]
+    set plan [expr {$mode eq "full" ? {{{c 1} {reduced 1}} {{rc 2}}} : {{{c 1}} {{reduced 1}}}}]
+    set lanes [lmap lane $plan {
+        lmap entry $lane {
+            lassign $entry side jobs
+            list $side [dict get $netlists $side] [file join $dir specrun_$side] $jobs
+        }
+    }]
+    set begun [clock seconds]
+    set consoles [simulate $lanes $rows]
+    puts "vref_rc: [join $rows {, }] at tt, 27 C, 3.3 V ([expr {[clock seconds] - $begun}] s)"
+
     set sides [dict create]
-    foreach side [expr {$mode eq "full" ? {c reduced rc} : {c reduced}}] {
-        set netlist [dict get $netlists $side]
+    set notes {}
+    foreach side {c reduced rc} {
+        if {![dict exists $consoles $side]} continue
+        lassign [dict get $consoles $side] output seconds
         set title [dict get $titles $side]
-        set begun [clock seconds]
-        set out [file join $dir specrun_$side]
-        set runs [runs [simulate $netlist $out $rows]]
+        set runs [runs $output]
         set points [dict create]
         foreach bench $rows {
-            set log [file join $out $bench tt_27C_3.3V run.log]
+            set log [file join $dir specrun_$side $bench tt_27C_3.3V run.log]
+            dict set points $bench {}
             if {[file exists $log]} {
                 set handle [open $log]
                 dict set points $bench [points [read $handle]]
                 close $handle
-            } else {
-                dict set points $bench {}
-            }
-            if {![dict exists $runs $bench]} {
-                dict set runs $bench [dict create error "no run"]
-            }
-            if {[dict exists $runs $bench error]} {
-                set message "$bench on the $title netlist: [dict get $runs $bench error]"
-                if {$side eq "rc"} {
-                    puts "  not judged: $message"
-                } else {
-                    lappend problems $message
-                }
             }
         }
+        lassign [absent $side $title $rows $runs] found noted
+        lappend problems {*}$found
+        lappend notes {*}$found {*}[lmap note $noted {string cat "not judged: " $note}]
         dict set sides $side [dict create runs $runs points $points]
-        puts "vref_rc: [join $rows {, }] at tt, 27 C, 3.3 V on the $title netlist [file tail $netlist] ([expr {[clock seconds] - $begun}] s)"
+        puts "  $title netlist [file tail [dict get $netlists $side]] ($seconds s)"
+    }
+
+    # FIGURES
+    puts ""
+    foreach line [figure_table $rows $sides $titles] {
+        puts $line
+    }
+    foreach note $notes {
+        puts "  $note"
     }
 
     # COMPARISON
+    # The reduced netlist's comparison is judged. The RC netlist's is only
+    # printed, because ngspice does not balance its currents at 27 C.
     foreach side [dict keys $sides] {
         if {$side eq "c"} continue
         set title [dict get $titles $side]
         lassign [compare [pair $rows $sides [list c $side]]] lines failed
         puts ""
+        if {$side eq "reduced"} {
+            puts "$title against C-only, judged:"
+        } else {
+            puts "$title against C-only, printed and not judged:"
+        }
         puts [format "%-24s %14s %14s  %s" figure C-only $title difference]
         foreach line $lines {
             puts $line
@@ -817,7 +942,7 @@ proc vrefrc::main {mode} {
         }
         return 1
     }
-    puts "vref_rc: PASS, the reduced netlist moves no figure beyond its tolerance ($seconds s)"
+    puts "vref_rc: PASS, every row ran on the C-only and reduced netlists and the reduced one moves no figure beyond its tolerance ($seconds s)"
     return 0
 }
 
