@@ -27,7 +27,7 @@ The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/v
 | `tclsh tools/vref_tc_plot.tcl` | draws `doc/vref_tc.svg` from the tc runs of the last `signoff run signoff/vref.toml` (`--runs DIR` for others): VREF against temperature at the five corners, each corner's box and the points lost |
 | `tclsh sizing/vref_overlays.tcl --cases reference,pw2dn --netlist build/extracted/vref.spice` | runs the tc row with the drawn overlay under pw2nd and pw2dn on the netlist given (the schematic's by default), the pw2dn windows measured by the sizing script first |
 | `make rc` | extracts the layout with R and C by Magic, finds each net's largest drop on that netlist at 125 °C and 3.3 V at the five corners, and writes `build/extracted/vref_reduced.spice`, in which every net under 10 µV of drop is one node (`tclsh tools/vref_rc.tcl --netlist-only`, about 80 s); signoff's `extracted` key can take it |
-| `tclsh tools/vref_rc.tcl` | does the same, then compares idd and line at tt on the reduced netlist with the C-only one and exits with 1 while they differ (about 3 minutes); `--full` also runs them on the whole RC netlist and prints that comparison without judging it (about 10 minutes) |
+| `tclsh tools/vref_rc.tcl` | does the same, then runs tc, line, idd and psrr at tt on the C-only and reduced netlists and exits with 1 while a row prints no figure on either or the two differ (about 3 minutes); `--full` also runs them on the whole RC netlist, prints that comparison without judging it, and fails on a row there that stops for anything but a guard (about 17 minutes) |
 | `tclsh tools/wells.tcl` | measures the isolated pwells and tubs of `build/gds/vref.gds`, names each by its tap's net and writes the well overlay `build/vref/wells.spice`, checked against the schematic's netlist (`make layout` runs it) |
 | `make ringcheck` | checks that every flagged device of `cells/vref/rings.tcl` sits in its own closed ring of the table's kind and net on `build/gds/vref.gds` (`tools/ringcheck.tcl`, about 20 s); `make test` runs it |
 | `make picture` | draws `doc/vref_layout.png` from `build/gds/vref.gds` with `tools/layout_png.py` under `$PYTHON_EXE` |

@@ -41,7 +41,7 @@ The replica pwells hold no device. Each sits in the shared tub on `nc1` with the
 - `errwell::route` joins the nets over the primitives on metal4 columns and metal3 tracks in a channel at the top. VDD, VREF and VSS are ports, and `n1`, `n2`, `n3`, `nc1`, `nc2` and `r3` to `r6` are labelled on their tracks, so the benches probe the extracted netlist by the same names.
 - A ptap ring on VSS surrounds the block.
 
-`signoff run signoff/vref.toml` (2026-12-25, drawn overlay) finds the layout clean in the kit's DRC decks, LVS matches the schematic, the committed well overlay equals the one built from the layout, and the extraction holds 2443 fF of wiring capacitance. The extraction is C only, because signoff refuses Magic's RC extraction of this layout (`plan:tool:vref_rc` in `signoff/pending`). Magic's resistance extraction misplaces the emitters of pnps whose three pins all lie on VSS, as D1's dummies do, and in signoff's extraction two of them land on a node that no resistor reaches. No strap on the dummies changes that. Our own RC extraction, `tools/vref_rc.tcl`, finds 85048 resistors, and at 125 °C and 3.3 V no net drops more than 3.3 µV between two of its nodes at any corner. `make rc` therefore joins every net into one node and writes `build/extracted/vref_reduced.spice`, on which idd and line at tt agree with the C-only netlist within 0.023 mV (`sizing/vref_rc.out`). signoff takes that netlist through its `extracted` key, but Magic's RC extraction holds 4779 fF against the C-only 2443 fF, all of the difference to VSS, and psrr at ss moves from 22.69 dB to 26.75 dB, so the configuration stays C only until the capacitance is understood. The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
+`signoff run signoff/vref.toml` (2026-12-25, drawn overlay) finds the layout clean in the kit's DRC decks, LVS matches the schematic, the committed well overlay equals the one built from the layout, and the extraction holds 2443 fF of wiring capacitance. The extraction is C only, because signoff refuses Magic's RC extraction of this layout (`plan:tool:vref_rc` in `signoff/pending`). Magic's resistance extraction misplaces the emitters of pnps whose three pins all lie on VSS, as D1's dummies do, and in signoff's extraction two of them land on a node that no resistor reaches. No strap on the dummies changes that. Our own RC extraction, `tools/vref_rc.tcl`, finds 87561 resistors, and at 125 °C and 3.3 V no net drops more than 3.3 µV between two of its nodes at any corner. `make rc` therefore joins every net into one node and writes `build/extracted/vref_reduced.spice`. On it idd and line at tt equal the C-only figures, psrr at tt rises from 24.61 dB to 27.76 dB, and tc prints no figure on either netlist, because the walk loses its cold points (RC extraction run of 2026-12-25, `sizing/vref_rc.out`). signoff takes that netlist through its `extracted` key, but Magic's RC extraction holds 4779 fF against the C-only 2443 fF, all of the difference to VSS, and psrr at ss moves from 22.69 dB to 26.75 dB, so the configuration stays C only until the capacitance is understood. The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
 
 The block is 193.4 µm by 173.9 µm, 33643 µm², against the 12000 µm² area row. The sink mirrors take most of it, as the sizing's estimate of 27797 µm² foretold.
 
