@@ -307,9 +307,13 @@ check startup_prints_on_the_schematic {
 # same transient.
 check settle_against_last_crossings {
     set deck [read_text [file join $root benches startup.spice]]
+    # A start that never reaches the upper edge of the band has no upper
+    # crossing, and the lower one alone sets the time.
     set measures [join [list {let upper = $got_vref * 1.01} {let lower = $got_vref * 0.99} \
-        {meas tran up when v(vref)=$&upper cross=last} {meas tran down when v(vref)=$&lower cross=last} \
-        {echo "crossings $&up $&down"} {echo "transient $ramp_now $stop"}] \n]
+        {meas tran top max v(vref)} {meas tran down when v(vref)=$&lower cross=last} \
+        {let above = top - upper} {if above > 0} {meas tran up when v(vref)=$&upper cross=last} \
+        {echo "crossings $&up $&down"} {else} {echo "crossings 0 $&down"} {end} \
+        {echo "transient $ramp_now $stop"}] \n]
     set deck [string map [list {echo "transient $ramp_now $stop"} $measures] $deck]
     set result [run_bench [file join $run_root startup_crossings] startup deck $deck process ss vdd 1.5]
     if {![regexp -line {^crossings (\S+) (\S+)$} [dict get $result log] -> up down] || ![string is double -strict $up] || ![string is double -strict $down]} {
