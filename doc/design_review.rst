@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review), and the review of the box sizing, area and MiM change five more, of which findings 20 and 23 are tracked here (section Fourth review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet, the spec runner, the replica option of ``nstack`` with its sample cell, the reference's layout, the well overlay measured on it, the ring check, the box search of the stack ratio and the wide-stack patch exist so far, so some covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
+The design review of the first plan found nine faults, each shown by a failing case, the review of the overlay and start-up change found five more, and the review of the replica compensation five more (findings 15 to 19, section Third review), and the review of the box sizing, area and MiM change five more, of which findings 20 to 23 are tracked here (section Fourth review). Every fix is now part of the plan (Errwell architecture). We track here, for each finding, the fix and the test or run that must cover it. The project skeleton, the ``prim_nstack`` sample cell, the reference's schematic, its sizing script, the held overlay, the leakage study, the ``pnparray`` and ``mirror`` primitives with their sample cells, the guarded tc, line, idd, start-up, mismatch and psrr benches, the replica compensation on the schematic with its sizing, the start-up and spread studies, the CACE datasheet, the spec runner, the replica option of ``nstack`` with its sample cell, the reference's layout, the well overlay measured on it, the ring check, the box search of the stack ratio, the wide-stack patch, the sinks sized from the corners where the TC row is met, the redrawn floorplan and the own check of the RC extraction exist so far, so some covers are not built yet. Each part that is not built stands as a row in ``signoff/pending``.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - As first planned, no planted fault could be caught: the copy kept its old GDS, a rebuilt overlay stopped the build, and the block ring hid a missing native ring.
      - serious
      - ``make layout`` rebuilds GDS, netlists and the overlay in the copy. A ``[[rebuilt]]`` entry compares the overlay. The ring check reads each device's expected innermost ring from its own table, and the ring faults are command faults. A fourth fault drops the natives' own ring.
-     - ``signoff run`` on a clean tree, with each fault caught by its named item. Built for the layout: the planted fault ``pwell_tub`` (``tests/faults/pwell_tub.patch``, a metal1 bar from M5's ptap ring to the tub's ntap ring) is built by ``make layout`` in the copy, which draws the GDS again, and ``signoff run signoff/vref.toml`` shows it caught by lvs. Built for the overlay: ``make layout`` writes the well overlay ``build/vref/wells.spice`` with the GDS, in the fault's copy as well, and the ``[[rebuilt]]`` entry of ``signoff/vref.toml`` holds ``cells/vref/wells.spice`` to it instead of stopping the build. In ``signoff run signoff/vref.toml`` with the drawn overlay (2026-12-25) the rebuilt item passed and ``pwell_tub`` was caught by lvs. The planted fault ``tub_margin`` (``tests/faults/tub_margin.patch``) widens the margin inside each tub of ``nstack`` by 0.5 µm, which leaves the circuit as it was and grows the reference's tub, and ``signoff run signoff/vref.toml --only faults`` (2026-12-25) shows it caught by rebuilt. Built for the rings: ``tools/ringcheck.tcl`` reads each flagged device's expected innermost ring from ``cells/vref/rings.tcl``, a table apart from the ring cells, and ``ring_pnparray`` and ``ring_natives`` are command faults (``make layout``, then ``make ringcheck``). ``signoff run signoff/vref.toml --only faults`` (2026-12-25) shows all four faults caught: ``pwell_tub`` by lvs, ``tub_margin`` by rebuilt, and the two ring faults by the ring check's lines for D1 and for M1 and M2, with the block ring still around the natives. Covered, except the wide-stack fault, which waits while the clean design meets the TC row at no corner on the extracted netlist (``plan:fault:wide_stack``).
+     - ``signoff run`` on a clean tree, with each fault caught by its named item. Built for the layout: the planted fault ``pwell_tub`` (``tests/faults/pwell_tub.patch``, a metal1 bar from M5's ptap ring to the tub's ntap ring) is built by ``make layout`` in the copy, which draws the GDS again, and ``signoff run signoff/vref.toml`` shows it caught by lvs. Built for the overlay: ``make layout`` writes the well overlay ``build/vref/wells.spice`` with the GDS, in the fault's copy as well, and the ``[[rebuilt]]`` entry of ``signoff/vref.toml`` holds ``cells/vref/wells.spice`` to it instead of stopping the build. In ``signoff run signoff/vref.toml`` with the drawn overlay (2026-12-25) the rebuilt item passed and ``pwell_tub`` was caught by lvs. The planted fault ``tub_margin`` (``tests/faults/tub_margin.patch``) widens the margin inside each tub of ``nstack`` by 0.5 µm, which leaves the circuit as it was and grows the reference's tub, and ``signoff run signoff/vref.toml --only faults`` (2026-12-25) shows it caught by rebuilt. Built for the rings: ``tools/ringcheck.tcl`` reads each flagged device's expected innermost ring from ``cells/vref/rings.tcl``, a table apart from the ring cells, and ``ring_pnparray`` and ``ring_natives`` are command faults (``make layout``, then ``make ringcheck``). ``signoff run signoff/vref.toml --only faults`` (2026-12-25) shows all four faults caught: ``pwell_tub`` by lvs, ``tub_margin`` by rebuilt, and the two ring faults by the ring check's lines for D1 and for M1 and M2, with the block ring still around the natives. Covered, except the wide-stack fault (``plan:fault:wide_stack``). With the present sinks the clean extracted netlist meets the TC row at ff (99.36 ppm/°C), but the patched copy prints no figure there, so no printed tc can catch it yet. On the redrawn layout of 2026-12-25 the four built faults are caught as before.
    * - 5
      - Extraction renumbers devices, so a guard on D1's current cannot run, and an operating point stuck near VREF = 0 passes the 1 nA row with an idd in femtoamperes.
      - serious
@@ -133,7 +133,7 @@ The third review covered the replica compensation of the well leakage.
      - A 10% sink error moved the TC at fs from 315 to 516 and 713 ppm/°C, and the spread row at 27 °C cannot see it.
      - serious
      - The VREF pair sized for 2% and the stack pairs for 3% at 3σ from the kit's mismatch, the area row rechecked, and tc on 20 mismatch samples at tt and fs.
-     - The sink search of ``sizing/vref_size.tcl`` measures the copy error over 100 seeds of the kit's mismatch section and keeps 12 units of W 20 µm L 6 µm (1.83% at 3σ) and 14 units of W 10 µm L 4 µm (2.61%). The estimated area is 27797 µm² against 12000 µm² (``vref:spec:area``). The mismatch runs of tc (leakage study, section Robustness of the compensation) print no figure in any of their 40 samples, because a cold point fails in each. The stack sinks also copy 1.8% to 13% more than their pwells, systematically (``plan:case:sink_copy``).
+     - The first sink search of ``sizing/vref_size.tcl`` kept 12 units of W 20 µm L 6 µm (1.83% at 3σ) and 14 units of W 10 µm L 4 µm (2.61%), and the block was drawn at 33643 µm². ``sizing/vref_sinks.tcl`` now takes the accuracy from tt, ff and sf instead (finding 20 shows ss and fs out of reach): VREF's change at 125 °C for 1% of copy error on each pair, and the least-area accuracies for which the 3σ error stays within a third of the box, 4.85% for the VREF pair and 9.67% for the stack pairs, set at tt. A mismatch run over 100 seeds of the chosen pairs gives 4.83% (4 units of W 10 µm L 4 µm) and 5.55% (2 units of W 20 µm L 3 µm), and at fs the same error would move VREF by 17.5 mV (sink sizing run of 2026-12-25, leakage study, section Copy accuracy of the sinks). ``tests/test_sinks.tcl`` holds the accuracy rule. The block is now 16315 µm² (``vref:spec:area``). The mismatch runs of tc at tt and fs were not run again with the new sinks. The systematic copy error of the stack sinks fell to 3.5% at tt, and ``tests/test_replica_copy.tcl`` passes.
    * - 17
      - ``nstack`` cannot draw a replica pwell, so the block cannot be built only from primitives.
      - serious
@@ -148,12 +148,12 @@ The third review covered the replica compensation of the well leakage.
      - From the feasibility run's points the best tilt leaves at least 164 ppm/°C at ss and 207 ppm/°C at fs, and the cold-side rise was not traced.
      - moderate
      - The cold-side slope traced to its devices before the stack is sized again, and the wide-stack fault a command fault at the corners where the clean design meets the TC row.
-     - The trace is the leakage study's section Cold-side slope. The stack was sized again with the compensation and both overlays (30 fingers), and the devices alone still give 220 ppm/°C at ss and 328 ppm/°C at fs. The box search (finding 20) printed no candidate within the limit at fs with both overlays, and at ss none with pw2dn. The wide-stack patch ``tests/faults/wide_stack.patch`` is built and ``tests/test_wide_stack.tcl`` runs it on the schematic (finding 23). As a command fault it would run the spec runner's tc row on the extracted netlist at the corners where the clean design meets it, and there is no such corner (``signoff run`` of 2026-12-25 prints no tc figure at any corner), so it stays in ``plan:fault:wide_stack``.
+     - The trace is the leakage study's section Cold-side slope. The stack was sized again with the compensation and both overlays (30 fingers), and the devices alone still give 220 ppm/°C at ss and 328 ppm/°C at fs. The box search (finding 20) printed no candidate within the limit at fs with both overlays, and at ss none with pw2dn. The wide-stack patch ``tests/faults/wide_stack.patch`` is built and ``tests/test_wide_stack.tcl`` runs it on the schematic (finding 23). As a command fault it would run the spec runner's tc row on the extracted netlist at the corners where the clean design meets it. With the present sinks that is ff (99.36 ppm/°C, ``signoff run`` of 2026-12-25), where the patched copy loses -15 °C and -20 °C to its guards and prints no figure, so it stays in ``plan:fault:wide_stack``.
 
 Fourth review
 -------------
 
-The fourth review covered the box sizing, the area and the MiM array. Findings 21, 22 and 24 belong to the RC extraction, the area and the MiM array, which are not built yet, and stand in ``signoff/pending`` (``plan:tool:vref_rc``, ``vref:spec:area``, ``plan:cell:mimarray``).
+The fourth review covered the box sizing, the area and the MiM array. Finding 24 belongs to the MiM array, which is not built yet, and stands in ``signoff/pending`` (``plan:cell:mimarray``).
 
 .. list-table::
    :header-rows: 1
@@ -169,8 +169,18 @@ The fourth review covered the box sizing, the area and the MiM array. Findings 2
      - serious
      - The ratio that meets the row at the most corners with both overlays, then the least worst TC over those corners; ss and fs printed as unmet.
      - ``sizing/vref_box.tcl`` applies that rule to 18 candidates of M3 and stack units on the schematic with the drawn overlay, pw2nd and pw2dn, and refuses those that break the idd, start-up or headroom rule (box sizing run of 2026-12-25, ``sizing/vref_box.out``). ``tests/test_box.tcl`` holds the rule, including a case where the minimax candidate loses to the one that keeps tt, ff and sf. No candidate meets the row at more corners than the 30-unit stack with M3 of 132 units (ff and sf), which is kept (reference leakage study, section Box sizing (attempt 6)).
+   * - 21
+     - A full RC netlist of 85048 resistors fails the 1% balance guard at tt and 27 °C (124.4 pA in, 122.2 pA out), so rows met today would print nothing.
+     - serious
+     - idd and line on the RC netlist beside the C-only one before any row moves, a network reduced by a resistance threshold of about 10 µV of drop at the 125 °C bias where the guards fail, signed off through ``extracted =``, and a whole sign-off timed on 2 cores.
+     - signoff still refuses Magic's RC extraction, because Magic misplaces the emitters of D1's dummies, whose three pins all lie on VSS, and no strap on them changes that (``plan:tool:vref_rc``). ``tools/vref_rc.tcl`` runs its own RC extraction, measures each net's drop at 125 °C at every corner (3.3 µV at most, VDD at sf) and writes the reduced netlist with ``make rc``, where every net is joined. On it idd and line at tt equal the C-only figures, and psrr reads about 3 dB higher, because Magic's RC extraction holds about twice the C-only capacitance. A whole sign-off on that netlist through ``extracted =`` took 5 min 12 s on 2 cores (2026-12-25, the layout before the new floorplan). The configuration stays C only until the capacitance is understood. The full RC netlist fails the balance guard as before.
+   * - 22
+     - A quarter-size replica of M3's square pwell has twice the edge for its area, so no single sink ratio trims it from 27 °C to 125 °C.
+     - serious
+     - Replicas stay equal to their real pwells, and the area is found in the sinks and the floorplan.
+     - The replicas are unchanged, and the committed well overlay, which holds every replica equal to its real pwell on the drawn geometry, equals the one built from the new layout (``signoff run`` of 2026-12-25). The area came from the sinks (finding 16) and from a floorplan of two columns with its tracks on metal5 over the cells (leakage study, section Floorplan for the area row): 25841 µm², 19967 µm² and 16315 µm² in three attempts, against 12000 µm². The tub, the natives and D1 alone take 8655 µm², and with the sinks the cells take about 12400 µm², so the row stays in ``vref:spec:area``.
    * - 23
      - Four times the width lowers the device's drop by m·VT·ln 4, past the 30 mV guard window, so every point of the patched copy is void and the fault is caught by the guards.
      - serious
      - The fault's build regenerates the guard windows from the patched sizing, and the catch must be a printed tc over 150 ppm/°C.
-     - ``tests/faults/wide_stack.patch`` widens M5 four times in the layout, the schematic and the sizing's trial subcircuit. ``tests/test_wide_stack.tcl`` builds the copy, writes its windows on its own drawn overlay (M5's window at tt and 27 °C falls by 55.3 mV against 59.3 mV by hand) and prints tc 235.2, 262.4 and 287.4 ppm/°C at tt, ff and sf on the schematic, where the clean schematic gives 142.2, 93.3 and 74.2 (test run of 2026-12-25). On the extracted netlist neither the clean design nor the patched copy prints a tc figure at any corner, so the entry in ``signoff/vref.toml`` waits in ``plan:fault:wide_stack``.
+     - ``tests/faults/wide_stack.patch`` widens M5 four times in the layout, the schematic and the sizing's trial subcircuit. ``tests/test_wide_stack.tcl`` builds the copy, writes its windows on its own drawn overlay (M5's window at tt and 27 °C falls by 55.3 mV against 59.3 mV by hand) and prints tc 235.2, 262.4 and 287.4 ppm/°C at tt, ff and sf on the schematic, where the clean schematic gives 142.2, 93.3 and 74.2 (test run of 2026-12-25). With the sinks of the copy accuracy the patched copy prints 254.4 and 280.9 ppm/°C at ff and sf against the clean 93.2 and 67.2, and neither prints a figure at tt, so the test's tt cases are listed in ``tests/misses``. On the extracted netlist of the redrawn layout the clean design prints tc only at ff (99.36 ppm/°C), and there the patched copy fails the balance at -15 °C and the smaller-gmin guard at -20 °C (0.345 mV) and prints no figure (spec runner, 2026-12-25), so the entry in ``signoff/vref.toml`` waits in ``plan:fault:wide_stack``.

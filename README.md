@@ -6,7 +6,7 @@ Errwell is a Magic Tcl library of parameterised layout primitives for the SKY130
 
 The `ring`, `nstack`, `pnparray` and `mirror` primitives, the channel router `route`, and the sample cells `prim_nstack`, `prim_replica`, `prim_pnparray`, `prim_mirror` and `prim_natpair` are built (`doc/primitives.md`). `nstack` draws replica pwells, devices of several rows and tubs in a grid. `signoff/prims.toml` holds each sample cell to DRC, LVS, extraction and its rows at the five corners, with the mismatch row of the mirror on its samples and three planted faults. Every item of it passes except the MiM array's two locked rows, whose primitive is not built yet, so it ends in SIGNOFF OPEN with those rows in `signoff/pending`.
 
-The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. The schematic carries the replica compensation of the well leakage: a replica pwell beside each of M3's and the stack's pwells in one tub on `nc1`, and four sink mirrors that take the copied current out of VREF, `n1`, `n2` and `n3`. The block's layout (`cells/vref/vref.tcl`, `build/gds/vref.gds`) is drawn from the primitives only. The well script `tools/wells.tcl` measures every isolated pwell and tub on that GDS and writes the well overlay `build/vref/wells.spice`, which every bench includes through its committed copy `cells/vref/wells.spice`. `signoff run signoff/vref.toml` finds the layout DRC clean and LVS matching, holds the committed overlay to the built one, extracts the layout with C only and runs every row on the extracted netlist at the five corners with that overlay. There the idd, start-up and spread rows are met, the tc bench prints no figure at any corner and the line bench none at tt and ss, because at their points of a few picoamperes the simulator resolves the currents only to about 0.1 pA on the extracted netlist (`doc/vref.md`, section Numerics of the walk), and the block is 33643 µm² against the 12000 µm² area row. The walk of every bench seeds all ten nets of the block, the replica nets too, from the last point that solved. The leakage budget at 125 °C (`sizing/vref_budget.tcl`) is over 5 mV at tt, ss and fs on the extracted netlist with either diode model, +25.5 mV and -36.5 mV at fs. The planted fault `pwell_tub` is caught by LVS, and `tub_margin`, which grows the tub without changing the circuit, by the comparison of the committed well overlay with the built one. On the compensated schematic the line, idd, start-up and spread rows are met, tc prints 142.16 ppm/°C at tt, 93.28 at ff and 74.24 at sf and no figure at ss and fs, and the sizing run gives 74 to 141 ppm/°C at tt, ff and sf with ss and fs out of reach. The box search `sizing/vref_box.tcl` walked 18 stack ratios on the schematic with the drawn overlay and both diode models, and none meets the TC row at more corners than the committed ratio (ff and sf with both models), which is kept. `doc/vref_tc.svg` shows VREF against temperature on the extracted netlist at the five corners with each corner's box and the points the walk lost. The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process on the uncompensated design. `make ringcheck` (`tools/ringcheck.tcl`) holds D1's array, the natives, the tub, every pwell and replica pwell and every sink mirror to its own closed ring from the table `cells/vref/rings.tcl`, and the planted faults `ring_pnparray` and `ring_natives` are caught by it. The wide-stack patch is built and caught on the schematic by `tests/test_wide_stack.tcl` (a printed tc over the limit at tt, ff and sf), and its entry in `signoff/vref.toml` waits until the extracted netlist meets the TC row at some corner. The MiM array primitive, the doubler stage and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason. Test files whose failing cases stay in are listed in `tests/misses` and do not fail `make test`.
+The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. The schematic carries the replica compensation of the well leakage: a replica pwell beside each of M3's and the stack's pwells in one tub on `nc1`, and four sink mirrors that take the copied current out of VREF, `n1`, `n2` and `n3`. The block's layout (`cells/vref/vref.tcl`, `build/gds/vref.gds`) is drawn from the primitives only. The well script `tools/wells.tcl` measures every isolated pwell and tub on that GDS and writes the well overlay `build/vref/wells.spice`, which every bench includes through its committed copy `cells/vref/wells.spice`. `signoff run signoff/vref.toml` finds the layout DRC clean and LVS matching, holds the committed overlay to the built one, extracts the layout with C only and runs every row on the extracted netlist at the five corners with that overlay. There the idd, start-up and spread rows are met, the tc bench prints 99.36 ppm/°C at ff and no figure at the other corners and the line bench prints only at sf, because at their points of a few picoamperes the simulator finds no operating point or two of them (`doc/vref.md`, sections Figures on the extracted layout and Numerics of the walk). The sinks are sized by `sizing/vref_sinks.tcl` from the copy accuracy that tt, ff and sf allow, and the block, redrawn with its tracks on metal5 over the cells, is 16315 µm² against the 12000 µm² area row after three recorded floorplans (leakage study, section Floorplan for the area row). The walk of every bench seeds all ten nets of the block, the replica nets too, from the last point that solved. The leakage budget at 125 °C (`sizing/vref_budget.tcl`) is over 5 mV at tt, ss and fs on the extracted netlist with either diode model, +25.5 mV and -36.5 mV at fs. The planted fault `pwell_tub` is caught by LVS, and `tub_margin`, which grows the tub without changing the circuit, by the comparison of the committed well overlay with the built one. On the compensated schematic the line, idd, start-up and spread rows are met, tc prints 93.20 ppm/°C at ff, 67.22 at sf and 262.1 at ss and no figure at tt (-20 °C lost) and fs, and the sizing run gives 74 to 141 ppm/°C at tt, ff and sf with ss and fs out of reach. The box search `sizing/vref_box.tcl` walked 18 stack ratios on the schematic with the drawn overlay and both diode models, and none meets the TC row at more corners than the committed ratio (ff and sf with both models), which is kept. `doc/vref_tc.svg` shows VREF against temperature on the extracted netlist at the five corners with each corner's box and the points the walk lost. The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process on the uncompensated design. `make ringcheck` (`tools/ringcheck.tcl`) holds D1's array, the natives, the tub, every pwell and replica pwell and every sink mirror to its own closed ring from the table `cells/vref/rings.tcl`, and the planted faults `ring_pnparray` and `ring_natives` are caught by it. The wide-stack patch is built and caught on the schematic by `tests/test_wide_stack.tcl` (a printed tc over the limit at tt, ff and sf), and its entry in `signoff/vref.toml` waits, because on the extracted netlist at ff, the one corner where the clean design now meets the TC row, the patched copy prints no figure. The MiM array primitive, the doubler stage and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason. Test files whose failing cases stay in are listed in `tests/misses` and do not fail `make test`.
 
 ## Use
 
@@ -17,6 +17,7 @@ The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/v
 | `make test` | runs our own tests, the ring check, then `signoff run` on each configuration, prints `signoff/pending` and ends with a line `N passed, N failed` |
 | `bash .ci/run` | runs `tools/setup.sh`, prints the tool versions and runs `make test` |
 | `tclsh sizing/vref_size.tcl` | sizes the reference with the replica compensation and writes `sizing/vref.params` and `cells/vref/wells_planned.spice`; it exits with 2 when a bound of the sizing is unmet (about 50 minutes with 6 workers; `SIZING_WORKERS` sets how many). Its guard windows come from the planned overlay, so the layout and the windows run below must follow it |
+| `tclsh sizing/vref_sinks.tcl` | sizes the four sink mirrors again: VREF's change at 125 °C for a 1% copy error of each pair at the five corners, the least-area copy accuracy for which the 3σ error stays within a third of the TC box at tt, ff and sf, the sizing script's sink search with those bounds and a mismatch run of the chosen pair over 100 seeds; writes the `sink_` lines of `sizing/vref.params` |
 | `tclsh sizing/vref_box.tcl` | searches the stack ratio for the box TC from -20 °C to 125 °C: for each candidate of M3 and stack units it draws the layout and its overlay in a copy under `build/sizing/box/`, measures the guard windows with pw2nd and pw2dn, runs the tc row with both models and the idd and start-up rows with the spec runner, walks M3's headroom at 1.5 V, checks the slope change against the hand estimate and prints the table and the choice (about 50 minutes with 4 candidates at a time); `--write` writes the choice into `sizing/vref.params` |
 | `tclsh sizing/vref_study.tcl` | runs the leakage study over every structure and writes `sizing/vref_study.txt` (about 30 minutes with 6 workers) |
 | `tclsh sizing/vref_size.tcl --windows --overlay cells/vref/wells.spice` | measures the benches' guard windows for the committed sizing again with the well overlay of the layout, prints each corner's point at 125 °C and writes the windows into `sizing/vref.params` (about 1 minute with 2 workers). Without `--overlay` the walks take the sizing's planned overlay, and `--model pw2dn --out PATH` writes a copy with the pw2dn overlay's windows |

@@ -155,5 +155,8 @@ The block's nets are joined over its primitives by one channel. Each tap on a po
 |---|---|
 | `channel` | lower edge of the channel in µm; tracks of 0.4 µm run at a 1 µm pitch upward from it, one for each net in the order of the taps |
 | `taps` | list of `{net NET layer metal1\|metal2\|metal3 y Y x X}` or the same with `span {X1 X2}` in place of `x` |
+| `tracks` | `metal3` (the default) for tracks in a channel free of taps, or `metal5` for tracks over the cells |
 
-A tap without x or span, or with both, a garbled span, a tap inside the channel, a fixed column within 1 µm of another net's column and a span with no free column are refused before anything is drawn. The result gives each net's track box, where the caller labels the net.
+With `tracks metal5` the tracks are 1.6 µm wide at a 3.2 µm pitch from `channel` upward and may lie over the cells and their taps, because the primitives stop at metal3 and the route's own metal4 runs only in columns. Each column lands on its track with a via4 on a metal4 pad of 1.18 µm, so columns keep 1.2 µm apart, and pads of one net closer than the via4 spacing merge into one. A track of one column is drawn 2.6 µm long to meet metal5's least area. The reference uses this option, so its block has no routing channel.
+
+A tap without x or span, or with both, a garbled span, a tap inside a metal3 channel, a fixed column within the column pitch of another net's column, a span with no free column and an unknown `tracks` layer are refused before anything is drawn. The result gives each net's track box, where the caller labels the net (on the track's layer).

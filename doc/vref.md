@@ -1,8 +1,8 @@
 # Hybrid BJT-CMOS picowatt reference (vref)
 
-The reference gives about 0.67 V to 0.76 V from a supply of 1.5 V to 5.0 V and draws 0.024 nA to 0.765 nA at 27 °C over the five corners. A zero-Vgs nfet_g5v0d10v5 (M3) sets the bias current, which flows through three diode-connected stack devices (M4 to M6) of the same unit and the pnp D1. Each stack device adds a PTAT drop against D1's CTAT Vbe. Two native cascodes (M1, M2) hold M3's drain above its source, so that the bias does not follow the supply. A replica pwell beside each of M3's and the stack's pwells copies that pwell's leakage, and a sink mirror for each takes the copy back out of VREF, `n1`, `n2` and `n3`, where the real pwell injects it.
+The reference gives about 0.67 V to 0.76 V from a supply of 1.5 V to 5.0 V and draws 0.024 nA to 0.851 nA at 27 °C over the five corners. A zero-Vgs nfet_g5v0d10v5 (M3) sets the bias current, which flows through three diode-connected stack devices (M4 to M6) of the same unit and the pnp D1. Each stack device adds a PTAT drop against D1's CTAT Vbe. Two native cascodes (M1, M2) hold M3's drain above its source, so that the bias does not follow the supply. A replica pwell beside each of M3's and the stack's pwells copies that pwell's leakage, and a sink mirror for each takes the copy back out of VREF, `n1`, `n2` and `n3`, where the real pwell injects it.
 
-The figures below are from the extracted layout with the well overlay measured on the drawn layout (pw2nd), and from the schematic with the sizing's planned overlay.
+The figures below are from the extracted layout with the well overlay measured on the drawn layout (pw2nd), and from the schematic with the same overlay.
 
 ## Ports
 
@@ -21,11 +21,11 @@ The figures below are from the extracted layout with the well overlay measured o
 | M3 | nfet_g5v0d10v5 | 132 units of W 4 µm, L 0.5 µm (33 fingers, 4 rows) | drain `nc2`, gate, source and body VREF; pwell on VREF, tub on `nc1` |
 | M4, M5, M6 | nfet_g5v0d10v5 | W 120 µm, L 0.5 µm, nf 30 each | diode-connected from VREF to `n3`, each body on its source; tub on `nc1` |
 | D1 | pnp_05v5 | W3p40L3p40 | emitter `n3`, base and collector VSS |
-| MS3A, MS3B | nfet_g5v0d10v5 | 12 units each of W 20 µm, L 6 µm | MS3A diode-connected on `r3`, MS3B drains VREF with its gate on `r3`; sources and bodies VSS |
-| MS4A to MS6B | nfet_g5v0d10v5 | 14 units each of W 10 µm, L 4 µm | inputs diode-connected on `r4` to `r6`, outputs drain `n1` to `n3`; sources and bodies VSS |
-| MS3D to MS6D | nfet_g5v0d10v5 | 4 units of each pair's size | dummies, every terminal on VSS |
+| MS3A, MS3B | nfet_g5v0d10v5 | 4 units each of W 10 µm, L 4 µm | MS3A diode-connected on `r3`, MS3B drains VREF with its gate on `r3`; sources and bodies VSS |
+| MS4A to MS6B | nfet_g5v0d10v5 | 2 units each of W 20 µm, L 3 µm | inputs diode-connected on `r4` to `r6`, outputs drain `n1` to `n3`; sources and bodies VSS |
+| MS3D to MS6D | nfet_g5v0d10v5 | 4 units (MS3D) and 2 units (MS4D to MS6D) of each pair's size | dummies, every terminal on VSS |
 
-The replica pwells hold no device. Each sits in the shared tub on `nc1` with the area and perimeter of its real pwell, and its tap is `r3` (M3's) or `r4` to `r6` (M4 to M6's). They are part of the well overlay, not of the schematic. The sizes come from `sizing/vref.params`, and the leakage study explains the choice of tubs, the sink sizes and the block's estimated area (27797 µm², over the 12000 µm² row). The ratio of M3 to the stack (132 units against 30) was searched again for the box from -20 °C to 125 °C at the five corners with both diode models of the pwells and kept (leakage study, section Box sizing (attempt 6)).
+The replica pwells hold no device. Each sits in the shared tub on `nc1` with the area and perimeter of its real pwell, and its tap is `r3` (M3's) or `r4` to `r6` (M4 to M6's). They are part of the well overlay, not of the schematic. The sizes come from `sizing/vref.params`, and the leakage study explains the choice of tubs and the sink sizes. The sinks are sized for a copy error of 4.85% (VREF pair) and 9.67% (stack pairs) at 3σ, taken from tt, ff and sf, where the TC row can be met (leakage study, section Copy accuracy of the sinks). The ratio of M3 to the stack (132 units against 30) was searched again for the box from -20 °C to 125 °C at the five corners with both diode models of the pwells and kept (leakage study, section Box sizing (attempt 6)).
 
 ## Layout
 
@@ -37,13 +37,14 @@ The replica pwells hold no device. Each sits in the shared tub on `nc1` with the
 - The replica pwells (`r3` to `r6`) stand right of their real pwells in the same tub, in a grid of two columns, so that the tub's deep nwell is about square (63.5 µm by 65.2 µm). Each replica pwell has its real pwell's size (section Well overlay).
 - M1 and M2 are a `mirror` in `pair` mode, two rows of 20 units of W 20 µm L 1 µm, with a native dummy at each row's end fully on VSS.
 - D1 is the centre of a 3 by 3 `pnparray`, its eight dummies with every terminal on VSS.
-- The four sink pairs are `mirror`s on the substrate, each a common-centroid pair in two rows with dummies at the ends, in its own ptap ring with a tap strip between the rows.
-- `errwell::route` joins the nets over the primitives on metal4 columns and metal3 tracks in a channel at the top. VDD, VREF and VSS are ports, and `n1`, `n2`, `n3`, `nc1`, `nc2` and `r3` to `r6` are labelled on their tracks, so the benches probe the extracted netlist by the same names.
+- The four sink pairs are `mirror`s on the substrate, each a common-centroid pair with a dummy at each row's end in its own ptap ring. The VREF pair lies in two rows with a tap strip between them, and each stack pair in one row (ABBA).
+- The tub stands over the natives in the left column, and D1 with the four sink pairs forms the right column. The cells' rings, all ptap on VSS, stand 1 µm apart.
+- `errwell::route` joins the nets on metal4 columns and twelve metal5 tracks at 3.2 µm pitch over the upper half of the cells, whose own wiring stops at metal3, so the block has no routing channel. VDD, VREF and VSS are ports, and `n1`, `n2`, `n3`, `nc1`, `nc2` and `r3` to `r6` are labelled on their tracks, so the benches probe the extracted netlist by the same names.
 - A ptap ring on VSS surrounds the block.
 
-`signoff run signoff/vref.toml` (2026-12-25, drawn overlay) finds the layout clean in the kit's DRC decks, LVS matches the schematic, the committed well overlay equals the one built from the layout, and the extraction holds 2443 fF of wiring capacitance. The extraction is C only, because signoff refuses Magic's RC extraction of this layout (`plan:tool:vref_rc` in `signoff/pending`). Magic's resistance extraction misplaces the emitters of pnps whose three pins all lie on VSS, as D1's dummies do, and in signoff's extraction two of them land on a node that no resistor reaches. No strap on the dummies changes that. Our own RC extraction, `tools/vref_rc.tcl`, finds 87561 resistors, and at 125 °C and 3.3 V no net drops more than 3.3 µV between two of its nodes at any corner. `make rc` therefore joins every net into one node and writes `build/extracted/vref_reduced.spice`. On it idd and line at tt equal the C-only figures, psrr at tt rises from 24.61 dB to 27.76 dB, and tc prints no figure on either netlist, because the walk loses its cold points (RC extraction run of 2026-12-25, `sizing/vref_rc.out`). signoff takes that netlist through its `extracted` key, but Magic's RC extraction holds 4779 fF against the C-only 2443 fF, all of the difference to VSS, and psrr at ss moves from 22.69 dB to 26.75 dB, so the configuration stays C only until the capacitance is understood. The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
+`signoff run signoff/vref.toml` (2026-12-25, drawn overlay) finds the layout clean in the kit's DRC decks, LVS matches the schematic, the committed well overlay equals the one built from the layout, and the extraction holds 1813 fF of wiring capacitance (before the new floorplan, 2443 fF). The extraction is C only, because signoff refuses Magic's RC extraction of this layout (`plan:tool:vref_rc` in `signoff/pending`). Magic's resistance extraction misplaces the emitters of pnps whose three pins all lie on VSS, as D1's dummies do, and in signoff's extraction two of them land on a node that no resistor reaches. No strap on the dummies changes that. Our own RC extraction, `tools/vref_rc.tcl`, finds 60619 resistors on the redrawn layout, and at 125 °C and 3.3 V no net drops more than 3.3 µV between two of its nodes at any corner. `make rc` therefore joins every net into one node and writes `build/extracted/vref_reduced.spice`. On it idd at tt equals the C-only figure and VREF stays within 0.02 mV of it at every point that both solve, psrr at tt rises from 23.24 dB to 26.02 dB, and tc and line print no figure on either netlist, because the walks lose the same points as signoff's (RC extraction run of 2026-12-25, `sizing/vref_rc.out`). signoff takes that netlist through its `extracted` key, but Magic's RC extraction holds about twice the C-only capacitance (3821 fF against 1813 fF), all of the difference to VSS, so the configuration stays C only until the capacitance is understood. The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
 
-The block is 193.4 µm by 173.9 µm, 33643 µm², against the 12000 µm² area row. The sink mirrors take most of it, as the sizing's estimate of 27797 µm² foretold.
+The block is 16315 µm² (signoff run of 2026-12-25) against the 12000 µm² area row, down from 33643 µm² with the first sinks. The tub, the natives and D1 alone take 8655 µm², and with the four sink pairs the cells take about 12400 µm² before any ring or gap, so the row is out of reach with these sizes. The leakage study, section Floorplan for the area row, records the three floorplans tried and the figures of each.
 
 ## Well overlay
 
@@ -84,73 +85,53 @@ The planted faults `ring_pnparray` and `ring_natives` delete the pnp array's rin
 
 ## Figures on the extracted layout
 
-`signoff run signoff/vref.toml` on the extracted netlist with the drawn overlay and its windows (2026-12-25; the run after the box search, on the same sizing, gave the same figures and lost the same points), beside the same netlist with the planned overlay (the run of 2026-12-25 before the well script) and the schematic (2026-12-24):
+`signoff run signoff/vref.toml` on the extracted netlist with the drawn overlay and its windows (2026-12-25, the layout of the section Layout), beside `signoff sim signoff/vref.toml tc line idd startup mc psrr --schematic` of the same day:
 
-| corner | line_pct_v | | | idd_na 27 °C | | idd_na 125 °C | | psrr100_db | |
-|---|---|---|---|---|---|---|---|---|---|
-| | drawn | planned | schematic | extracted | schematic | extracted | schematic | extracted | schematic |
-| tt | no figure | no figure | 0.00443 | 0.123 | 0.122 | 75.2 | 73.8 | 24.30 | 27.98 |
-| ss | no figure | no figure | 0.00389 | 0.053 | 0.054 | 64.1 | 63.1 | 22.69 | 23.77 |
-| ff | 0.00625 | 0.00629 | 0.00533 | 0.305 | 0.290 | 98.2 | 95.2 | 36.06 | 40.79 |
-| sf | 0.00475 | 0.00486 | 0.00480 | 0.851 | 0.765 | 151.2 | 142.2 | 48.15 | 52.84 |
-| fs | 0.0188 | no figure | 0.00502 | 0.024 | 0.024 | 58.5 | 57.4 | 23.35 | 23.71 |
+| corner | tc_ppm | | line_pct_v | | idd_na 27 °C | | idd_na 125 °C | | psrr100_db | |
+|---|---|---|---|---|---|---|---|---|---|---|
+| | extracted | schematic | extracted | schematic | extracted | schematic | extracted | schematic | extracted | schematic |
+| tt | no figure | no figure | no figure | 0.00447 | 0.123 | 0.122 | 75.2 | 73.8 | 23.24 | 27.68 |
+| ss | no figure | 262.1 | no figure | 0.00389 | 0.053 | 0.054 | 64.1 | 63.1 | no figure | 20.92 |
+| ff | 99.36 | 93.20 | no figure | 0.00533 | 0.305 | 0.290 | 98.2 | 95.2 | 36.94 | 41.03 |
+| sf | no figure | 67.22 | 0.00490 | 0.00476 | 0.851 | 0.765 | 151.2 | 142.2 | 49.52 | 53.02 |
+| fs | no figure | no figure | no figure | 0.00498 | 0.024 | 0.024 | 58.5 | 57.4 | 20.70 | 20.48 |
 
-The idd, idd125 and psrr figures of the extracted netlist are the same with both overlays to the digits shown.
+| row | limit | extracted | schematic | state |
+|---|---|---|---|---|
+| tc | 150 ppm/°C, -20 °C to 125 °C | 99.36 ppm/°C at ff, no figure elsewhere | 93.20 at ff, 67.22 at sf, 262.1 at ss | unmet |
+| line | 1 %/V, 1.5 V to 5.0 V | 0.00490 %/V at sf, no figure elsewhere | 0.00533 %/V at ff | unmet |
+| idd | 1 nA at 27 °C | 0.851 nA at sf | 0.765 nA at sf | met |
+| startup | 300 ms at ss, 1.5 V | 58.58 ms | 49.56 ms | met |
+| spread | sigma/mean 0.0166666 at tt | 0.00225 | 0.00257 | met |
+| area | 12000 µm² | 16315 µm² | | unmet |
+| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | 84.75 ppm/°C at ff, no figure elsewhere | 79.49 at ff, 63.52 at sf, 401.3 at ss | unmet |
+| idd125 (stretch) | 20 nA at 125 °C | 58.5 to 151.2 nA | 57.4 to 142.2 nA | unmet |
+| psrr (stretch) | 40 dB at 100 Hz | 20.70 dB at fs to 49.52 dB at sf, no figure at ss | 20.48 dB to 53.02 dB | unmet |
 
-The drawn-overlay column and the schematic's tc and tc150 come from the walk that seeds every net with vntol 1e-5 (`signoff run signoff/vref.toml` and `signoff sim signoff/vref.toml tc --schematic`, both of 2026-12-25, after the change). With it the extracted netlist keeps its idd (0.851 nA at sf), start-up (90.13 ms), spread (0.00266) and psrr figures, line reads 0.00625 %/V at ff, 0.00475 %/V at sf and 0.0191 %/V at fs, with no figure at tt and ss, and tc and tc150 still print no figure at any corner. The points that each corner loses, and why, are in section Numerics of the walk.
+With the sinks of the copy accuracy the extracted netlist prints tc at ff for the first time. It loses these points:
 
-| row | limit | extracted, drawn overlay | extracted, planned overlay | schematic | state |
-|---|---|---|---|---|---|
-| tc | 150 ppm/°C, -20 °C to 125 °C | no figure | no figure | 142.16 ppm/°C at tt, no figure at ss and fs | unmet |
-| line | 1 %/V, 1.5 V to 5.0 V | 0.0191 %/V at fs, no figure at tt and ss | 0.00629 %/V at ff, no figure at tt, ss and fs | 0.0053 %/V at ff | unmet |
-| idd | 1 nA at 27 °C | 0.851 nA at sf | 0.851 nA at sf | 0.765 nA at sf | met |
-| startup | 300 ms at ss, 1.5 V | 89.97 ms | 90.09 ms | 76.81 ms | met |
-| spread | sigma/mean 0.0166666 at tt | 0.00265 | 0.00266 | 0.00257 | met |
-| area | 12000 µm² | 33643 µm² | 33643 µm² | | unmet |
-| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | no figure | no figure | 172.8 ppm/°C at tt, no figure at ss and fs | unmet |
-| idd125 (stretch) | 20 nA at 125 °C | 58.5 to 151.2 nA | 58.5 to 151.2 nA | 57.4 to 142.2 nA | unmet |
-| psrr (stretch) | 40 dB at 100 Hz | 22.69 dB at ss to 48.15 dB at sf | the same | 23.71 dB to 52.84 dB | unmet at tt, ss, ff and fs |
+- tc at tt loses 25 °C, -15 °C and -20 °C, at ss 30 °C, -15 °C and -20 °C, at sf -5 °C and at fs -5 °C to -20 °C, each with no operating point.
+- line at tt, ss and ff has no operating point at its first point, 27 °C and 3.3 V, although the idd bench solves that same point at each of these corners in the same run. At fs the walk settles in one of two states about 0.5 mV apart and changes between them near 2.4 V, where the smaller gmin moves VREF by 0.556 mV.
+- psrr at ss has no operating point.
+- On the schematic tc at tt loses -20 °C, where the walk has solved every point from 150 °C down to -15 °C, and fs loses -15 °C and -20 °C.
 
-With the drawn overlay the line bench at fs now passes every guard, and at ss it fails at 4.2 V, where the smaller gmin moves VREF by 0.158 mV, instead of at 3.2 V. The fs figure, 0.0188 %/V against 0.00502 %/V on the schematic, comes mostly from a step of 0.34 mV between 3.0 V and 2.9 V on the walk down from 3.2 V. With the planned overlay the smaller gmin moved VREF at 2.9 V by 0.329 mV, so the step looks like the same two solutions of the solver, which this time both passed their guards. The tc bench loses the same cold points as with the planned overlay. The two overlays differ by 0.44 µm² of the tub and 0.011 µm² of each large pwell, which moves no voltage by 0.1 mV at 125 °C, so which points pass turns on the solver's path and not on the overlay. The wells and junctions lift VREF at 125 °C by 25.5 mV at fs with pw2nd on this netlist, against a leakage budget of 5 mV (Reference leakage study, section Budget on the extracted netlist). From 27 °C to 125 °C, where every point passes, VREF spans 3.9 mV at tt (0.7121 V to 0.7160 V), 5.3 mV at ss, 6.3 mV at ff, 8.4 mV at sf and 21.5 mV at fs.
+The earlier layout with the first sinks printed line at ff (0.00625 %/V) and fs (0.0191 %/V, from a step of the same two-state kind that passed its guard) and psrr at ss (22.69 dB), and no tc at any corner. The three floorplans drawn with the new sinks all lose line at ff and fs and all print tc at ff, while the old sinks on the new floorplan printed line at ff, so these changes follow the sinks and not the floorplan (leakage study, section Floorplan for the area row). Every point lost is one where Newton finds no operating point or a guard catches two solutions, which we take to be the simulator's floor at a few picoamperes (section Numerics of the walk). That is not proven, and the rows stay open in `signoff/pending`.
 
-On the extracted netlist the walk loses more points than on the schematic. The tc bench loses cold points at every corner and the line bench points at tt and ss (section Numerics of the walk). The extracted netlist holds each finger as a device of its own, 132 for M3 alone, where the schematic holds one instance with m, and its junction areas are Magic's, so the solver meets a different matrix at the same picoamperes. Where points pass, the figures stay close to the schematic's. At tt and 27 °C VREF is 0.71556 V extracted against 0.71561 V on the schematic (the idd runs above and `signoff sim signoff/vref.toml idd --schematic --corner tt` of 2026-12-25), and the supply current at sf and 27 °C is 11% higher than on the schematic and stays under the 1 nA row. The extracted junction areas of the sinks equal the schematic's (5.8 µm² a unit), and the cause of the rise was not traced.
+On the extracted netlist the walk loses more points than on the schematic. The extracted netlist holds each finger as a device of its own, 132 for M3 alone, where the schematic holds one instance with m, and its junction areas are Magic's, so the solver meets a different matrix at the same picoamperes. Where points pass, the figures stay close to the schematic's. The supply current at sf and 27 °C is 11% higher than on the schematic and stays under the 1 nA row, and its cause was not traced.
 
 ## Figures on the schematic
 
-`signoff run signoff/vref.toml` on the compensated schematic (2026-12-24):
+The schematic's figures are those of the section Figures on the extracted layout. At tt the curve is concave: VREF is 0.7156 V at 27 °C, about 0.7045 V at -15 °C and peaks near 40 °C, so the cold end sets the box. The leakage study, section Replica compensation (attempt 5), gives the sizing run's figures and what limits each corner, and its section Copy accuracy of the sinks the sizing walk's figures with the present sinks (138.2 ppm/°C at tt over the points that pass).
 
-| corner | line_pct_v | idd_na 27 °C | idd_na 125 °C | psrr100_db |
-|---|---|---|---|---|
-| tt | 0.00443 | 0.122 | 73.8 | 27.98 |
-| ss | 0.00389 | 0.054 | 63.1 | 23.77 |
-| ff | 0.00533 | 0.290 | 95.2 | 40.79 |
-| sf | 0.00480 | 0.765 | 142.2 | 52.84 |
-| fs | 0.00502 | 0.024 | 57.4 | 23.71 |
-
-Against the specification:
-
-| row | limit | schematic | state |
-|---|---|---|---|
-| tc | 150 ppm/°C, -20 °C to 125 °C | no figure | a cold point fails its guards at every corner |
-| line | 1 %/V, 1.5 V to 5.0 V | 0.0053 %/V at ff | met |
-| idd | 1 nA at 27 °C | 0.765 nA at sf | met |
-| tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | no figure | as tc |
-| idd125 (stretch) | 20 nA at 125 °C | 57.4 to 142.2 nA | unmet |
-| startup | 300 ms at ss, 1.5 V | 76.81 ms | met |
-| spread | sigma/mean 0.0166666 at tt | 0.00257 | met |
-| psrr (stretch) | 40 dB at 100 Hz | 23.71 dB at fs to 52.84 dB at sf | unmet at tt, ss and fs |
-
-The table above is the run of 2026-12-24, with the earlier walk. With the walk that seeds every net and vntol 1e-5, `signoff sim signoff/vref.toml tc --schematic` (2026-12-25) prints tc_ppm 142.16 at tt, 93.28 at ff and 74.24 at sf, and tc150_ppm 172.8, 79.56 and 72.21. It prints no figure at ss, which loses -20 °C, or at fs, which loses -15 °C and -20 °C (section Numerics of the walk), so the tc row stays unmet. The line figures of `signoff sim signoff/vref.toml line --schematic` of the same day equal the table's to the digits shown, except 0.00477 %/V at fs. At tt the curve is concave: VREF is 0.7156 V at 27 °C, 0.7013 V at -20 °C and peaks near 40 °C, so the cold end sets the box. The leakage study, section Replica compensation (attempt 5), gives the sizing run's figures and what limits each corner.
-
-`doc/vref_tc.svg` is drawn by `tools/vref_tc_plot.tcl` from the tc runs of `signoff run signoff/vref.toml` on the extracted netlist (2026-12-25, after the box search). It shows VREF against temperature at the five corners, each corner's box over the points that passed their guards from -20 °C to 125 °C, and a cross for each point lost. Every corner loses cold points, so no box there is a TC figure. Over the points drawn the boxes span 7.5 mV at tt (0.7085 V to 0.7160 V), 8.0 mV at ss, 6.3 mV at ff, 8.4 mV at sf and 28.1 mV at fs.
+`doc/vref_tc.svg` is drawn by `tools/vref_tc_plot.tcl` from the tc runs of `signoff run signoff/vref.toml` on the extracted netlist (2026-12-25, the layout of the section Layout). It shows VREF against temperature at the five corners, each corner's box over the points that passed their guards from -20 °C to 125 °C, and a cross for each point lost. Only ff keeps every point, and its box is the printed 99.36 ppm/°C (10.7 mV, 0.7299 V to 0.7406 V). Over the points drawn the other boxes span 9.4 mV at tt (0.7066 V to 0.7160 V), 11.6 mV at ss, 7.7 mV at sf and 29.6 mV at fs.
 
 ![VREF against temperature on the extracted netlist](vref_tc.svg)
 
-The start-up study, section Start-up with the replica compensation, ran start-up at every corner at 27 °C and at 125 °C and 1.5 V. Every run settles on its guarded operating point, the slowest at fs, 27 °C and 5.0 V in 223.1 ms, and start-up at ss, 27 °C and 1.5 V is 76.8 ms, against 11.7 ms before the compensation. At -20 °C the run at ss and 1.5 V ends 7.3% under its point and fs has no operating point.
+The start-up study, section Start-up with the replica compensation, ran start-up with the first sinks at every corner at 27 °C and at 125 °C and 1.5 V. Every run settles on its guarded operating point, the slowest at fs, 27 °C and 5.0 V in 223.1 ms, and start-up at ss, 27 °C and 1.5 V is 76.8 ms, against 11.7 ms before the compensation. At -20 °C the run at ss and 1.5 V ends 7.3% under its point and fs has no operating point.
 
 ## Spread
 
-`signoff run signoff/vref.toml` drew 40 mismatch samples at tt on the compensated schematic, sigma/mean 0.00257 against 0.0166666, and 40 on the extracted netlist (2026-12-25), sigma/mean 0.00266 with the planned overlay and 0.00265 with the drawn one. The spread study (Spread of the reference over mismatch and process) drew 40 samples at each corner of the design of attempts 1 to 4 and was not run again. It found sigma/mean of 0.00289 to 0.00326 over the corners and, with each corner's shift taken as 3σ of process, 5.99% of the mean at sf, over the row's 5%.
+`signoff run signoff/vref.toml` drew 40 mismatch samples at tt on the compensated schematic, sigma/mean 0.00257 against 0.0166666, and 40 on the extracted netlist (2026-12-25), sigma/mean 0.00266 with the planned overlay and 0.00265 with the drawn one on the layout of the first sinks, and 0.00225 on the present layout (signoff run of 2026-12-25). The spread study (Spread of the reference over mismatch and process) drew 40 samples at each corner of the design of attempts 1 to 4 and was not run again. It found sigma/mean of 0.00289 to 0.00326 over the corners and, with each corner's shift taken as 3σ of process, 5.99% of the mean at sf, over the row's 5%.
 
 ## Supply rejection
 
@@ -189,7 +170,7 @@ Every point that the walk loses on the extracted netlist is lost to the simulato
 
 `tclsh sizing/vref_tolerance.tcl` runs the tc and line walks at the five corners on the schematic and the extracted netlist with vntol 1e-9 and with the decks' 1e-5, lists VREF and the supply current under both at every point that both solved, and the points each lost. Its limits are a fifth of the guards, 20 µV and 0.2%. The run of 2026-12-25 (`sizing/vref_tolerance.out`) is within them for line at every corner on the schematic and at tt, ss, ff and sf extracted, and for tc at ff and sf on the schematic and at ss and sf extracted. It is over for tc on the schematic at tt (22 µV at -20 °C, where the supply current is 2.3 pA), ss (60 µV at -15 °C) and fs (110 µV at -10 °C), for tc extracted at tt (45 µV at 0 °C), ff (36 µV at 10 °C) and fs (55 µV at 20 °C), and for line extracted at fs (51 µV at 1.5 V). Each of these is a point where the supply current is a few picoamperes or less, and two hand runs on the extracted netlist whose vntol differed only between 1e-9 and 1e-6, where reltol sets the tolerance of every net above 10 mV, differed as much (60 µV at ss and 0 °C, 48 µV at tt and 0 °C and at sf and 27 °C). The study's check stays open in `signoff/pending` (`plan:check:tolerance`).
 
-The points still lost are all the simulator's: each lies where the supply current is a few picoamperes, and no point that solved failed its V(n3) or drop windows.
+The points still lost are all the simulator's: each lies where the supply current is a few picoamperes, and no point that solved failed its V(n3) or drop windows. The table below is of the layout with the first sinks; the points that the present layout loses are listed in section Figures on the extracted layout.
 
 | corner | extracted, tc | extracted, line | schematic, tc |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Reference leakage study
 
-The reference now takes the well current back out where it enters. Each real pwell (M3's on VREF, and M4 to M6's on `n1`, `n2` and `n3`) has a replica pwell of the same drawn area and perimeter in the same tub, with no device in it and its tap on the replica net `r3` to `r6`. Each replica net feeds a diode-connected nfet_g5v0d10v5 on the substrate, and an equal device sinks the same current from the real pwell's node. M3 and the stack sit in one tub on `nc1`. This is attempt 5 on the TC row, in the section Replica compensation (attempt 5), and the search of the stack ratio for the box (attempt 6) kept its sizing. It meets the TC row on the schematic's sizing deck at tt, ff and sf with the pw2nd overlay, and it leaves ss and fs out of reach, where the cold points fail their guards. The block's estimated area is more than twice the area row.
+The reference now takes the well current back out where it enters. Each real pwell (M3's on VREF, and M4 to M6's on `n1`, `n2` and `n3`) has a replica pwell of the same drawn area and perimeter in the same tub, with no device in it and its tap on the replica net `r3` to `r6`. Each replica net feeds a diode-connected nfet_g5v0d10v5 on the substrate, and an equal device sinks the same current from the real pwell's node. M3 and the stack sit in one tub on `nc1`. This is attempt 5 on the TC row, in the section Replica compensation (attempt 5), and the search of the stack ratio for the box (attempt 6) kept its sizing. It meets the TC row on the schematic's sizing deck at tt, ff and sf with the pw2nd overlay, and it leaves ss and fs out of reach, where the cold points fail their guards. The sinks were then sized again from the corners where the row is met (section Copy accuracy of the sinks), and the block was drawn again for the area row in three attempts (section Floorplan for the area row). The best is 16315 µm², 1.36 times the row.
 
 | device | size | notes |
 |---|---|---|
@@ -10,8 +10,8 @@ The reference now takes the well current back out where it enters. Each real pwe
 | M1, M2 | W 400 µm, L 1 µm, nf 20, nfet_05v0_nvt | on the substrate |
 | D1 | pnp_05v5_W3p40L3p40 | |
 | replica pwells | one beside each real pwell, equal area and perimeter | no device; taps on `r3` to `r6` |
-| VREF sink pair (MS3A, MS3B) | 12 units each of W 20 µm, L 6 µm, four dummies | input on `r3`, output on VREF |
-| stack sink pairs (MS4 to MS6) | 14 units each of W 10 µm, L 4 µm, four dummies | inputs on `r4` to `r6`, outputs on `n1` to `n3` |
+| VREF sink pair (MS3A, MS3B) | 4 units each of W 10 µm, L 4 µm, in two rows with four dummies | input on `r3`, output on VREF |
+| stack sink pairs (MS4 to MS6) | 2 units each of W 20 µm, L 3 µm, in one row with two dummies | inputs on `r4` to `r6`, outputs on `n1` to `n3` |
 
 The sizes are in `sizing/vref.params`, and the schematic is generated from them. The planned well overlay `cells/vref/wells_planned.spice` gives M3's pwell and its replica 890 µm² and 119 µm of edge each, each stack pwell and replica 235 µm² and 71 µm, and the shared tub 4246 µm² and 261 µm to the substrate. The overlay measured on the drawn layout, `cells/vref/wells.spice`, agrees with it (section Drawn well overlay), and the benches use the drawn one.
 
@@ -58,6 +58,8 @@ Against the uncompensated sizing (section Figures without the compensation), the
 
 ### Sink mirrors
 
+This was the first sizing of the sinks, for 2% and 3% of copy error taken from fs. The sinks were later sized again from tt, ff and sf (section Copy accuracy of the sinks).
+
 The copy error's sigma was measured on a pair of 4 units of W 10 µm L 4 µm, at tt and 125 °C, at the copied current and drain voltage of the walk, over the kit's mismatch section with seeds 1 to 100. It gave 1.61% for the VREF pair and 1.75% for the stack pairs. The gate area for 2% (VREF pair) and 3% (stack pairs) at 3σ follows from one over the square root of the area. Each W of 10 µm and 20 µm and each L of 2 µm to 12 µm was then checked at every corner:
 
 - zero-Vgs current of one sink device at 27 °C, against 1% of that corner's bias. L 2 µm fails at ss (12.1% for the VREF pair), the others pass, the worst 0.67% at ss with L 3 µm.
@@ -78,6 +80,8 @@ The compensation at 125 °C and 3.3 V with the pw2nd overlay (same run):
 The over-draw is each sink's drain current, junction included, less the real pwell's current. The VREF sink's 0.17 nA to 0.33 nA is 0.4% (sf) to 3.4% (fs) of the supply current of the devices alone at 125 °C. The stack sinks copy 1.8% to 13% more than their pwells, a systematic error of the L 4 µm mirror between its input at about 0.2 V and its output at the node. `tests/test_replica_copy.tcl` holds every sink within 5% of its replica at tt and 125 °C, and the M4 sink at 5.3% fails it. That test is listed in `tests/misses`.
 
 ### Area
+
+This estimate is of the first sinks. The drawn areas are in the section Floorplan for the area row.
 
 The sizing estimates the block from the mirror primitive's footprint rules (held to the drawn `prim_mirror` and `prim_natpair` within 1% by `tests/test_replica.tcl`), the tub, the drawn pnp array and a packing factor of 1.2. The natives take 3455 µm², the shared tub 4784 µm², the pnp array 545 µm², the VREF sink pair 5662 µm² and the three stack sink pairs 8718 µm², for 27797 µm² in all. That is 2.3 times the 12000 µm² area row, and the sinks alone are over the row. The plan expected about 10000 µm² with about 3000 µm² of sink gate. The mismatch measured here needs about 6200 µm² of sink gate, and the single-finger units, their buses and the four dummies of each pair double it again.
 
@@ -248,6 +252,94 @@ The signoff run after the search (2026-12-25), on the kept sizing, prints no tc 
 
 Neither model prints a figure at any corner. With pw2dn every point at tt and ff converged, and only the guards at -15 °C and -20 °C, at 4 pA to 11 pA of supply current, stopped the figure. The pw2dn windows at ff and sf are carried on from 5 °C, because the sizing's walk lost its cold points there.
 
+## Copy accuracy of the sinks
+
+The sink pairs were first sized for 2% (VREF pair) and 3% (stack pairs) of copy error at 3σ. Those figures came from fs at 125 °C, where the wells carry about ten times the bias. The TC row is out of reach at ss and fs whatever the sinks do, so we now take the copy accuracy from tt, ff and sf, the corners where the row is met, and show ss and fs beside them. The figures below are from the sink sizing run of 2026-12-25 (`tclsh sizing/vref_sinks.tcl`, console output `sizing/vref_sinks.out`).
+
+### Sensitivity
+
+Each pair's sensitivity is the change of VREF at 125 °C and 3.3 V for a copy error of +1% on that pair alone. It is measured on the sizing's walk of the compensated schematic with the drawn overlay (`cells/vref/wells.spice`, pw2nd), with the pair's output device given 1.01 times its multiplier. The walk prints VREF to 1 µV, so the smallest figures (n3 at sf) are good to about 10%.
+
+| corner | TC row | VREF at 27 °C (V) | VREF pair (mV/%) | `n1` pair | `n2` pair | `n3` pair |
+|---|---|---|---|---|---|---|
+| tt | met | 0.7156 | -0.808 | -0.203 | -0.123 | -0.044 |
+| ff | met | 0.7395 | -0.408 | -0.104 | -0.063 | -0.022 |
+| sf | met | 0.7617 | -0.198 | -0.053 | -0.032 | -0.011 |
+| ss | out of reach | 0.6910 | -1.581 | -0.392 | -0.238 | -0.083 |
+| fs | out of reach | 0.6654 | -3.118 | -0.767 | -0.463 | -0.159 |
+
+A sink that copies more pulls its node down, and VREF falls with it. The pair on VREF counts four times as much as the `n1` pair, and the effect falls along the stack. Three checks hold the figures:
+
+- a copy error of -1% gives the mirrored change within 3% at every corner and pair (the script fails past 25%).
+- at tt, a test current of 1% of each sink's drain current taken out of its node moves VREF by the same amount within 1% (-0.809 mV against -0.808 mV on VREF).
+- the sum of the four sensitivities, 1.18 mV/% at tt and 4.51 mV/% at fs, agrees with the tracking runs of section Robustness of the compensation, where a 10% error of every replica moved VREF by about 11.5 mV at tt and 45 mV at fs.
+
+### Accuracy
+
+The 3σ copy error of the four pairs, taken as independent and added by RSS, may move VREF at 125 °C by a third of the box: 150 ppm/°C × 145 K × VREF at 27 °C / 3, the same share as the 5 mV leakage budget. Because the gate area of a pair goes as 1/a², the least total area for an allowed error B gives each pair a 3σ accuracy a_k = B / sqrt(s_k · Σ s_j), where s are the sensitivities in mV/%. The three stack pairs share one accuracy, so each is taken at the worst stack sensitivity (`n1`). Each pair's accuracy is the least over tt, ff and sf.
+
+| corner | allowed error (mV) | VREF pair allowed (%) | stack pairs allowed (%) | 3σ error with 4.85% and 9.67% (mV) |
+|---|---|---|---|---|
+| tt | 5.188 | 4.85 | 9.67 | 4.561 |
+| ff | 5.362 | 9.89 | 19.59 | 2.311 |
+| sf | 5.522 | 20.77 | 40.15 | 1.137 |
+| ss | 5.010 | | | 8.893 (178% of the share, row out of reach) |
+| fs | 4.824 | | | 17.494 (363% of the share, row out of reach) |
+
+tt sets both: 4.85% for the VREF pair and 9.67% for the stack pairs, about 2.4 and 3.2 times the earlier bounds.
+
+### Sizing
+
+The sizing script's own sink sizing ran with these two bounds and its other rules unchanged: zero-Vgs current under 1% of the bias at 27 °C and every sink's gate 40 mV under its node at 125 °C, at every corner, and the least footprint of the sizes that pass. The chosen pair is drawn again over seeds 1 to 100 at tt and 125 °C.
+
+| pair | size | 3σ copy error, 100 seeds | allowed | footprint |
+|---|---|---|---|---|
+| VREF (MS3A, MS3B) | 4 units each of W 10 µm, L 4 µm | 4.83% | 4.85% | 1204 µm² |
+| stack (MS4 to MS6) | 2 units each of W 20 µm, L 3 µm | 5.55% | 9.67% | 1227 µm² each |
+
+At two units the stack pairs are the smallest the common-centroid pattern allows, and the leak and gate rules set their size. With W 10 µm, L 2 µm passes 1.004% of the bias at ss and L 3 µm and longer leave the gate under 40 mV at fs (31.1 mV at L 3 µm). With W 20 µm, L 3 µm keeps 78.3 mV. The sinks' estimated footprint falls from 14380 µm² to 4885 µm², and the block's estimate from 27797 µm² to 16402 µm², still 1.4 times the area row.
+
+Note that the VREF pair sits 0.4% under its bound. Its size is the reference pair of the sigma measurement, so the check repeats that measurement, and a sigma from 100 seeds is itself known to about 7%.
+
+### Systematic copy error
+
+The accuracy above covers mismatch only. The sinks also copy more than their replicas because the output sits at its node's voltage and the input at about 0.2 V. The smaller sinks roughly halve that error, and the sizing walk from -20 °C to 125 °C with the drawn overlay gives:
+
+| corner | sinks | box TC (ppm/°C) | copy error at 125 °C, pairs 3 / 4 / 5 / 6 |
+|---|---|---|---|
+| tt | before | 140.9 | +2.3% / +5.3% / +5.0% / +4.5% |
+| tt | chosen | 138.2 (-15 °C lost) | +1.9% / +3.5% / +3.1% / +2.5% |
+| ff | before | 93.2 | +2.8% / +7.7% / +7.4% / +7.0% |
+| ff | chosen | 92.3 | +2.2% / +4.5% / +4.1% / +3.6% |
+| sf | before | 74.2 | +3.8% / +12.8% / +12.5% / +12.1% |
+| sf | chosen | 67.2 | +2.7% / +6.4% / +6.1% / +5.6% |
+
+With the chosen sinks the sizing walk at tt loses its point at -15 °C, because the settled transient still drifts by 0.27 mV there, over the 0.2 mV that the guard allows. The 138.2 ppm/°C at tt is therefore taken over the guarded points and is only a guide, and the script counts tt as unmet and exits with 2. Both walks at tt reach every point below 5 °C only through the settled transient.
+
+The tc bench on the schematic with these sinks (`signoff sim signoff/vref.toml tc --schematic`, 2026-12-25) prints 93.2 ppm/°C at ff, 67.2 ppm/°C at sf and 262.1 ppm/°C at ss, and no figure at tt, where it loses the operating point at -20 °C, or at fs, where it loses -15 °C and -20 °C. Its other points at tt give 11.6 mV of spread from -15 °C to 125 °C, and the sizing walk's settled -20 °C point adds 2.8 mV more, about 138 ppm/°C in all. We therefore expect the row to hold at tt, but until the walk keeps -20 °C there it is met on the schematic at ff and sf only.
+
+## Floorplan for the area row
+
+The fixed parts of the block are the shared tub with M3, the stack and their replicas (67.3 µm by 69.0 µm, 4647 µm²), the natives (64.0 µm by 54.3 µm, 3475 µm²) and the pnp array (22.6 µm by 23.6 µm, 533 µm²), 8655 µm² in all. The replicas must stay equal to their real pwells (finding 22 of the design review), and the natives are sized for M3's headroom, so none of these can shrink without a new sizing. With the sinks of the section above drawn by the mirror primitive (the VREF pair in two rows, 40.5 µm by 30.5 µm, and each stack pair in one row, 32 µm by 26.4 µm), the cells alone take about 12400 µm², over the 12000 µm² row before any ring, gap or wiring. The area row is therefore out of reach with these sizes, and the attempts below look for the least area that keeps every figure.
+
+Each attempt was drawn with the sinks of the section above, passed DRC and LVS, and was measured by `signoff run signoff/vref.toml --only drc,lvs,pex,spec` in a copy of the tree (2026-12-25). Attempt 3 is the committed layout, and its figures are those of the whole signoff run of the same day.
+
+| attempt | floorplan | area (µm²) | idd at sf (nA) | start-up (ms) | spread | line (%/V) | tc (ppm/°C) |
+|---|---|---|---|---|---|---|---|
+| before | sinks of 2% and 3% in a right-hand column, channel of metal3 tracks above the cells, 3 µm gaps | 33643 | 0.851 | 90.13 | 0.00266 | ff 0.00625, sf 0.00475, fs 0.0191 | none |
+| 1 | the same floorplan with the new sinks | 25841 | 0.851 | 59.08 | 0.00285 | sf 0.00483 | ff 100.3 |
+| 2 | tub over natives on the left, D1 and the four sinks beside them, stack pairs in one row, channel of metal3 tracks, 3 µm gaps | 19967 | 0.851 | 58.50 | 0.00276 | sf 0.00475 | ff 100.7 |
+| 3 | as 2, with the tracks on metal5 over the cells, 1 µm gaps between the cells' rings, and the block ring 1 µm off the cells | 16315 | 0.851 | 58.58 | 0.00225 | sf 0.00490 | ff 99.36 |
+
+(spread as σ/mean of 40 samples at tt; line and tc at the corners that printed a figure; idd printed a figure at all five corners in every attempt.)
+
+- Attempt 1 shows what the sinks alone give: 23% less area, with the right-hand column now half empty.
+- Attempt 2 puts the sinks beside the tub and the natives, so the block is about as tall as those two cells. The stack pairs lie in one row each, because in two rows their column would be 220 µm tall. Two-row stack pairs in this floorplan measured 29051 µm².
+- Attempt 3 removes the channel. The route primitive now takes `tracks metal5`, which runs the twelve tracks on metal5 at 3.2 µm pitch over the upper half of the cells, whose wiring stops at metal3, with a via4 landing on each metal4 column. The cells' own rings are all ptap on VSS, so they stand 1 µm apart. The ring check and both ring faults were run again on this spacing and still pass and fail as before.
+- The right-hand column (D1, the VREF pair and the three stack pairs) is 137 µm tall against the left's 126 µm, so about 11 µm by 117 µm of the block above the tub holds only tracks. No arrangement of these five cells that we tried was shorter: the VREF pair in one row is 60 µm wide, and D1 beside any pair widens the column.
+
+Every attempt keeps idd at all five corners, the start-up and the spread row. All three print tc at ff on the extracted netlist (about 100 ppm/°C), which no layout with the old sinks did, and all three lose line at ff and fs. At ff the line walk has no operating point at its first point, 27 °C and 3.3 V, while the idd bench solves the same point at ff in the same run (0.305 nA). At fs the walk settles in one of two states about 0.5 mV apart and changes state between 2.3 V and 2.8 V, where the smaller-gmin guard catches it (0.556 mV at 2.4 V in attempt 3). The figure of 0.0191 %/V before came from the same kind of step, 0.36 mV between 2.9 V and 3.0 V, which happened to pass the guard. The old sinks on the new floorplan, in a spec runner run of the same day, printed line at ff (0.00644 %/V) and sf and lost fs in the same way, so the loss at ff follows the sinks. We take both losses to be the simulator's (Hybrid BJT-CMOS picowatt reference, section Numerics of the walk), but that is not proven, and they stand in `signoff/pending`.
+
 ## Drawn well overlay
 
 The well script measures the layout's wells (Hybrid BJT-CMOS picowatt reference, section Well overlay). Beside the planned overlay:
@@ -271,19 +363,21 @@ The supply current rose by 1.1 pA, and no voltage moved in its fourth decimal. T
 
 ### Budget on the extracted netlist
 
-`tclsh sizing/vref_budget.tcl` (console `sizing/vref_budget.out`, 2026-12-25) walks from 27 °C up to 125 °C only, at 3.3 V, so ss and fs now have a figure. On the schematic the effect is VREF with device junctions and the drawn overlay less VREF with the devices alone, as in the section Figures. On the extracted netlist (C only, `build/extracted/vref.spice`) the reference is the same netlist with every ad, as, pd and ps removed and no overlay.
+`tclsh sizing/vref_budget.tcl` (console `sizing/vref_budget.out`, 2026-12-25, with the sinks of the copy accuracy and the redrawn layout) walks from 27 °C up to 125 °C only, at 3.3 V, so ss and fs now have a figure. On the schematic the effect is VREF with device junctions and the drawn overlay less VREF with the devices alone, as in the section Figures. On the extracted netlist (C only, `build/extracted/vref.spice`) the reference is the same netlist with every ad, as, pd and ps removed and no overlay.
 
-| corner | schematic, pw2nd / pw2dn (mV) | extracted, pw2nd / pw2dn (mV) | M3's Vds, extracted with pw2nd (mV) |
-|---|---|---|---|
-| tt | +3.96 / -9.50 | +5.54 / -7.94 | 172.7 |
-| ss | +9.68 / -17.06 | +11.70 / -16.16 | 175.6 |
-| ff | +1.29 / -5.62 | +2.65 / -4.01 | 168.2 |
-| sf | -0.02 / -3.55 | +1.27 / -1.98 | 159.2 |
-| fs | +22.45 / -33.99 | +25.54 / -36.45 | 178.0 |
+| corner | schematic, pw2nd / pw2dn (mV) | extracted, pw2nd / pw2dn (mV) | M3's Vds, extracted with pw2nd (mV) | with the first sinks, extracted (mV) |
+|---|---|---|---|---|
+| tt | +4.96 / +5.33 | +5.93 / +6.31 | 172.5 | +5.54 / -7.94 |
+| ss | +10.93 / +12.23 | +12.23 / +13.57 | 175.4 | +11.70 / -16.16 |
+| ff | +2.11 / +2.06 | +2.95 / +2.90 | 168.0 | +2.65 / -4.01 |
+| sf | +0.74 / +0.47 | +1.52 / +1.28 | 159.1 | +1.27 / -1.98 |
+| fs | +23.95 / +27.33 | +26.28 / +29.90 | 177.7 | +25.54 / -36.45 |
 
-Every case's point at 125 °C passed the benches' guards. Five walks had no operating point at 27 °C (extracted with pw2nd at ss, ff and fs, extracted devices alone at fs, schematic with pw2dn at sf), and their 125 °C points started from the sizing's seed values instead. The schematic's figures at tt, ff and sf equal the sizing run's (section Figures) to the printed digits, which the sizing run reached by a full walk with the planned overlay, so that is the second calculation of this table.
+With the smaller sinks the two diode models now give nearly the same effect, as a compensation by the same junction should. With the first sinks pw2dn lowered VREF by 4 mV to 36 mV. Their drain junctions on VREF and on `n1` to `n3` were 6 and 3.5 times larger, and at 125 °C they leak into the substrate from the nodes whatever the wells carry, which pw2nd's larger replica currents partly hid. This reading was not checked by a run that removes only those junctions.
 
-On the extracted netlist the budget of 5 mV is unmet at tt, ss and fs with either model and met at ff and sf. At fs the drawn overlay lifts VREF by 25.5 mV with pw2nd and lowers it by 36.5 mV with pw2dn. The well current at fs and 125 °C is about ten times the bias (57.4 nA against 5.1 nA with the devices alone), so a copy error of a few percent between the sinks and the real pwells uses up the budget there, as the section Robustness of the compensation showed for a 10% replica error (45 mV at fs).
+Every case's point at 125 °C passed the benches' guards. Six walks failed their 27 °C point (extracted with pw2nd at ss, extracted with pw2dn at ss, ff and fs, schematic with pw2dn at ss and fs), and their 125 °C points started from the sizing's seed values instead. With the first sinks the schematic's figures at tt, ff and sf equalled the sizing run's (section Figures) to the printed digits, which was the second calculation of this table; the sizing run was not repeated with the present sinks.
+
+On the extracted netlist the budget of 5 mV is unmet at tt, ss and fs with either model and met at ff and sf. At fs the drawn overlay lifts VREF by 26.3 mV with pw2nd and 29.9 mV with pw2dn. The well current at fs and 125 °C is about ten times the bias (57.4 nA against 5.1 nA with the devices alone), so a copy error of a few percent between the sinks and the real pwells uses up the budget there, as the section Robustness of the compensation showed for a 10% replica error (45 mV at fs).
 
 The extracted devices alone lie 0.8 mV to 4.9 mV under the schematic's at tt, ss, ff and fs, and 0.5 mV over at sf. Two causes were found in trial decks that the script does not run. The extracted netlist keeps the unbiased sinks, which the schematic's devices-alone deck leaves out (2.0 mV to 2.8 mV at tt, ss and fs), and it holds each finger as a device of W 4 µm, where the kit's corner terms depend on each instance's width (-0.9 mV at ss and -2.1 mV at fs with the schematic split into single fingers). Against a reference without the sinks the extracted effects at fs are +22.7 mV and -39.3 mV, so the verdicts stand.
 
