@@ -173,7 +173,7 @@ The fourth review covered the box sizing, the area and the MiM array. Finding 24
      - A full RC netlist of 85048 resistors fails the 1% balance guard at tt and 27 °C (124.4 pA in, 122.2 pA out), so rows met today would print nothing.
      - serious
      - idd and line on the RC netlist beside the C-only one before any row moves, a network reduced by a resistance threshold of about 10 µV of drop at the 125 °C bias where the guards fail, signed off through ``extracted =``, and a whole sign-off timed on 2 cores.
-     - signoff still refuses Magic's RC extraction, because Magic misplaces the emitters of D1's dummies, whose three pins all lie on VSS, and no strap on them changes that (``plan:tool:vref_rc``). ``tools/vref_rc.tcl`` runs its own RC extraction, measures each net's drop at 125 °C at every corner (3.3 µV at most, VDD at sf) and writes the reduced netlist with ``make rc``, where every net is joined. On it idd and line at tt equal the C-only figures, and psrr reads about 3 dB higher, because Magic's RC extraction holds about twice the C-only capacitance. A whole sign-off on that netlist through ``extracted =`` took 5 min 12 s on 2 cores (2026-12-25, the layout before the new floorplan). The configuration stays C only until the capacitance is understood. The full RC netlist fails the balance guard as before.
+     - signoff still refuses Magic's RC extraction, because Magic misplaces the emitters of D1's dummies, whose three pins all lie on VSS, and no strap on them changes that (``plan:tool:vref_rc``). ``tools/vref_rc.tcl`` runs its own RC extraction, measures each net's drop at 125 °C at every corner (3.3 µV at most, VDD at sf) and writes the reduced netlist with ``make rc``, where every net is joined. On it idd and line at tt equal the C-only figures, and psrr reads about 3 dB higher, because Magic's RC extraction holds about twice the C-only capacitance. A whole sign-off on that netlist through ``extracted =`` took 5 min 12 s on 2 cores (2026-12-25, the layout before the new floorplan). The configuration stays C only until the capacitance is understood, and the whole C-only sign-off of the redrawn layout took 3 min 33 s on 2 cores (``taskset -c 3,4``, 2026-12-25). The full RC netlist fails the balance guard as before.
    * - 22
      - A quarter-size replica of M3's square pwell has twice the edge for its area, so no single sink ratio trims it from 27 °C to 125 °C.
      - serious
