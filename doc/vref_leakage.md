@@ -340,8 +340,8 @@ Each attempt was drawn with the sinks of the section above, passed DRC and LVS, 
 
 Two other ways to save area were weighed and not drawn:
 
-- Folded natives. The natives' footprint was estimated with the mirror primitive's rules for units of W 10 µm, 20 µm and 40 µm at the same W of 400 µm: 4060 µm², 3555 µm² and 3740 µm². Shorter units add dummies' and gaps' width, longer ones add joiners and taller buses, so the drawn W 20 µm is the least.
-- Sinks sharing one ring. The VREF pair and the stack pairs have different units, and the mirror primitive draws one unit size with one shared gate (`mirror` mode) or two groups (`pair` mode), so only the three stack pairs could share a ring, and only with a new mode that gives each pair its own gate. In two rows they would carry seven buses a row, about 2070 µm² against 2535 µm² for three rings, and the right-hand column would still be set by D1 and the VREF pair. The saving, about 450 µm², does not reach the row.
+- Folded natives. The natives' footprint by the sizing's footprint rules of the mirror primitive (`vrefsize::mirror_footprint`) for units of W 10 µm, 20 µm and 40 µm at the same W of 400 µm is 3908 µm², 3455 µm² and 3611 µm². Shorter units add dummies' and gaps' width, longer ones add joiners and taller buses, so the drawn W 20 µm is the least.
+- Sinks sharing one ring. The VREF pair and the stack pairs have different units, and the mirror primitive draws one unit size with one shared gate (`mirror` mode) or two groups (`pair` mode), so only the three stack pairs could share a ring, and only with a new mode that gives each pair its own gate. In two rows they would carry seven buses a row, about 2100 µm² by hand against 2448 µm² for three one-row rings by the same rules, and the right-hand column would still be set by D1 and the VREF pair. The saving, about 350 µm², does not reach the row.
 
 Every attempt keeps idd at all five corners, the start-up and the spread row. All three print tc at ff on the extracted netlist (about 100 ppm/°C), which no layout with the old sinks did, and all three lose line at ff and fs. At ff the line walk has no operating point at its first point, 27 °C and 3.3 V, while the idd bench solves the same point at ff in the same run (0.305 nA). At fs the walk settles in one of two states about 0.5 mV apart and changes state between 2.3 V and 2.8 V, where the smaller-gmin guard catches it (0.556 mV at 2.4 V in attempt 3). The figure of 0.0191 %/V before came from the same kind of step, 0.36 mV between 2.9 V and 3.0 V, which happened to pass the guard. The old sinks on the new floorplan, in a spec runner run of the same day, printed line at ff (0.00644 %/V) and sf and lost fs in the same way, so the loss at ff follows the sinks. We take both losses to be the simulator's (Hybrid BJT-CMOS picowatt reference, section Numerics of the walk), but that is not proven, and they stand in `signoff/pending`.
 
