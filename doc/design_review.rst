@@ -178,7 +178,7 @@ The fourth review covered the box sizing, the area and the MiM array. Finding 24
      - A quarter-size replica of M3's square pwell has twice the edge for its area, so no single sink ratio trims it from 27 °C to 125 °C.
      - serious
      - Replicas stay equal to their real pwells, and the area is found in the sinks and the floorplan.
-     - The replicas are unchanged, and the committed well overlay, which holds every replica equal to its real pwell on the drawn geometry, equals the one built from the new layout (``signoff run`` of 2026-12-25). The area came from the sinks (finding 16) and from a floorplan of two columns with its tracks on metal5 over the cells (leakage study, section Floorplan for the area row): 25841 µm², 19967 µm² and 16315 µm² in three attempts, against 12000 µm². The tub, the natives and D1 alone take 8655 µm², and with the sinks the cells take about 12400 µm², so the row stays in ``vref:spec:area``.
+     - The replicas are unchanged, and the committed well overlay, which holds every replica equal to its real pwell on the drawn geometry, equals the one built from the new layout (``signoff run`` of 2026-12-25). The area came from the sinks (finding 16) and from a floorplan of two columns with its tracks on metal5 over the cells (leakage study, section Floorplan for the area row): 25841 µm², 19967 µm² and 16315 µm² in three attempts, against 12000 µm². The tub, the natives and D1 alone take 8655 µm², and with the sinks the cells take about 12300 µm², so the row stays in ``vref:spec:area``.
    * - 23
      - Four times the width lowers the device's drop by m·VT·ln 4, past the 30 mV guard window, so every point of the patched copy is void and the fault is caught by the guards.
      - serious

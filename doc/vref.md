@@ -44,7 +44,7 @@ The replica pwells hold no device. Each sits in the shared tub on `nc1` with the
 
 `signoff run signoff/vref.toml` (2026-12-25, drawn overlay) finds the layout clean in the kit's DRC decks, LVS matches the schematic, the committed well overlay equals the one built from the layout, and the extraction holds 1813 fF of wiring capacitance (before the new floorplan, 2443 fF). The extraction is C only, because signoff refuses Magic's RC extraction of this layout (`plan:tool:vref_rc` in `signoff/pending`). Magic's resistance extraction misplaces the emitters of pnps whose three pins all lie on VSS, as D1's dummies do, and in signoff's extraction two of them land on a node that no resistor reaches. No strap on the dummies changes that. Our own RC extraction, `tools/vref_rc.tcl`, finds 60619 resistors on the redrawn layout, and at 125 °C and 3.3 V no net drops more than 3.3 µV between two of its nodes at any corner. `make rc` therefore joins every net into one node and writes `build/extracted/vref_reduced.spice`. On it idd at tt equals the C-only figure and VREF stays within 0.02 mV of it at every point that both solve, psrr at tt rises from 23.24 dB to 26.02 dB, and tc and line print no figure on either netlist, because the walks lose the same points as signoff's (RC extraction run of 2026-12-25, `sizing/vref_rc.out`). signoff takes that netlist through its `extracted` key, but Magic's RC extraction holds about twice the C-only capacitance (3821 fF against 1813 fF), all of the difference to VSS, so the configuration stays C only until the capacitance is understood. The planted fault `pwell_tub`, a metal1 bar from M5's pwell tap to the tub's ntap ring, is caught by LVS.
 
-The block is 16315 µm² (signoff run of 2026-12-25) against the 12000 µm² area row, down from 33643 µm² with the first sinks. The tub, the natives and D1 alone take 8655 µm², and with the four sink pairs the cells take about 12400 µm² before any ring or gap, so the row is out of reach with these sizes. The leakage study, section Floorplan for the area row, records the three floorplans tried and the figures of each.
+The block is 16315 µm² (signoff run of 2026-12-25) against the 12000 µm² area row, down from 33643 µm² with the first sinks. The tub, the natives and D1 alone take 8655 µm², and with the four sink pairs the cells take about 12300 µm² before any ring or gap, so the row is out of reach with these sizes. The leakage study, section Floorplan for the area row, records the three floorplans tried and the figures of each.
 
 ## Well overlay
 

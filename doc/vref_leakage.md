@@ -320,7 +320,7 @@ The tc bench on the schematic with these sinks (`signoff sim signoff/vref.toml t
 
 ## Floorplan for the area row
 
-The fixed parts of the block are the shared tub with M3, the stack and their replicas (67.3 µm by 69.0 µm, 4647 µm²), the natives (64.0 µm by 54.3 µm, 3475 µm²) and the pnp array (22.6 µm by 23.6 µm, 533 µm²), 8655 µm² in all. The replicas must stay equal to their real pwells (finding 22 of the design review), and the natives are sized for M3's headroom, so none of these can shrink without a new sizing. With the sinks of the section above drawn by the mirror primitive (the VREF pair in two rows, 40.5 µm by 30.5 µm, and each stack pair in one row, 32 µm by 26.4 µm), the cells alone take about 12400 µm², over the 12000 µm² row before any ring, gap or wiring. The area row is therefore out of reach with these sizes, and the attempts below look for the least area that keeps every figure.
+The fixed parts of the block are the shared tub with M3, the stack and their replicas (67.3 µm by 69.0 µm, 4647 µm²), the natives (64.0 µm by 54.3 µm, 3475 µm²) and the pnp array (22.6 µm by 23.6 µm, 533 µm²), 8655 µm² in all. The replicas must stay equal to their real pwells (finding 22 of the design review), and the natives are sized for M3's headroom, so none of these can shrink without a new sizing. With the sinks of the section above drawn by the mirror primitive (the VREF pair in two rows, 39.5 µm by 30.5 µm, and each stack pair in one row, 30.9 µm by 26.4 µm, by the sizing's footprint rules), the cells alone take about 12300 µm², over the 12000 µm² row before any ring, gap or wiring. The area row is therefore out of reach with these sizes, and the attempts below look for the least area that keeps every figure.
 
 Each attempt was drawn with the sinks of the section above, passed DRC and LVS, and was measured by `signoff run signoff/vref.toml --only drc,lvs,pex,spec` in a copy of the tree (2026-12-25). Attempt 3 is the committed layout, and its figures are those of the whole signoff run of the same day.
 
