@@ -28,6 +28,9 @@ namespace eval vrefsize {
         row_gap 1.0 joiner_add 1.0 overhead_x 4.37 overhead_y 3.37
         pnparray 545.41 tub_margin 2.0 packing 1.2
     }
+    # The stack pairs are drawn in one row each, so that D1 and the four
+    # pairs stand in one column beside the tub and the natives.
+    variable sink_rows {vref 2 stack 1}
     variable sink_lengths {2 3 4 6 8 12}
     variable sink_widths {10 20}
     variable mismatch_samples 100
@@ -1059,9 +1062,10 @@ proc vrefsize::area_estimate {params} {
     }
     dict set areas pnparray [dict get $footprint pnparray]
     if {[replica $params]} {
+        variable sink_rows
         foreach pair {vref stack} count {1 3} {
             lassign [mirror_footprint [dict get $params sink_${pair}_w] [dict get $params sink_${pair}_l] \
-                [sink_pattern [dict get $params sink_${pair}_units]] 3] x y
+                [sink_pattern [dict get $params sink_${pair}_units] [dict get $sink_rows $pair]] 3] x y
             dict set areas sinks_$pair [expr {$count * $x * $y}]
         }
     }

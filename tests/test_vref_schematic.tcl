@@ -8,6 +8,7 @@ set netlist [file join $root build vref.spice]
 set pdk_root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit_symbols [file join $pdk_root sky130A libs.tech xschem sky130_fd_pr]
 source [file join $root tests helpers.tcl]
+source [file join $root sizing vref_size.tcl]
 
 file delete -force $run_root
 file mkdir $run_root
@@ -135,7 +136,9 @@ set stack [list [expr {[dict get $params stack_fingers] * $unit_w}] [dict get $p
 
 foreach pair {vref stack} {
     set sink($pair) [list [dict get $params sink_${pair}_w] [dict get $params sink_${pair}_l] 1 [dict get $params sink_${pair}_units]]
-    set dummy($pair) [list [dict get $params sink_${pair}_w] [dict get $params sink_${pair}_l] 1 4]
+    # as many dummies as the drawn pattern holds
+    set pattern [vrefsize::sink_pattern [dict get $params sink_${pair}_units] [dict get $vrefsize::sink_rows $pair]]
+    set dummy($pair) [list [dict get $params sink_${pair}_w] [dict get $params sink_${pair}_l] 1 [regexp -all D [join $pattern ""]]]
 }
 
 foreach {name symbol nodes size} [list \

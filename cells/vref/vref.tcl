@@ -48,14 +48,11 @@ set pnp [errwell::pnparray [dict create \
 
 # SINK MIRRORS
 set sinks {}
-# The stack pairs lie in one row each, so that D1 and the four pairs stand
-# beside the tub and natives.
-set sink_rows {vref 2 stack 1}
 foreach replica {r3 r4 r5 r6} node {VREF n1 n2 n3} pair {vref stack stack stack} {
     lappend sinks [errwell::mirror [dict create \
         cell vref_sink_$replica device nfet_g5v0d10v5 \
         w [param sink_${pair}_w] l [param sink_${pair}_l] \
-        mode mirror pattern [vrefsize::sink_pattern [param sink_${pair}_units] [dict get $sink_rows $pair]] \
+        mode mirror pattern [vrefsize::sink_pattern [param sink_${pair}_units] [dict get $vrefsize::sink_rows $pair]] \
         gate $replica source VSS groups [dict create A [list drain $replica] B [list drain $node]] \
         body VSS]]
 }

@@ -252,7 +252,7 @@ if {$replica} {
         lappend lines {*}[pins $column $y r$index r$index VSS VSS]
         lappend lines [fet nfet_g5v0d10v5 MS${index}B [expr {$column + 300}] $y $width $length 1 $sink_units($pair)]
         lappend lines {*}[pins [expr {$column + 300}] $y $node r$index VSS VSS]
-        lappend lines [fet nfet_g5v0d10v5 MS${index}D [expr {$column + 600}] $y $width $length 1 4]
+        lappend lines [fet nfet_g5v0d10v5 MS${index}D [expr {$column + 600}] $y $width $length 1 [expr {2 * [dict get $vrefsize::sink_rows $pair]}]]
         lappend lines {*}[pins [expr {$column + 600}] $y VSS VSS VSS VSS]
         incr y 140
     }

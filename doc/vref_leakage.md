@@ -297,7 +297,7 @@ The sizing script's own sink sizing ran with these two bounds and its other rule
 | VREF (MS3A, MS3B) | 4 units each of W 10 µm, L 4 µm | 4.83% | 4.85% | 1204 µm² |
 | stack (MS4 to MS6) | 2 units each of W 20 µm, L 3 µm | 5.55% | 9.67% | 1227 µm² each |
 
-At two units the stack pairs are the smallest the common-centroid pattern allows, and the leak and gate rules set their size. With W 10 µm, L 2 µm passes 1.004% of the bias at ss and L 3 µm and longer leave the gate under 40 mV at fs (31.1 mV at L 3 µm). With W 20 µm, L 3 µm keeps 78.3 mV. The sinks' estimated footprint falls from 14380 µm² to 4885 µm², and the block's estimate from 27797 µm² to 16402 µm², still 1.4 times the area row.
+At two units the stack pairs are the smallest the common-centroid pattern allows, and the leak and gate rules set their size. With W 10 µm, L 2 µm passes 1.004% of the bias at ss and L 3 µm and longer leave the gate under 40 mV at fs (31.1 mV at L 3 µm). With W 20 µm, L 3 µm keeps 78.3 mV. The sinks' estimated footprint falls from 14380 µm² to 4885 µm², and the block's estimate from 27797 µm² to 16402 µm², still 1.4 times the area row. These estimates take every pair in two rows. With the stack pairs in one row, as the layout draws them, `vrefsize::area_estimate` gives 14922 µm², against 16315 µm² drawn.
 
 Note that the VREF pair sits 0.4% under its bound. Its size is the reference pair of the sigma measurement, so the check repeats that measurement, and a sigma from 100 seeds is itself known to about 7%.
 
