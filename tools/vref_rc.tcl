@@ -117,11 +117,6 @@ proc vrefrc::parse {text} {
     dict create name $name ports $ports resistors $resistors devices $devices nodes [dict keys $nodes]
 }
 
-# Magic names the nodes of a net with resistance NET.tN and NET.nN.
-proc vrefrc::net_of {node} {
-    lindex [split $node .] 0
-}
-
 proc vrefrc::pin_names {model count} {
     if {[string match -nocase *pnp* $model]} {
         set names {collector base emitter}
@@ -159,8 +154,8 @@ proc vrefrc::isolated {netlist} {
     }
     foreach resistor [dict get $netlist resistors] {
         lassign $resistor - a b
-        set top_a [find parent $a]
-        set top_b [find parent $b]
+        set top_a [rcreduce::find parent $a]
+        set top_b [rcreduce::find parent $b]
         if {$top_a ne $top_b} {
             dict set parent $top_a $top_b
         }
@@ -168,7 +163,7 @@ proc vrefrc::isolated {netlist} {
 
     set groups [dict create]
     foreach node [lsort -dictionary [dict get $netlist nodes]] {
-        dict lappend groups [net_of $node] $node
+        dict lappend groups [rcreduce::net_of $node] $node
     }
     set touches [dict create]
     foreach device [dict get $netlist devices] {
@@ -182,11 +177,11 @@ proc vrefrc::isolated {netlist} {
     dict for {net members} $groups {
         set parts [dict create]
         foreach node $members {
-            dict lappend parts [find parent $node] $node
+            dict lappend parts [rcreduce::find parent $node] $node
         }
         if {[dict size $parts] < 2} continue
         if {[dict exists $parent $net]} {
-            set main [find parent $net]
+            set main [rcreduce::find parent $net]
         } else {
             set main ""
             dict for {top part} $parts {
@@ -209,20 +204,6 @@ proc vrefrc::isolated {netlist} {
     return $result
 }
 
-proc vrefrc::find {parentName node} {
-    upvar 1 $parentName parent
-    set top $node
-    while {[dict get $parent $top] ne $top} {
-        set top [dict get $parent $top]
-    }
-    while {[dict get $parent $node] ne $top} {
-        set next [dict get $parent $node]
-        dict set parent $node $top
-        set node $next
-    }
-    return $top
-}
-
 # A group is the known case when it lies on VSS and only emitters of pnps
 # whose every pin is on VSS touch it. Returns the dummies' names, or an
 # error that describes the group.
@@ -230,7 +211,7 @@ proc vrefrc::dummy_emitters {group netlist} {
     set models [dict create]
     foreach device [dict get $netlist devices] {
         lassign $device name model pins
-        dict set models $name [lsort -unique [lmap pin $pins {net_of $pin}]]
+        dict set models $name [lsort -unique [lmap pin $pins {rcreduce::net_of $pin}]]
     }
     set dummies {}
     set other {}
@@ -502,7 +483,7 @@ proc vrefrc::net_drops {netlist values} {
             error "no voltage of node $node"
         }
         set volts [dict get $values $name]
-        set net [net_of $node]
+        set net [rcreduce::net_of $node]
         if {![dict exists $low $net] || $volts < [dict get $low $net]} {
             dict set low $net $volts
         }
