@@ -8,7 +8,8 @@ namespace eval errwell {
     # keep 0.3 um from a neighbour's landing, and a track of one column is
     # drawn 2.6 um long for metal5's least area.
     variable route_over {
-        column_pitch 1.2 track_pitch 3.2 track_width 1.6 via4 1.18 via4_cover 1.6 track_least 2.6
+        column_pitch 1.2 track_pitch 3.2 track_width 1.6 via4 1.18 via4_space 0.42
+        via4_cover 1.6 track_least 2.6
     }
 }
 
@@ -188,7 +189,7 @@ proc errwell::route {params} {
             set start [lindex $xs 0]
             set previous $start
             foreach x [concat [lrange $xs 1 end] [list {}]] {
-                if {$x ne "" && $x - $previous < $via4 + 0.42} {
+                if {$x ne "" && $x - $previous < $via4 + $via4_space} {
                     set previous $x
                     continue
                 }
