@@ -599,13 +599,22 @@ proc vrefsize::probes {params model} {
     foreach index {3 4 5 6} {
         lappend probes r$index "v(xdut.r$index)"
     }
-    # The pwell currents are probed by the planned overlay's instance names,
-    # which an overlay file need not use, so they are left out with one. A
-    # probe of a missing instance prints the value before it instead.
+    # The planned overlay names each pwell by its device (xwell_m3) and the
+    # drawn one by its net (xwell_vref). A probe of a missing instance prints
+    # the value before it, so a drawn overlay without the card is refused.
     variable overlay_cards
     if {$model in {pw2nd pw2dn} && $overlay_cards eq ""} {
         foreach index {3 4 5 6} {
             lappend probes leak_m$index "i(v.xwell_m$index.vsense)" leak_r$index "i(v.xwell_r$index.vsense)"
+        }
+    } elseif {$model in {pw2nd pw2dn}} {
+        foreach index {3 4 5 6} node {vref n1 n2 n3} {
+            foreach net [list $node r$index] {
+                if {![regexp -line "^xwell_$net " $overlay_cards]} {
+                    error "the overlay has no card xwell_$net to probe"
+                }
+                lappend probes leak_$net "i(v.xwell_$net.vsense)"
+            }
         }
     }
     # The drain terminal's current is the channel's id less the bulk-drain

@@ -842,20 +842,32 @@ check overlay_file_deck_pw2dn {
 set vrefsize::overlay_cards ""
 
 # The pwell probes name the planned overlay's instances, which the file does not have.
-check overlay_file_deck_no_planned_probes {
+check overlay_file_deck_probes_by_net {
     set planned [vrefsize::trial_deck $drawn_params {corner tt vdd 3.3 model pw2nd temps {{125} {}}}]
     set vrefsize::overlay_cards [vrefsize::file_overlay [write_overlay drawn.spice $drawn_text] $drawn_params pw2nd]
     set drawn [vrefsize::trial_deck $drawn_params {corner tt vdd 3.3 model pw2nd temps {{125} {}}}]
     if {[string first v.xwell_m3.vsense $planned] < 0} {
         error "the planned deck probes no pwell"
     }
-    if {[regexp {v\.xwell_\S+\.vsense} $drawn found]} {
-        error "the file's deck probes $found"
+    if {[string first v.xwell_m3.vsense $drawn] >= 0} {
+        error "the file's deck probes the planned instance xwell_m3"
+    }
+    foreach net {vref r3 n3 r6} {
+        if {[string first v.xwell_$net.vsense $drawn] < 0} {
+            error "the file's deck does not probe xwell_$net"
+        }
     }
     if {[string first sink_3 $drawn] < 0} {
         error "the file's deck lost the sink probes"
     }
-    set result "pwell probes in the planned deck only, sink probes in both"
+    set result "planned names in the planned deck, net names in the file's, sink probes in both"
+}
+
+check overlay_file_without_a_card_refused {
+    set cards [vrefsize::file_overlay [write_overlay drawn.spice $drawn_text] $drawn_params pw2nd]
+    set vrefsize::overlay_cards [join [lsearch -all -inline -not -regexp [split $cards \n] {^xwell_r5 }] \n]
+    refused {vrefsize::trial_deck $drawn_params {corner tt vdd 3.3 model pw2nd temps {{125} {}}}} {{no card xwell_r5}}
+    set result "an overlay without xwell_r5 refused"
 }
 set vrefsize::overlay_cards ""
 
