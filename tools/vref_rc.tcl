@@ -28,93 +28,27 @@ source [file join $vref_rc_root tools rc_reduce.tcl]
 # name, ports, resistors (name a b ohms), devices (name model nodes) and
 # nodes. Every line must be read, so an unknown or garbled line is an error.
 proc vrefrc::parse {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                error "continuation without a line: '$line'"
-            }
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-
-    set name ""
-    set ports {}
-    set ended 0
-    set resistors {}
-    set devices {}
+    set parsed [rcreduce::parse $text]
     set nodes [dict create]
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {![llength $words] || [string index $line 0] eq "*"} continue
-        set kind [string tolower [string index [lindex $words 0] 0]]
-        set keyword [string tolower [lindex $words 0]]
-        if {$keyword eq ".subckt"} {
-            if {$name ne ""} {
-                error "a second subcircuit: '$line'"
-            }
-            if {[llength $words] < 2} {
-                error "unread line '$line'"
-            }
-            set name [lindex $words 1]
-            set ports [lrange $words 2 end]
-            continue
-        }
-        if {$keyword eq ".ends"} {
-            set ended 1
-            continue
-        }
-        if {$keyword eq ".end"} continue
-        if {$name eq "" || $ended} {
-            error "a line outside the subcircuit: '$line'"
-        }
-        switch -- $kind {
-            r {
-                lassign $words element a b value
-                if {[llength $words] != 4 || ![vrefsize::is_number $value] || $value < 0} {
-                    error "unread line '$line'"
-                }
-                lappend resistors [list $element $a $b $value]
-                dict set nodes $a 1
-                dict set nodes $b 1
-            }
-            c {
-                if {[llength $words] != 4 || ![regexp {^-?[0-9.]+([eE][+-]?[0-9]+)?[a-zA-Z]*$} [lindex $words 3]]} {
-                    error "unread line '$line'"
-                }
-                dict set nodes [lindex $words 1] 1
-                dict set nodes [lindex $words 2] 1
-            }
-            x {
-                set pins {}
-                foreach word [lrange $words 1 end] {
-                    if {[string first = $word] >= 0} break
-                    lappend pins $word
-                }
-                if {[llength $pins] < 3 || [llength $words] != [llength $pins] + 1 + [llength [lsearch -all $words *=*]]} {
-                    error "unread line '$line'"
-                }
-                set model [lindex $pins end]
-                set pins [lrange $pins 0 end-1]
-                lappend devices [list [lindex $words 0] $model $pins]
-                foreach pin $pins {
-                    dict set nodes $pin 1
-                }
-            }
-            default {
-                error "unread line '$line'"
-            }
+    foreach kind {resistors capacitors} {
+        foreach element [dict get $parsed $kind] {
+            dict set nodes [lindex $element 1] 1
+            dict set nodes [lindex $element 2] 1
         }
     }
-    if {$name eq ""} {
-        error "no subcircuit"
+    set devices {}
+    foreach device [dict get $parsed devices] {
+        lassign $device element pins model
+        if {[llength $pins] < 2} {
+            error "unread line: device $element has [llength $pins] pin"
+        }
+        lappend devices [list $element $model $pins]
+        foreach pin $pins {
+            dict set nodes $pin 1
+        }
     }
-    if {!$ended} {
-        error "subcircuit $name has no .ends"
-    }
-    dict create name $name ports $ports resistors $resistors devices $devices nodes [dict keys $nodes]
+    dict create name [dict get $parsed name] ports [dict get $parsed ports] \
+        resistors [dict get $parsed resistors] devices $devices nodes [dict keys $nodes]
 }
 
 proc vrefrc::pin_names {model count} {
