@@ -89,3 +89,13 @@ proc draw_layout {script prefix variant dir} {
 
 # NGSPICE AND BENCHES
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools benchrun.tcl]
+
+# Exit status and output of a command; -1 when it did not exit normally.
+proc exit_and_output {command} {
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output details]} {
+        set code [dict get $details -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    list $status $output
+}

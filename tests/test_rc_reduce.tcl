@@ -118,12 +118,7 @@ check empty_netlist_refused {
 # COMMAND LINE
 proc run_command {args} {
     global root
-    set status 0
-    if {[catch {exec tclsh [file join $root tools rc_reduce.tcl] {*}$args 2>@1} output details]} {
-        set code [dict get $details -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-    }
-    list $status $output
+    exit_and_output [list tclsh [file join $root tools rc_reduce.tcl] {*}$args]
 }
 
 check command_writes_netlist {
