@@ -6,7 +6,7 @@ Errwell is a Magic Tcl library of parameterised layout primitives for the SKY130
 
 The `ring`, `nstack`, `pnparray` and `mirror` primitives, the channel router `route`, and the sample cells `prim_nstack`, `prim_replica`, `prim_pnparray`, `prim_mirror` and `prim_natpair` are built (`doc/primitives.md`). `nstack` draws replica pwells, devices of several rows and tubs in a grid. `signoff/prims.toml` holds each sample cell to DRC, LVS, extraction and its rows at the five corners, with the mismatch row of the mirror on its samples and three planted faults. Every item of it passes except the MiM array's two locked rows, whose primitive is not built yet, so it ends in SIGNOFF OPEN with those rows in `signoff/pending`.
 
-The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. The schematic carries the replica compensation of the well leakage: a replica pwell beside each of M3's and the stack's pwells in one tub on `nc1`, and four sink mirrors that take the copied current out of VREF, `n1`, `n2` and `n3`. The block's layout (`cells/vref/vref.tcl`, `build/gds/vref.gds`) is drawn from the primitives only. The well script `tools/wells.tcl` measures every isolated pwell and tub on that GDS and writes the well overlay `build/vref/wells.spice`, which every bench includes through its committed copy `cells/vref/wells.spice`. `signoff run signoff/vref.toml` finds the layout DRC clean and LVS matching, holds the committed overlay to the built one, extracts the layout with C only and runs every row on the extracted netlist at the five corners with that overlay. There the idd, start-up and spread rows are met, the tc bench prints 99.36 ppm/°C at ff and no figure at the other corners and the line bench prints only at sf, because at their points of a few picoamperes the simulator finds no operating point or two of them (`doc/vref.md`, sections Figures on the extracted layout and Numerics of the walk). The sinks are sized by `sizing/vref_sinks.tcl` from the copy accuracy that tt, ff and sf allow, and the block, redrawn with its tracks on metal5 over the cells, is 16315 µm² against the 12000 µm² area row after three recorded floorplans (leakage study, section Floorplan for the area row). The walk of every bench seeds all ten nets of the block, the replica nets too, from the last point that solved. The leakage budget at 125 °C (`sizing/vref_budget.tcl`) is over 5 mV at tt, ss and fs on the extracted netlist with either diode model, +25.5 mV and -36.5 mV at fs. The planted fault `pwell_tub` is caught by LVS, and `tub_margin`, which grows the tub without changing the circuit, by the comparison of the committed well overlay with the built one. On the compensated schematic the line, idd, start-up and spread rows are met, tc prints 93.20 ppm/°C at ff, 67.22 at sf and 262.1 at ss and no figure at tt (-20 °C lost) and fs, and the sizing run gives 74 to 141 ppm/°C at tt, ff and sf with ss and fs out of reach. The box search `sizing/vref_box.tcl` walked 18 stack ratios on the schematic with the drawn overlay and both diode models, and none meets the TC row at more corners than the committed ratio (ff and sf with both models), which is kept. `doc/vref_tc.svg` shows VREF against temperature on the extracted netlist at the five corners with each corner's box and the points the walk lost. The start-up study finds no cold start at ss or fs at -20 °C that settles within 300 ms, and the process and mismatch study finds 3σ of 5.99% at sf with each corner taken as 3σ of process on the uncompensated design. `make ringcheck` (`tools/ringcheck.tcl`) holds D1's array, the natives, the tub, every pwell and replica pwell and every sink mirror to its own closed ring from the table `cells/vref/rings.tcl`, and the planted faults `ring_pnparray` and `ring_natives` are caught by it. The wide-stack patch is built and caught on the schematic by `tests/test_wide_stack.tcl` (a printed tc over the limit at tt, ff and sf), and its entry in `signoff/vref.toml` waits, because on the extracted netlist at ff, the one corner where the clean design now meets the TC row, the patched copy prints no figure. The MiM array primitive, the doubler stage and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason. Test files whose failing cases stay in are listed in `tests/misses` and do not fail `make test`.
+The reference has its schematic (`cells/vref/vref.sch`, written by `cells/vref/vref_sch.tcl` from `sizing/vref.params`), its sizing script `sizing/vref_size.tcl`, the held diodes of the well overlay (`benches/held.spice`) with the overlay check `tools/overlay.tcl`, the leakage study (`doc/vref_leakage.md`), its guarded tc, line, idd, start-up, mismatch and supply-rejection benches with its datasheet on the schematic (`doc/vref.md`), the start-up study (`doc/vref_startup.md`), the spread study (`doc/vref_spread.md`), the CACE datasheet `cace/vref.yaml` with a testbench for each bench, and the spec runner `tools/specrun.tcl`. The schematic carries the replica compensation of the well leakage: a replica pwell beside each of M3's and the stack's pwells in one tub on `nc1`, and four sink mirrors that take the copied current out of VREF, `n1`, `n2` and `n3`. The block's layout (`cells/vref/vref.tcl`, `build/gds/vref.gds`) is drawn from the primitives only. The well script `tools/wells.tcl` measures every isolated pwell and tub on that GDS and writes the well overlay `build/vref/wells.spice`, which every bench includes through its committed copy `cells/vref/wells.spice`. `signoff run signoff/vref.toml` finds the layout DRC clean and LVS matching, holds the committed overlay to the built one, extracts the layout with C only and runs every row on the extracted netlist at the five corners with that overlay. There the idd and start-up rows are met, the spread row is met on mismatch alone because its process part has not been drawn, the tc bench prints 99.36 ppm/°C at ff and no figure at the other corners and the line bench prints only at sf, because at their points of a few picoamperes the simulator finds no operating point or two of them (`doc/vref.md`, sections Figures on the extracted layout and Numerics of the walk). The sinks are sized by `sizing/vref_sinks.tcl` from the copy accuracy that tt, ff and sf allow, and the block, redrawn with its tracks on metal5 over the cells, is 16315 µm² against the 12000 µm² area row after three recorded floorplans (leakage study, section Floorplan for the area row). The walk of every bench seeds all ten nets of the block, the replica nets too, from the last point that solved. The leakage budget at 125 °C (`sizing/vref_budget.tcl`) is over 5 mV at tt, ss and fs on the extracted netlist with either diode model, +25.5 mV and -36.5 mV at fs. The planted fault `pwell_tub` is caught by LVS, and `tub_margin`, which grows the tub without changing the circuit, by the comparison of the committed well overlay with the built one. On the compensated schematic the line, idd and start-up rows are met, the spread row on mismatch alone, tc prints 93.20 ppm/°C at ff, 67.22 at sf and 262.1 at ss and no figure at tt (-20 °C lost) and fs, and the sizing run gives 74 to 141 ppm/°C at tt, ff and sf with ss and fs out of reach. The box search `sizing/vref_box.tcl` walked 18 stack ratios on the schematic with the drawn overlay and both diode models, and none meets the TC row at more corners than the committed ratio (ff and sf with both models), which is kept. `doc/vref_tc.svg` shows VREF against temperature on the extracted netlist at the five corners with each corner's box and the points the walk lost. At -20 °C a start after a 1 ms ramp to 1.5 V does not settle within 300 ms at tt, ss or fs, nor at ff with a gate load on VREF (start-up study). The process and mismatch study, which stands for the spread row's process part, finds 3σ of 5.99% at sf with each corner taken as 3σ of process on the uncompensated design. `make ringcheck` (`tools/ringcheck.tcl`) holds D1's array, the natives, the tub, every pwell and replica pwell and every sink mirror to its own closed ring from the table `cells/vref/rings.tcl`, and the planted faults `ring_pnparray` and `ring_natives` are caught by it. The wide-stack patch is built and caught on the schematic by `tests/test_wide_stack.tcl` (a printed tc over the limit at tt, ff and sf), and its entry in `signoff/vref.toml` waits, because on the extracted netlist at ff, the one corner where the clean design now meets the TC row, the patched copy prints no figure. The MiM array primitive, the doubler stage and the other studies are not built yet and stand in `signoff/pending`, one row for each part with its reason. Test files whose failing cases stay in are listed in `tests/misses` and do not fail `make test`.
 
 ## Use
 

@@ -102,7 +102,7 @@ The planted faults `ring_pnparray` and `ring_natives` delete the pnp array's rin
 | line | 1 %/V, 1.5 V to 5.0 V | 0.00490 %/V at sf, no figure elsewhere | 0.00533 %/V at ff | unmet |
 | idd | 1 nA at 27 °C | 0.851 nA at sf | 0.765 nA at sf | met |
 | startup | 300 ms at ss, 1.5 V | 58.58 ms | 49.56 ms | met |
-| spread | sigma/mean 0.0166666 at tt | 0.00225 | 0.00257 | met |
+| spread | sigma/mean 0.0166666 at tt | 0.00225 | 0.00257 | met on mismatch alone; process not drawn |
 | area | 12000 µm² | 16315 µm² | | unmet |
 | tc150 (stretch) | 150 ppm/°C, -20 °C to 150 °C | 84.75 ppm/°C at ff, no figure elsewhere | 79.49 at ff, 63.52 at sf, 401.3 at ss | unmet |
 | idd125 (stretch) | 20 nA at 125 °C | 58.5 to 151.2 nA | 57.4 to 142.2 nA | unmet |
@@ -127,11 +127,11 @@ The schematic's figures are those of the section Figures on the extracted layout
 
 ![VREF against temperature on the extracted netlist](vref_tc.svg)
 
-The start-up study, section Start-up with the replica compensation, ran start-up with the first sinks at every corner at 27 °C and at 125 °C and 1.5 V. Every run settles on its guarded operating point, the slowest at fs, 27 °C and 5.0 V in 223.1 ms, and start-up at ss, 27 °C and 1.5 V is 76.8 ms, against 11.7 ms before the compensation. At -20 °C the run at ss and 1.5 V ends 7.3% under its point and fs has no operating point.
+The start-up study, section Start-up with the replica compensation, ran start-up with the first sinks at every corner at 27 °C and at 125 °C and 1.5 V. Every run settles on its guarded operating point, the slowest at fs, 27 °C and 5.0 V in 223.1 ms, and start-up at ss, 27 °C and 1.5 V is 76.8 ms, against 11.7 ms before the compensation. At -20 °C a start after a 1 ms ramp to 1.5 V does not settle within 300 ms at tt, ss or fs, nor at ff with a gate load on VREF. The run at ss ends 7.3% under its point. fs has an operating point there (0.6500 V before the compensation), but the bench's unseeded operating point on the compensated schematic did not converge, so that run printed nothing. The cases at tt and ff come from runs on the extracted netlist that the project does not keep, so no settling figure is given for them.
 
 ## Spread
 
-`signoff run signoff/vref.toml` drew 40 mismatch samples at tt on the compensated schematic, sigma/mean 0.00257 against 0.0166666, and 40 on the extracted netlist (2026-12-25), sigma/mean 0.00266 with the planned overlay and 0.00265 with the drawn one on the layout of the first sinks, and 0.00225 on the present layout (signoff run of 2026-12-25). The spread study (Spread of the reference over mismatch and process) drew 40 samples at each corner of the design of attempts 1 to 4 and was not run again. It found sigma/mean of 0.00289 to 0.00326 over the corners and, with each corner's shift taken as 3σ of process, 5.99% of the mean at sf, over the row's 5%.
+`signoff run signoff/vref.toml` drew 40 mismatch samples at tt on the compensated schematic, sigma/mean 0.00257 against 0.0166666, and 40 on the extracted netlist (2026-12-25), sigma/mean 0.00266 with the planned overlay and 0.00265 with the drawn one on the layout of the first sinks, and 0.00225 on the present layout (signoff run of 2026-12-25). The spread study (Spread of the reference over mismatch and process) drew 40 samples at each corner of the design of attempts 1 to 4 and was not run again. It found sigma/mean of 0.00289 to 0.00326 over the corners and, with each corner's shift taken as 3σ of process, 5.99% of the mean at sf, over the row's 5%. Sign-off draws mismatch only, and the kit's library draws no process variation of the 5 V devices, so the row's process part has not been drawn on this design (`plan:study:mismatch`).
 
 ## Supply rejection
 

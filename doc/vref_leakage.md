@@ -95,7 +95,7 @@ The sizing estimates the block from the mirror primitive's footprint rules (held
 | line | 0.00533 %/V | ff | met |
 | idd | 0.765 nA | sf | met |
 | startup | 76.81 ms | ss, 1.5 V | met |
-| spread | 0.00257 | tt | met |
+| spread | 0.00257 | tt | met on mismatch alone; process not drawn |
 | idd125 (stretch) | 142.2 nA | sf | unmet |
 | psrr (stretch) | 23.71 dB | fs | unmet at tt, ss and fs |
 
@@ -343,7 +343,7 @@ Two other ways to save area were weighed and not drawn:
 - Folded natives. The natives' footprint by the sizing's footprint rules of the mirror primitive (`vrefsize::mirror_footprint`) for units of W 10 µm, 20 µm and 40 µm at the same W of 400 µm is 3908 µm², 3455 µm² and 3611 µm². Shorter units add dummies' and gaps' width, longer ones add joiners and taller buses, so the drawn W 20 µm is the least.
 - Sinks sharing one ring. The VREF pair and the stack pairs have different units, and the mirror primitive draws one unit size with one shared gate (`mirror` mode) or two groups (`pair` mode), so only the three stack pairs could share a ring, and only with a new mode that gives each pair its own gate. In two rows they would carry seven buses a row, about 2100 µm² by hand against 2448 µm² for three one-row rings by the same rules, and the right-hand column would still be set by D1 and the VREF pair. The saving, about 350 µm², does not reach the row.
 
-Every attempt keeps idd at all five corners, the start-up and the spread row. All three print tc at ff on the extracted netlist (about 100 ppm/°C), which no layout with the old sinks did, and all three lose line at ff and fs. At ff the line walk has no operating point at its first point, 27 °C and 3.3 V, while the idd bench solves the same point at ff in the same run (0.305 nA). At fs the walk settles in one of two states about 0.5 mV apart and changes state between 2.3 V and 2.8 V, where the smaller-gmin guard catches it (0.556 mV at 2.4 V in attempt 3). The figure of 0.0191 %/V before came from the same kind of step, 0.36 mV between 2.9 V and 3.0 V, which happened to pass the guard. The old sinks on the new floorplan, in a spec runner run of the same day, printed line at ff (0.00644 %/V) and sf and lost fs in the same way, so the loss at ff follows the sinks. We take both losses to be the simulator's (Hybrid BJT-CMOS picowatt reference, section Numerics of the walk), but that is not proven, and they stand in `signoff/pending`.
+Every attempt keeps idd at all five corners, the start-up row and the mismatch part of the spread row. All three print tc at ff on the extracted netlist (about 100 ppm/°C), which no layout with the old sinks did, and all three lose line at ff and fs. At ff the line walk has no operating point at its first point, 27 °C and 3.3 V, while the idd bench solves the same point at ff in the same run (0.305 nA). At fs the walk settles in one of two states about 0.5 mV apart and changes state between 2.3 V and 2.8 V, where the smaller-gmin guard catches it (0.556 mV at 2.4 V in attempt 3). The figure of 0.0191 %/V before came from the same kind of step, 0.36 mV between 2.9 V and 3.0 V, which happened to pass the guard. The old sinks on the new floorplan, in a spec runner run of the same day, printed line at ff (0.00644 %/V) and sf and lost fs in the same way, so the loss at ff follows the sinks. We take both losses to be the simulator's (Hybrid BJT-CMOS picowatt reference, section Numerics of the walk), but that is not proven, and they stand in `signoff/pending`.
 
 ## Drawn well overlay
 

@@ -18,7 +18,7 @@ The console of that run of 2026-12-24 is kept in `sizing/vref_spread.out`. Every
 | sf | 0.774949 | 2.238 | 0.00289 | 0.87% |
 | fs | 0.699615 | 2.283 | 0.00326 | 0.98% |
 
-The spread row is met at every corner with a margin of five. The test `tests/test_specrun.tcl` runs three samples at tt with the runner and with `signoff sim`, and the two give the same VREF for each sample and the same sigma/mean (0.00262792 against 0.002627916).
+The mismatch part of the spread row is met at every corner with a margin of five. The test `tests/test_specrun.tcl` runs three samples at tt with the runner and with `signoff sim`, and the two give the same VREF for each sample and the same sigma/mean (0.00262792 against 0.002627916).
 
 ## Process and mismatch together
 
@@ -31,4 +31,4 @@ We take each corner's shift of the mean from tt as 3σ of process, so σ of proc
 | sf | +43.3 | 14.43 | 2.24 | 43.8 | 5.99% |
 | fs | -32.0 | 10.68 | 2.28 | 32.8 | 4.48% |
 
-Process dominates. At sf the total reaches 5.99% of the mean, over the 5% of the spread row, and at fs it stays under at 4.48%. The largest shift is at sf, the corner with the largest bias (0.726 nA against 0.113 nA at tt, in the reference's datasheet, section Figures on the schematic). No attempt to reduce the process shift was made here. The locked row holds mismatch at tt only and is met, so this own check stands in `signoff/pending` as an unmet figure of the process and mismatch study.
+Process dominates. At sf the total reaches 5.99% of the mean, over the 5% of the spread row, and at fs it stays under at 4.48%. The largest shift is at sf, the corner with the largest bias (0.726 nA against 0.113 nA at tt, in the reference's datasheet, section Figures on the schematic). No attempt to reduce the process shift was made here. The locked row's figure is the mismatch part at tt, because sign-off draws mismatch only and the kit's library draws no process variation of the 5 V devices. This study's unmet figure stands for the row's process part in `signoff/pending` (`plan:study:mismatch`).

@@ -1,6 +1,6 @@
 # Start-up of the reference
 
-The reference has no start-up aid. While the supply ramps, the native cascodes M1 and M2 carry the cascode nets `nc1` and `nc2` up with it. Every section but the last (Start-up with the replica compensation) ran the design of attempts 1 to 4 of the leakage study, whose well overlay places the stack's tub on `nc1` and M3's tub on `nc2`. The pwell junctions of those tubs couple the ramp into VREF (M3's pwell) and into `n1` to `n3` (the stack's pwells), so VREF leaves 0 V during the ramp, usually overshoots, and then settles with the bias current alone. At 27 °C and above the bias is tens of picoamperes or more, and after a 1 ms ramp VREF settles in 0.2 ms to 54 ms. At -20 °C the bias at ss and fs is under a picoampere and no start settles within 300 ms.
+The reference has no start-up aid. While the supply ramps, the native cascodes M1 and M2 carry the cascode nets `nc1` and `nc2` up with it. Every section but the last (Start-up with the replica compensation) ran the design of attempts 1 to 4 of the leakage study, whose well overlay places the stack's tub on `nc1` and M3's tub on `nc2`. The pwell junctions of those tubs couple the ramp into VREF (M3's pwell) and into `n1` to `n3` (the stack's pwells), so VREF leaves 0 V during the ramp, usually overshoots, and then settles with the bias current alone. At 27 °C and above the bias is tens of picoamperes or more, and after a 1 ms ramp VREF settles in 0.2 ms to 54 ms. At -20 °C the bias at ss and fs is under a picoampere, and a start after a 1 ms ramp to 1.5 V does not settle within 300 ms at tt, ss or fs, nor at ff with a gate load on VREF. fs has an operating point there (0.6500 V at 1.5 V in the table of the section Start-up over corners, supply and temperature), and VREF comes down to it only slowly. This study ran ss and fs at -20 °C. The cases at tt and ff come from runs on the extracted netlist that the project does not keep, so no settling figure is given for them.
 
 Every figure below is from the schematic (`build/vref.spice`) with the planned pw2nd overlay of held diodes, run on 2026-12-24. The study was not run on the extracted layout. Only the locked start-up row at ss and 1.5 V was run there (90.09 ms, `doc/vref.md`).
 
@@ -217,7 +217,7 @@ Each run is the grid's own `signoff sim` command with its folder in `build/start
 | sf | 125 | 1.5 | 0.6 | 0.7534 | 0.7534, 1.0 ms | 0.7534 | 0.6 |
 | fs | 125 | 1.5 | 0.8 | 0.6855 | 0.6856, 2.3 ms | 0.6855 | 0.8 |
 | ss | -20 | 1.5 | miss, 601 | 0.6708 | 0.8493, 38.5 ms | 0.6220 | 551.5 |
-| fs | -20 | 1.5 | miss, no figure | no point | | | 601 |
+| fs | -20 | 1.5 | miss, no figure | not converged | | | 601 |
 
 Twenty of the 22 runs reached their operating point and ended on it, with the last sample within 0.03% of the point (fs, 27 °C, 5.0 V) or closer, and `signoff sim` printed their row as met. The locked start-up row (ss, 27 °C, 1.5 V) gives 76.8 ms against 300 ms. The slowest run that settled is fs at 27 °C and 5.0 V with 223.1 ms.
 
