@@ -127,7 +127,7 @@ The schematic's figures are those of the section Figures on the extracted layout
 
 ![VREF against temperature on the extracted netlist](vref_tc.svg)
 
-The start-up study, section Start-up with the replica compensation, ran start-up with the first sinks at every corner at 27 °C and at 125 °C and 1.5 V. Every run settles on its guarded operating point, the slowest at fs, 27 °C and 5.0 V in 223.1 ms, and start-up at ss, 27 °C and 1.5 V is 76.8 ms, against 11.7 ms before the compensation. At -20 °C a start after a 1 ms ramp to 1.5 V does not settle within 300 ms at tt, ss or fs, nor at ff with a gate load on VREF. The run at ss ends 7.3% under its point. fs has an operating point there (0.6500 V before the compensation), but the bench's unseeded operating point on the compensated schematic did not converge, so that run printed nothing. The cases at tt and ff come from runs on the extracted netlist that the project does not keep, so no settling figure is given for them.
+The start-up study, section Start-up with the replica compensation, ran start-up with the first sinks at every corner at 27 °C and at 125 °C and 1.5 V. Every run settles on its guarded operating point, the slowest at fs, 27 °C and 5.0 V in 223.1 ms, and start-up at ss, 27 °C and 1.5 V is 76.8 ms, against 11.7 ms before the compensation. At -20 °C a start after a 1 ms ramp to 1.5 V does not settle within 300 ms at tt, ss or fs, nor at ff with a gate load on VREF. The run at ss ends 7.3% under its point. fs has an operating point there (0.6500 V before the compensation), although the compensated run printed no figure. The start-up study names the runs behind these cases.
 
 ## Spread
 
